@@ -1,0 +1,89 @@
+# ==============================================================================
+# Makefile  Build, check and sign-off of the bandgap and POR block
+# ==============================================================================
+
+SPEC       ?= specs/bg_por.toml
+BUILD      ?= build
+PDK_ROOT   ?= /opt/pdk
+PYTHON     ?= python3
+VENV       ?= .venv
+KLAYOUT_PY ?= $(or $(PYTHON_EXE),$(VENV)/bin/python)
+
+VENV_PY    := $(VENV)/bin/python
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC      := magic -dnull -noconsole -rcfile $(MAGICRC)
+
+# The copy's own sources come first, so a fault planted in a copy of the
+# project is rendered even though the package is installed from the original.
+RENDER     := PYTHONPATH=$(CURDIR)/src $(VENV_PY) -m tapsor.netlist
+
+export PDK_ROOT
+
+.PHONY: setup build check signoff run test lock clean
+
+# ------------------------------------------------------------------------------
+# Set-up
+# ------------------------------------------------------------------------------
+
+setup: $(VENV)/installed
+
+$(VENV)/installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -e '.[test]'
+	touch $@
+
+# ------------------------------------------------------------------------------
+# Build: renders netlists and layouts, judges nothing
+# ------------------------------------------------------------------------------
+
+build: setup
+	$(RENDER) $(SPEC) $(BUILD)
+	rm -f $(BUILD)/gds/pnp_array.gds
+	PNP_ARRAY_PARAMS=$(BUILD)/layout/pnp_array.params.tcl \
+	    $(MAGIC) layout/pnp_array.tcl < /dev/null > $(BUILD)/layout/pnp_array.log 2>&1
+	@test -s $(BUILD)/gds/pnp_array.gds || { tail -20 $(BUILD)/layout/pnp_array.log; \
+	    echo "make build: Magic wrote no pnp_array.gds"; exit 1; }
+
+# ------------------------------------------------------------------------------
+# Own checks of the built layout
+# ------------------------------------------------------------------------------
+
+check:
+	$(KLAYOUT_PY) layout/check_matching.py pnp $(BUILD)/gds/pnp_array.gds
+	$(KLAYOUT_PY) layout/emitter_resistance.py $(BUILD)/gds/pnp_array.gds \
+	    --work $(BUILD)/extract/pnp_array --cross-check
+
+# ------------------------------------------------------------------------------
+# Sign-off
+# ------------------------------------------------------------------------------
+
+signoff:
+	signoff run signoff/bg_por.toml -D build=$(BUILD)
+
+run: build
+	$(MAKE) --no-print-directory check
+	$(MAKE) --no-print-directory signoff
+
+# Every stage runs, so one failure does not hide the next, and the pending
+# list is printed whatever the verdict.
+test: setup
+	@failed=0; \
+	stage() { name=$$1; shift; echo "==> $$name"; start=$$(date +%s); "$$@"; status=$$?; \
+	    echo "==> $$name: $$(( $$(date +%s) - start )) s, exit $$status"; \
+	    [ $$status -eq 0 ] || failed=1; }; \
+	stage unit-tests $(VENV_PY) -m pytest -q; \
+	stage build $(MAKE) --no-print-directory build; \
+	stage check $(MAKE) --no-print-directory check; \
+	stage signoff $(MAKE) --no-print-directory signoff; \
+	echo "==> signoff/pending"; cat signoff/pending; \
+	exit $$failed
+
+# ------------------------------------------------------------------------------
+# Housekeeping
+# ------------------------------------------------------------------------------
+
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+clean:
+	rm -rf $(BUILD)

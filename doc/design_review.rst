@@ -1,0 +1,121 @@
+..
+   ==============================================================================
+   design_review.rst  Findings of the plan reviews and their cover
+   ==============================================================================
+
+Design review
+=============
+
+1. Findings of the first review
+-------------------------------
+
+The findings of the design review of the TAPSOR architecture are tracked below. Each row gives the failing case, the severity, the fix or the reason for none, and the test or run that covers it. Where the part is not built yet, the row names the build step of the architecture (section 9) that will add the cover, and the part stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 25 7 20 23
+
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - The POR comparator cannot decide at the VREF common mode.
+     - sf, -40 C, 200 us ramp: an NMOS pair with a pfet_01v8 mirror trips at 1.641 V, so the reset is never released.
+     - high
+     - Compare VREF divided to about 0.85 V with VDD k' (k' near 0.556), both dividers from one resistor unit.
+     - Not built yet. Step 6 adds the row ``por_release`` at sf and -40 C and a DC sweep of the trip at every corner.
+   * - R2
+     - VREF does not hold below about 1.5 V when cold.
+     - sf, -40 C, VDD = 1.45 V: a simple NMOS pair leaves saturation below 1.44 V to 1.51 V.
+     - high
+     - Folded-cascode first stage whose output reaches within 0.3 V of ground.
+     - Not built yet. Step 3 adds the line bench for the row ``vref_line``.
+   * - R3
+     - A start-up that feeds the bias branch leaves a cold start to the offset.
+     - -40 C: a start signal of 0.08 mV to 0.41 mV, so a part with an opposing offset of 1 to 2 sigma rests at 0.60 V.
+     - high
+     - The start-up device pulls the driver gate down.
+     - Not built yet. Step 3 adds the startup bench with plus and minus 3 sigma injected and the row ``mismatch_startup``.
+   * - R4
+     - ``bg_ready`` means that the start-up is off, not that VREF is valid.
+     - 1 us ramp at ss: the reset is released 2 us after ``bg_ready`` on a rising reference.
+     - medium
+     - A settle timer in the RTL, started by ``bg_ready``.
+     - Not built yet. Step 6 adds the row ``por_vref_settled`` and an Icarus case in which the timer runs out after ``vdd_ok``. Case S1 below changes how the timer length is chosen.
+   * - R5
+     - The planned faults cannot turn a passing item into a failing one.
+     - Every fault: the only renderer called sign-off, and ``pnp_ratio_one`` crashed inside its build.
+     - high
+     - ``make build`` renders netlists and layouts and judges nothing. The KLayout check is its own step of ``make check``.
+     - ``tests/test_build.py`` (a dry run and a real ``make build`` with ``signoff``, ``klayout`` and the KLayout Python replaced by stubs that must not be called). The fault ``pnp_ratio_one_matching`` in signoff's faults check builds the one-unit array with ``make build`` and only ``make check`` fails.
+   * - R6
+     - CI cannot end within 60 minutes as planned.
+     - 2-core CI: 72 minutes with a second sign-off, 147 with fault rebuilds.
+     - high
+     - One sign-off in CI and cheaper transients first.
+     - The time of a whole ``.ci/run`` under ``taskset -c 0,1``, recorded in the closing note of each issue that adds benches.
+   * - R7
+     - A corner name means different circuits in the tool and in sign-off.
+     - ``--corners ss`` with the PDK's ``.lib ss`` gives res_high_po 325 ohm/sq, sign-off's ss gives 370 ohm/sq.
+     - medium
+     - Corners come from the specification table, headers from the continuous parameter files.
+     - Not built yet. Step 2 adds the header test and the errors for ``ss2`` and an unknown kit name.
+   * - R8
+     - The offset reaches VREF with a gain of 14 to 15, not 10.
+     - ``vref_spread`` with 0.5 mV offset sigma: 3 sigma over mean of 1.97 % to 2.05 %.
+     - high
+     - Gain 1/((1 - f) β) in the budget, offset sigma of 0.36 mV or less.
+     - Not built yet. Step 2 adds the offset gain test against ngspice with 1 mV injected, and step 4 ``tapsor check --mc 40``.
+   * - R9
+     - R2/R3 solved with the slope of VBE2 is 9 % low.
+     - R2/R3 = 9.0 gives 129 to 132 ppm/K, against 21 to 23 ppm/K near 9.875.
+     - medium
+     - Solve with VBE1.
+     - Not built yet. Step 2 adds the prediction test on unequal corners.
+   * - R10
+     - The loop probe cannot be placed in a flat extracted netlist.
+     - ``loop`` on the extracted ``bandgap``: the driver drain and ``vref`` are one net.
+     - medium
+     - ``bandgap`` has the pins ``vdrv`` and ``vref``, joined in ``bg_por``.
+     - Not built yet. Step 5 runs the loop bench on the extracted ``bandgap``.
+   * - R11
+     - The start-up figure goes negative on the slow ramp.
+     - 100 us ramp: VREF settles before VDD reaches 1.62 V, so the figure is -5 us to -10 us.
+     - medium
+     - The larger of 0 and the last exit after VDD reaches 1.62 V, less that moment.
+     - Not built yet. Step 3 adds the measure cases (settled before 1.62 V, 19 us, 21 us).
+   * - R12
+     - A DC analysis of the core can return the dead state.
+     - The ideal-amplifier core converges to about 0.52 V at -40 C from node sets alone.
+     - medium
+     - Every DC bench starts from a started reference and fails outside 1.0 V to 1.4 V.
+     - Not built yet. Steps 2 and 3 add the started-reference benches and a dead-point case for each guard.
+
+2. Cases of the second review
+-----------------------------
+
+The second review read the plan and the specification and simulated nothing. Each case below held for the plan as written. The parts that they concern are not built yet, so each stands in ``signoff/pending`` with its rule, and the por bench must run it once the POR exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 35 30
+
+   * - id
+     - case
+     - rule for the design
+     - pending row
+   * - S1
+     - The settle timer is sized on the slowest clock, but M cycles are shortest on the fastest one. With M = 61 and a clock of 3 MHz to 5 MHz the delay falls from 20.3 us to 12.2 us.
+     - M over the fastest ``clk``, with mismatch and the VREF overshoot during start-up, must exceed the worst settle time. ``por_release`` is then checked with the slowest ``clk``.
+     - ``unbuilt:case:settle_fastest_clock``
+   * - S2
+     - After a supply dip to 1.0 V with VREF still above the detector threshold, ``bg_ready`` stays high, the timer never restarts and the reset is released 2 us after ``vdd_ok`` returns, on an unsettled reference.
+     - After a release, a fall of ``vdd_ok`` clears the settle timer and holds it cleared until ``vdd_ok`` returns. ``bg_ready`` low clears this memory. The por bench gets a 50 us dip to 1.0 V.
+     - ``unbuilt:case:por_supply_dip``
+   * - S3
+     - On a 10 ms ramp at sf and -40 C, ``vdd_ok`` can rise near VDD = 1.1 V against a lagging VREF of 0.8 V, and the settle timer covers under 10 mV of the ramp.
+     - The comparator low-supply hold lasts until VREF exceeds 0.805 VDD at every corner and temperature, shown by a 10 ms ramp in the por bench.
+     - ``unbuilt:case:por_slow_cold_ramp``

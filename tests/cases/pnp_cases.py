@@ -1,0 +1,185 @@
+# ==============================================================================
+# pnp_cases.py  Synthetic PNP array layouts for the matching check
+# ==============================================================================
+
+import klayout.db as db
+
+# ------------------------------------------------------------------------------
+# Layers and geometry (dbu 0.001 um)
+# ------------------------------------------------------------------------------
+
+PNP_MARKER = (82, 44)
+TAP        = (65, 44)
+PPLUS      = (94, 20)
+LI1        = (67, 20)
+MCON       = (67, 44)
+MET1       = (68, 20)
+MET1_LABEL = (68, 5)
+VIA1       = (68, 44)
+MET2       = (69, 20)
+MET2_LABEL = (69, 5)
+
+PITCH        = 6440
+UNIT_HALF    = 3350
+RING_WIDTH   = 400
+EMITTER_HALF = 500
+STRIP_OFFSET = 1500
+WIRE_HALF    = 150
+GUARD_SPACE  = 1000
+GUARD_WIDTH  = 500
+
+NEIGHBOURS = tuple((i, j) for j in (1, 0, -1) for i in (-1, 0, 1) if (i, j) != (0, 0))
+ARRAY = tuple((i, j) for j in range(2, -3, -1) for i in range(-2, 3))
+DEFAULT_LABELS = {"q1": "e1", "q2": "e2", "vss": "vss"}
+
+
+def ring_boxes(inner_x, inner_y, width, gap=False):
+    outer_x = inner_x + width
+    outer_y = inner_y + width
+    boxes = [
+        db.Box(-outer_x, -outer_y, outer_x, -inner_y),
+        db.Box(-outer_x, inner_y, outer_x, outer_y),
+        db.Box(-outer_x, -inner_y, -inner_x, inner_y),
+    ]
+    if gap:
+        boxes.append(db.Box(inner_x, -inner_y, outer_x, -500))
+        boxes.append(db.Box(inner_x, 500, outer_x, inner_y))
+    else:
+        boxes.append(db.Box(inner_x, -inner_y, outer_x, inner_y))
+    return boxes
+
+
+def label_list(value):
+    if value is None:
+        return []
+    return [value] if isinstance(value, str) else list(value)
+
+
+# ------------------------------------------------------------------------------
+# Cells
+# ------------------------------------------------------------------------------
+
+def make_unit(layout):
+    """Stand-in unit: marker, collector tap ring and emitter at the centre."""
+    unit = layout.create_cell("pnp_unit")
+    unit.shapes(layout.layer(*PNP_MARKER)).insert(db.Box(-UNIT_HALF, -UNIT_HALF, UNIT_HALF, UNIT_HALF))
+    for box in ring_boxes(UNIT_HALF - RING_WIDTH, UNIT_HALF - RING_WIDTH, RING_WIDTH):
+        unit.shapes(layout.layer(*TAP)).insert(box)
+        unit.shapes(layout.layer(*LI1)).insert(box)
+    emitter = db.Box(-EMITTER_HALF, -EMITTER_HALF, EMITTER_HALF, EMITTER_HALF)
+    unit.shapes(layout.layer(*LI1)).insert(emitter)
+    unit.shapes(layout.layer(*MCON)).insert(db.Box(-85, -85, 85, 85))
+    unit.shapes(layout.layer(*MET1)).insert(emitter)
+    return unit
+
+
+def make_dummy(layout, unit):
+    """Unit with its emitter strapped to the collector ring in li1."""
+    dummy = layout.create_cell("pnp_dummy")
+    dummy.insert(db.CellInstArray(unit.cell_index(), db.Trans()))
+    dummy.shapes(layout.layer(*LI1)).insert(db.Box(0, -WIRE_HALF, UNIT_HALF - RING_WIDTH // 2, WIRE_HALF))
+    return dummy
+
+
+# ------------------------------------------------------------------------------
+# Array
+# ------------------------------------------------------------------------------
+
+def write_pnp_array(path, q1=((0, 0),), q2=NEIGHBOURS, moves=None, missing=(), extra=(),
+                    ring_gap=False, ring_pplus=True, labels=None, second_top=False,
+                    pitch_x=PITCH, pitch_y=PITCH):
+    """Write a 5 x 5 PNP array around Q1 at (0, 0) to path.
+
+    q1, q2    grid positions (i, j) of the units wired to the Q1 and Q2 labels
+    moves     {(i, j): (dx, dy)} shift of single units in dbu
+    missing   grid positions left empty
+    extra     further dummy positions, which can lie outside the guard ring
+    labels    net names for keys q1, q2 and vss as a name, a list of names or None
+    pitch_x   unit pitch along x in dbu (at 6440 the collector rings abut)
+    pitch_y   unit pitch along y in dbu
+    """
+    moves = moves or {}
+    names = dict(DEFAULT_LABELS)
+    names.update(labels or {})
+
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("pnp_array")
+    unit = make_unit(layout)
+    dummy = make_dummy(layout, unit)
+    shapes = {gds: top.shapes(layout.layer(*gds)) for gds in (TAP, PPLUS, LI1, MCON, MET1, VIA1, MET2)}
+
+    guard_x = 2 * pitch_x + UNIT_HALF + GUARD_SPACE
+    guard_y = 2 * pitch_y + UNIT_HALF + GUARD_SPACE
+    bus_y = guard_y + GUARD_WIDTH + 1500
+
+    positions = [position for position in ARRAY + tuple(extra) if position not in missing]
+    q2_strips = []
+    q1_strips = []
+    for position in positions:
+        i, j = position
+        dx, dy = moves.get(position, (0, 0))
+        x = i * pitch_x + dx
+        y = j * pitch_y + dy
+        active = position in q1 or position in q2
+        top.insert(db.CellInstArray((unit if active else dummy).cell_index(), db.Trans(x, y)))
+        if not active:
+            continue
+
+        # Emitter up to met2 and out to a bus outside the guard ring
+        shapes[VIA1].insert(db.Box(x - 75, y - 75, x + 75, y + 75))
+        shapes[MET2].insert(db.Box(x - 300, y - 300, x + 300, y + 300))
+        if position in q1:
+            strip = x - STRIP_OFFSET
+            shapes[MET2].insert(db.Box(strip - WIRE_HALF, y - WIRE_HALF, x, y + WIRE_HALF))
+            shapes[MET2].insert(db.Box(strip - WIRE_HALF, -bus_y, strip + WIRE_HALF, y + WIRE_HALF))
+            q1_strips.append(strip)
+        else:
+            strip = x + STRIP_OFFSET
+            shapes[MET2].insert(db.Box(x, y - WIRE_HALF, strip + WIRE_HALF, y + WIRE_HALF))
+            shapes[MET2].insert(db.Box(strip - WIRE_HALF, y - WIRE_HALF, strip + WIRE_HALF, bus_y))
+            q2_strips.append(strip)
+
+    met2_labels = top.shapes(layout.layer(*MET2_LABEL))
+    for strips, bus, key in ((q2_strips, bus_y, "q2"), (q1_strips, -bus_y, "q1")):
+        if not strips:
+            continue
+        shapes[MET2].insert(db.Box(min(strips) - WIRE_HALF, bus - 250, max(strips) + WIRE_HALF, bus + 250))
+        for name in label_list(names[key]):
+            met2_labels.insert(db.Text(name, db.Trans(min(strips), bus)))
+
+    # Guard ring, tied to the collector rings through li1 straps
+    for box in ring_boxes(guard_x, guard_y, GUARD_WIDTH, gap=ring_gap):
+        shapes[TAP].insert(box)
+    for box in ring_boxes(guard_x, guard_y, GUARD_WIDTH):
+        shapes[LI1].insert(box)
+        shapes[MET1].insert(box)
+    if ring_pplus:
+        for box in ring_boxes(guard_x - 100, guard_y - 100, GUARD_WIDTH + 200):
+            shapes[PPLUS].insert(box)
+    middle = guard_x + GUARD_WIDTH // 2
+    shapes[MCON].insert(db.Box(-middle - 85, -85, -middle + 85, 85))
+    edge = 2 * pitch_x + UNIT_HALF - RING_WIDTH // 2
+    for side in (-1, 1):
+        shapes[LI1].insert(db.Box(min(side * edge, side * middle), -WIRE_HALF,
+                                  max(side * edge, side * middle), WIRE_HALF))
+    for name in label_list(names["vss"]):
+        top.shapes(layout.layer(*MET1_LABEL)).insert(db.Text(name, db.Trans(-middle, 0)))
+
+    if second_top:
+        spare = layout.create_cell("spare")
+        spare.shapes(layout.layer(*MET1)).insert(db.Box(0, 0, 1000, 1000))
+
+    layout.write(str(path))
+    return path
+
+
+def write_without_units(path):
+    """Write a valid GDS that holds metal but no PNP marker."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("no_units")
+    top.shapes(layout.layer(*MET1)).insert(db.Box(0, 0, 6700, 6700))
+    top.shapes(layout.layer(*TAP)).insert(db.Box(0, 0, 400, 6700))
+    layout.write(str(path))
+    return path

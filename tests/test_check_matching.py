@@ -1,0 +1,325 @@
+# ==============================================================================
+# test_check_matching.py  Tests of the PNP array matching check
+# ==============================================================================
+
+import random
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+SCRIPT = ROOT / "layout" / "check_matching.py"
+sys.path.insert(0, str(ROOT / "tests" / "cases"))
+
+import pnp_cases  # noqa: E402  (imports klayout.db, so a missing module fails collection)
+
+
+def run(*arguments):
+    result = subprocess.run(
+        [sys.executable, str(SCRIPT), *map(str, arguments)],
+        capture_output=True, text=True, cwd=ROOT,
+    )
+    assert "Traceback" not in result.stderr, result.stderr
+    return result
+
+
+def verdicts(result):
+    return [line for line in result.stdout.splitlines() if line]
+
+
+def check_one(path, *options):
+    result = run("pnp", *options, path)
+    lines = verdicts(result)
+    assert len(lines) == 1, result.stdout + result.stderr
+    assert lines[0].startswith(f"{path}: ")
+    return result.returncode, lines[0]
+
+
+# ------------------------------------------------------------------------------
+# Passing arrays
+# ------------------------------------------------------------------------------
+
+def test_correct_array_passes(tmp_path):
+    path = pnp_cases.write_pnp_array(tmp_path / "pnp_array.gds")
+    code, line = check_one(path)
+    assert code == 0
+    assert line == f"{path}: PASS 25 units, 8 Q2, dx +0.000 nm, dy +0.000 nm, pitch 6.440 x 6.440 um"
+
+
+@pytest.mark.parametrize("pitch", [(6440, 7000), (7000, 6440)])
+def test_unequal_pitch_passes(tmp_path, pitch):
+    path = pnp_cases.write_pnp_array(tmp_path / "pitch.gds", pitch_x=pitch[0], pitch_y=pitch[1])
+    code, line = check_one(path)
+    assert code == 0, line
+    assert line.endswith(f"pitch {pitch[0] / 1000:.3f} x {pitch[1] / 1000:.3f} um")
+
+
+@pytest.mark.parametrize("pitch", [(6440, 7000), (7000, 6440)])
+def test_unequal_pitch_missing_dummy(tmp_path, pitch):
+    path = pnp_cases.write_pnp_array(tmp_path / "pitch.gds", pitch_x=pitch[0], pitch_y=pitch[1],
+                                     missing=[(2, -1)])
+    code, line = check_one(path)
+    assert code == 1
+    assert line == f"{path}: FAIL no dummy at (2, -1)"
+
+
+def test_second_top_cell_needs_top_option(tmp_path):
+    path = pnp_cases.write_pnp_array(tmp_path / "two_tops.gds", second_top=True)
+    code, line = check_one(path)
+    assert code == 1
+    assert "2 top cells" in line and "--top" in line
+    code, line = check_one(path, "--top", "pnp_array")
+    assert code == 0, line
+
+
+def test_unknown_top_cell_fails(tmp_path):
+    path = pnp_cases.write_pnp_array(tmp_path / "pnp_array.gds")
+    code, line = check_one(path, "--top", "nokit_array")
+    assert code == 1
+    assert line == f"{path}: FAIL no cell named nokit_array"
+
+
+# ------------------------------------------------------------------------------
+# Centroid
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("axis", ["x", "y"])
+@pytest.mark.parametrize("move, offset, passes", [(40, "5.000", True), (45, "5.625", False)])
+def test_centroid_limit(tmp_path, axis, move, offset, passes):
+    shift = (move, 0) if axis == "x" else (0, move)
+    path = pnp_cases.write_pnp_array(tmp_path / "moved.gds", moves={(1, 1): shift})
+    code, line = check_one(path)
+    delta = f"d{axis} +{offset} nm"
+    assert delta in line
+    if passes:
+        assert code == 0, line
+        assert ": PASS " in line
+    else:
+        assert code == 1
+        assert f": FAIL Q2 centroid off Q1 by {offset} nm in {axis} " in line
+
+
+@pytest.mark.parametrize("shift, axis", [((45, 40), "x"), ((40, 45), "y"), ((-45, 40), "x"), ((40, -45), "y")])
+def test_centroid_names_worse_axis(tmp_path, shift, axis):
+    path = pnp_cases.write_pnp_array(tmp_path / "moved.gds", moves={(1, 1): shift})
+    code, line = check_one(path)
+    assert code == 1
+    assert f"FAIL Q2 centroid off Q1 by 5.625 nm in {axis} (" in line
+    assert f"dx {shift[0] / 8:+.3f} nm, dy {shift[1] / 8:+.3f} nm, limit 5.000 nm" in line
+
+
+def test_grid_option_widens_tolerance(tmp_path):
+    path = pnp_cases.write_pnp_array(tmp_path / "moved.gds", moves={(1, 1): (45, 0)})
+    code, line = check_one(path, "--grid", "0.01")
+    assert code == 0, line
+
+
+def test_grid_off_database_grid_fails(tmp_path):
+    path = pnp_cases.write_pnp_array(tmp_path / "pnp_array.gds")
+    code, line = check_one(path, "--grid", "0.0055")
+    assert code == 1
+    assert line.startswith(f"{path}: FAIL grid 0.0055 um is not a whole number of database units")
+
+
+def test_single_q2_fails_on_centroid(tmp_path):
+    path = pnp_cases.write_pnp_array(tmp_path / "single_q2.gds", q2=[(1, 0)])
+    code, line = check_one(path)
+    assert code == 1
+    assert line == (f"{path}: FAIL Q2 centroid off Q1 by 6440.000 nm in x "
+                    "(dx +6440.000 nm, dy +0.000 nm, limit 5.000 nm)")
+
+
+@pytest.mark.parametrize("order", ["pass first", "fail first"])
+def test_files_judged_on_their_own(tmp_path, order):
+    good = pnp_cases.write_pnp_array(tmp_path / "good.gds", moves={(1, 1): (40, 0)})
+    bad = pnp_cases.write_pnp_array(tmp_path / "bad.gds", moves={(-1, -1): (0, 45)})
+    files = [good, bad] if order == "pass first" else [bad, good]
+    result = run("pnp", *files)
+    lines = verdicts(result)
+    assert result.returncode == 1
+    assert len(lines) == 2
+    judged = dict(line.split(": ", 1) for line in lines)
+    assert judged[str(good)].startswith("PASS ")
+    assert judged[str(bad)].startswith("FAIL Q2 centroid off Q1 by 5.625 nm in y ")
+    assert [line.split(": ")[0] for line in lines] == [str(path) for path in files]
+
+
+# ------------------------------------------------------------------------------
+# Unit count
+# ------------------------------------------------------------------------------
+
+def test_two_q1_units_fail(tmp_path):
+    path = pnp_cases.write_pnp_array(tmp_path / "two_q1.gds", q1=[(0, 0), (0, 2)])
+    code, line = check_one(path)
+    assert code == 1
+    assert "FAIL 2 units on e1, expected exactly one" in line
+
+
+def test_missing_q1_label_fails(tmp_path):
+    path = pnp_cases.write_pnp_array(tmp_path / "no_e1.gds", labels={"q1": None})
+    code, line = check_one(path)
+    assert code == 1
+    assert "FAIL 0 units on e1, expected exactly one" in line
+
+
+def test_missing_q2_label_fails(tmp_path):
+    path = pnp_cases.write_pnp_array(tmp_path / "no_e2.gds", labels={"q2": None})
+    code, line = check_one(path)
+    assert code == 1
+    assert line == f"{path}: FAIL no unit on e2"
+
+
+def test_q1_shorted_to_q2_fails(tmp_path):
+    path = pnp_cases.write_pnp_array(tmp_path / "short.gds", labels={"q1": ["e1", "e2"]})
+    code, line = check_one(path)
+    assert code == 1
+    assert "FAIL emitter on both e1 and e2 at (0.000, 0.000) um; 0 units on e1" in line
+
+
+def test_dummies_shorted_to_q2_fail(tmp_path):
+    path = pnp_cases.write_pnp_array(tmp_path / "short.gds", labels={"vss": ["vss", "e2"]})
+    code, line = check_one(path)
+    assert code == 1
+    assert "active unit instead of dummy at (-2, 2)" in line
+
+
+def test_net_options_rename_nets(tmp_path):
+    path = pnp_cases.write_pnp_array(tmp_path / "renamed.gds", labels={"q1": "qa", "q2": "qb"})
+    assert check_one(path)[0] == 1
+    code, line = check_one(path, "--q1-net", "qa", "--q2-net", "qb")
+    assert code == 0, line
+
+
+# ------------------------------------------------------------------------------
+# Dummies
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("position", [(2, 2), (-1, -2), (-2, 0)])
+def test_missing_dummy_fails(tmp_path, position):
+    path = pnp_cases.write_pnp_array(tmp_path / "missing.gds", missing=[position])
+    code, line = check_one(path)
+    assert code == 1
+    assert line == f"{path}: FAIL no dummy at ({position[0]}, {position[1]})"
+
+
+def test_all_missing_dummies_reported(tmp_path):
+    path = pnp_cases.write_pnp_array(tmp_path / "missing.gds", missing=[(2, 2), (-2, -1)])
+    code, line = check_one(path)
+    assert code == 1
+    assert line == f"{path}: FAIL no dummy at (2, 2), (-2, -1)"
+
+
+def test_q2_on_outer_position_fails(tmp_path):
+    q2 = [(-2, 0), (2, 0), (0, 1), (0, -1)]
+    path = pnp_cases.write_pnp_array(tmp_path / "outer_q2.gds", q2=q2)
+    code, line = check_one(path)
+    assert code == 1
+    assert line == f"{path}: FAIL active unit instead of dummy at (-2, 0), (2, 0)"
+
+
+def test_empty_inner_position_fails(tmp_path):
+    q2 = [(-1, 0), (1, 0), (0, 1), (0, -1)]
+    path = pnp_cases.write_pnp_array(tmp_path / "inner.gds", q2=q2, missing=[(1, 1)])
+    code, line = check_one(path)
+    assert code == 1
+    assert line == f"{path}: FAIL no unit at (1, 1)"
+
+
+# ------------------------------------------------------------------------------
+# Guard ring
+# ------------------------------------------------------------------------------
+
+def test_guard_ring_gap_fails(tmp_path):
+    path = pnp_cases.write_pnp_array(tmp_path / "gap.gds", ring_gap=True)
+    code, line = check_one(path)
+    assert code == 1
+    assert line == f"{path}: FAIL guard ring is not one closed ring around every unit"
+
+
+def test_unit_outside_guard_ring_fails(tmp_path):
+    path = pnp_cases.write_pnp_array(tmp_path / "outside.gds", extra=[(4, 0)])
+    code, line = check_one(path)
+    assert code == 1
+    assert line == f"{path}: FAIL guard ring is not one closed ring around every unit"
+
+
+def test_guard_ring_without_pplus_fails(tmp_path):
+    path = pnp_cases.write_pnp_array(tmp_path / "no_pplus.gds", ring_pplus=False)
+    code, line = check_one(path)
+    assert code == 1
+    assert line == f"{path}: FAIL guard ring is not covered by p+ implant (94/20)"
+
+
+def test_every_miss_is_reported(tmp_path):
+    path = pnp_cases.write_pnp_array(tmp_path / "many.gds", moves={(1, 0): (45, 0)},
+                                     missing=[(0, 2)], ring_gap=True)
+    code, line = check_one(path)
+    assert code == 1
+    assert line == (f"{path}: FAIL Q2 centroid off Q1 by 5.625 nm in x "
+                    "(dx +5.625 nm, dy +0.000 nm, limit 5.000 nm); no dummy at (0, 2); "
+                    "guard ring is not one closed ring around every unit")
+
+
+# ------------------------------------------------------------------------------
+# Inputs that cannot be checked
+# ------------------------------------------------------------------------------
+
+def test_missing_file_fails(tmp_path):
+    path = tmp_path / "absent.gds"
+    code, line = check_one(path)
+    assert code == 1
+    assert line == f"{path}: FAIL file not found"
+
+
+def test_text_file_fails(tmp_path):
+    path = tmp_path / "notes.gds"
+    path.write_text("this is a text file, not a layout\n")
+    code, line = check_one(path)
+    assert code == 1
+    assert line.startswith(f"{path}: FAIL cannot read layout")
+
+
+def test_random_bytes_fail(tmp_path):
+    path = tmp_path / "noise.gds"
+    path.write_bytes(random.Random(130).randbytes(4096))
+    code, line = check_one(path)
+    assert code == 1
+    assert line.startswith(f"{path}: FAIL cannot read layout")
+
+
+def test_truncated_gds_fails(tmp_path):
+    whole = pnp_cases.write_pnp_array(tmp_path / "whole.gds")
+    path = tmp_path / "truncated.gds"
+    path.write_bytes(whole.read_bytes()[:1500])
+    code, line = check_one(path)
+    assert code == 1
+    assert f"{path}: FAIL " in line
+
+
+def test_layout_without_units_fails(tmp_path):
+    path = pnp_cases.write_without_units(tmp_path / "no_units.gds")
+    code, line = check_one(path)
+    assert code == 1
+    assert line == f"{path}: FAIL no PNP units (no 82/44 markers)"
+
+
+def test_unreadable_file_does_not_hide_good_one(tmp_path):
+    good = pnp_cases.write_pnp_array(tmp_path / "good.gds")
+    result = run("pnp", tmp_path / "absent.gds", good)
+    assert result.returncode == 1
+    assert verdicts(result)[1].startswith(f"{good}: PASS ")
+
+
+# ------------------------------------------------------------------------------
+# Usage
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("arguments", [["res", "a.gds"], ["pnp"], ["pnp", "--grid", "0", "a.gds"],
+                                       ["pnp", "--grid", "fine", "a.gds"], ["pnp", "--grid", "inf", "a.gds"],
+                                       ["pnp", "--q1-net", "e2", "a.gds"]])
+def test_usage_errors_exit_2(arguments):
+    result = run(*arguments)
+    assert result.returncode == 2
+    assert result.stdout == ""

@@ -1,0 +1,73 @@
+# TAPSOR
+
+TAPSOR sizes bandgap references. It solves the balance of VBE and the PTAT term from the analysis of "The Bandgap Reference: A Circuit for All Seasons" (the amplified ΔVBE circuit of its Figure 5), refines the design over every corner and temperature at once, and proves start-up from the zero-current state. It is proved on `bg_por`, a SKY130 1.8 V bandgap with a power-on reset beside it, for a duty-cycled sensor chip that must be awake within microseconds.
+
+## 1. Set-up and use
+
+The two commands below do all the set-up on a fresh machine. Each makes a Python virtual environment in `.venv`, installs the package with its dependencies from PyPI, and builds into `build/`.
+
+| command | work |
+|---|---|
+| `make run` | the main job on the embedded default specification `specs/bg_por.toml`: renders every netlist and layout, runs the project's own layout checks and then `signoff run signoff/bg_por.toml` |
+| `make test` | the unit tests, then the same build, checks and sign-off, then prints `signoff/pending` |
+
+`.ci/run` calls `make test` and prints the time of each stage.
+
+Every named package was served by PyPI: numpy, scipy, optuna, jinja2 and spicelib at run time, pytest and klayout for the tests, and setuptools to build the package.
+
+## 2. Tools
+
+The flow needs the tools below on `PATH`, and the sky130A PDK under `PDK_ROOT` (default `/opt/pdk`).
+
+| tool | use |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS, extraction and the specification rows |
+| Magic 8.3 | layouts from Tcl, GDS, the emitter resistance extraction |
+| Netgen | LVS, called by `signoff` |
+| KLayout Python module | the matching check (`$PYTHON_EXE`, or the module from PyPI) |
+| ngspice 45 | benches, and the second simulation of the emitter resistance |
+
+A design is signed off only when the last line of `signoff run` reads `SIGNOFF PASS`. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which is not a sign-off.
+
+## 3. Commands
+
+The `tapsor` command has the four subcommands below. A subcommand that is not built yet exits with status 2 and says so.
+
+| command | work | state |
+|---|---|---|
+| `tapsor size specs/bg_por.toml --corners tt,ss,ff,sf,fs --temps -40,27,125 -o build/bg` | analysis, then the study over all corners and temperatures | not built yet |
+| `tapsor check build/bg --mc 40 --seed 7` | characterisation of the sized schematic with mismatch | not built yet |
+| `tapsor layout build/bg` | layouts of the sized design, matching check, sign-off | not built yet |
+| `tapsor views build/bg` | symbol, LEF, Verilog-A model, datasheet | not built yet |
+
+## 4. Make targets
+
+| target | work |
+|---|---|
+| `setup` | the virtual environment |
+| `build` | renders every netlist and layout from source into `build/` and judges nothing |
+| `check` | `layout/check_matching.py` and `layout/emitter_resistance.py` on the built layouts |
+| `signoff` | `signoff run signoff/bg_por.toml -D build=$(BUILD)` |
+| `lock` | copies the locked specification into the project (never called by CI) |
+
+`BUILD=folder` builds and judges another run folder, and `SPEC=file` renders another specification.
+
+## 5. Cells
+
+The cells that exist are listed below. The state of every other part is kept in `signoff/pending`, one row each with its reason.
+
+| cell | schematic | layout | report |
+|---|---|---|---|
+| `pnp_array` | `cells/pnp_array.spice`, written by `tapsor.netlist` | `layout/pnp_array.tcl` | `doc/pnp_array.rst` |
+
+## 6. Repository
+
+| path | contents |
+|---|---|
+| `src/tapsor/` | the package and its templates |
+| `specs/bg_por.toml` | the specification as the user writes it |
+| `cells/` | schematics rendered from the design |
+| `layout/` | Magic Tcl, the matching check and the emitter resistance extraction |
+| `signoff/` | sign-off configuration, the copy of the locked specification table, the pending list |
+| `tests/` | pytest, with case builders in `tests/cases/` and fault patches in `tests/faults/` |
+| `doc/` | cell reports and the design review table |
