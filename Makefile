@@ -3,6 +3,7 @@
 # ==============================================================================
 
 SPEC       ?= specs/bg_por.toml
+DESIGN     ?= designs/bg_por.toml
 BUILD      ?= build
 PDK_ROOT   ?= /opt/pdk
 PYTHON     ?= python3
@@ -19,7 +20,7 @@ RENDER     := PYTHONPATH=$(CURDIR)/src $(VENV_PY) -m tapsor.netlist
 
 export PDK_ROOT
 
-.PHONY: setup build check signoff run test lock clean
+.PHONY: setup build check design signoff run test lock clean
 
 # ------------------------------------------------------------------------------
 # Set-up
@@ -37,12 +38,16 @@ $(VENV)/installed: pyproject.toml
 # ------------------------------------------------------------------------------
 
 build: setup
-	$(RENDER) $(SPEC) $(BUILD)
-	rm -f $(BUILD)/gds/pnp_array.gds
+	$(RENDER) $(DESIGN) $(BUILD)
+	rm -f $(BUILD)/gds/pnp_array.gds $(BUILD)/gds/res_array.gds
 	PNP_ARRAY_PARAMS=$(BUILD)/layout/pnp_array.params.tcl \
 	    $(MAGIC) layout/pnp_array.tcl < /dev/null > $(BUILD)/layout/pnp_array.log 2>&1
 	@test -s $(BUILD)/gds/pnp_array.gds || { tail -20 $(BUILD)/layout/pnp_array.log; \
 	    echo "make build: Magic wrote no pnp_array.gds"; exit 1; }
+	RES_ARRAY_PARAMS=$(BUILD)/layout/res_array.params.tcl \
+	    $(MAGIC) layout/res_array.tcl < /dev/null > $(BUILD)/layout/res_array.log 2>&1
+	@test -s $(BUILD)/gds/res_array.gds || { tail -20 $(BUILD)/layout/res_array.log; \
+	    echo "make build: Magic wrote no res_array.gds"; exit 1; }
 
 # ------------------------------------------------------------------------------
 # Own checks of the built layout
@@ -50,8 +55,16 @@ build: setup
 
 check:
 	$(KLAYOUT_PY) layout/check_matching.py pnp $(BUILD)/gds/pnp_array.gds
+	$(KLAYOUT_PY) layout/check_matching.py res --design $(DESIGN) $(BUILD)/gds/res_array.gds
 	$(KLAYOUT_PY) layout/emitter_resistance.py $(BUILD)/gds/pnp_array.gds \
 	    --work $(BUILD)/extract/pnp_array --cross-check
+
+# ------------------------------------------------------------------------------
+# Sizing from the analysis, which rewrites the committed design
+# ------------------------------------------------------------------------------
+
+design: setup
+	PYTHONPATH=$(CURDIR)/src $(VENV_PY) -m tapsor.design --spec $(SPEC) -o $(DESIGN)
 
 # ------------------------------------------------------------------------------
 # Sign-off

@@ -62,19 +62,19 @@ The findings of the design review of the TAPSOR architecture are tracked below. 
      - ``--corners ss`` with the PDK's ``.lib ss`` gives res_high_po 325 ohm/sq, sign-off's ss gives 370 ohm/sq.
      - medium
      - Corners come from the specification table, headers from the continuous parameter files.
-     - Not built yet. Step 2 adds the header test and the errors for ``ss2`` and an unknown kit name.
+     - ``tests/test_simulate.py::test_header_sheet_value_is_the_kit_one`` (the tool's ss header gives res_high_po 370 ohm/sq and its ff header 277 ohm/sq, the values of the kit's res-high and res-low parameter files) and ``tests/test_spec.py`` (corners read from the specification table, a specification that redefines a corner refused, ``ss2`` and ``nokit`` refused with exit status 1).
    * - R8
      - The offset reaches VREF with a gain of 14 to 15, not 10.
      - ``vref_spread`` with 0.5 mV offset sigma: 3 sigma over mean of 1.97 % to 2.05 %.
      - high
      - Gain 1/((1 - f) β) in the budget, offset sigma of 0.36 mV or less.
-     - Not built yet. Step 2 adds the offset gain test against ngspice with 1 mV injected, and step 4 ``tapsor check --mc 40``.
+     - ``tests/test_prediction.py::test_offset_gain_against_ngspice`` (1 mV at the amplifier input of an ideal-amplifier core at tt and 27 C moves VREF by 14.40 mV against a predicted 14.38 at f = 0.174) and ``tests/test_theory.py::test_offset_gain_matches_the_large_signal_solve``. ``tapsor check --mc 40`` comes with step 4.
    * - R9
      - R2/R3 solved with the slope of VBE2 is 9 % low.
      - R2/R3 = 9.0 gives 129 to 132 ppm/K, against 21 to 23 ppm/K near 9.875.
      - medium
      - Solve with VBE1.
-     - Not built yet. Step 2 adds the prediction test on unequal corners.
+     - ``tests/test_prediction.py::test_ratio_and_tc_sign_against_ngspice`` at ss (res high) and ff (res low): the ratio solved with VBE1 lies within 0.11 % and 0.34 % of the ngspice ratio of least box TC, and the sign of the TC slope at 3 % above and below matches. The figures are in ``doc/core_sizing.rst``.
    * - R10
      - The loop probe cannot be placed in a flat extracted netlist.
      - ``loop`` on the extracted ``bandgap``: the driver drain and ``vref`` are one net.
@@ -92,7 +92,7 @@ The findings of the design review of the TAPSOR architecture are tracked below. 
      - The ideal-amplifier core converges to about 0.52 V at -40 C from node sets alone.
      - medium
      - Every DC bench starts from a started reference and fails outside 1.0 V to 1.4 V.
-     - Not built yet. Steps 2 and 3 add the started-reference benches and a dead-point case for each guard.
+     - The ideal-amplifier test core (``tests/cases/ideal_core.py``) starts every temperature from a running reference and refuses VREF outside 1.0 V to 1.4 V, and ``tests/test_prediction.py::test_core_started_low_is_refused`` feeds it a core started at 0.3 V, which must fail. The guards of the tc, dc, line and current benches, each with a dead-point case, come with step 3.
 
 2. Cases of the second review
 -----------------------------

@@ -6,6 +6,7 @@ import argparse
 import math
 import os
 import sys
+import tomllib
 from fractions import Fraction
 
 try:
@@ -20,6 +21,11 @@ except ImportError:
 
 PNP_MARKER = (82, 44)
 TAP        = (65, 44)
+POLY       = (66, 20)
+POLY_RES   = (66, 13)
+LICON      = (66, 44)
+RPM        = (86, 20)
+URPM       = (79, 20)
 PPLUS      = (94, 20)
 LI1        = (67, 20)
 LI1_LABEL  = (67, 5)
@@ -31,8 +37,23 @@ VIA1       = (68, 44)
 MET2       = (69, 20)
 MET2_LABEL = (69, 5)
 MET2_PIN   = (69, 16)
+VIA2       = (69, 44)
+MET3       = (70, 20)
+MET3_LABEL = (70, 5)
+MET3_PIN   = (70, 16)
 
 DEFAULT_GRID_UM = 0.005
+
+# Resistors of res_array as (name, from port, to port)
+RESISTORS = (
+    ("R1a", "vref", "tap1"),
+    ("R1b", "tap1", "e1"),
+    ("R2a", "vref", "tap2"),
+    ("R2b", "tap2", "y"),
+    ("R3",  "y",    "e2"),
+)
+PORTS = ("vref", "tap1", "e1", "tap2", "y", "e2")
+VSS   = "vss"
 
 
 class CheckError(Exception):
@@ -121,66 +142,102 @@ def grid_in_dbu(grid_um, dbu):
 # Connectivity
 # ------------------------------------------------------------------------------
 
-class Nets:
-    """Flat connectivity over li1, mcon, met1, via1 and met2 with label names."""
+PNP_STACK = (
+    ("li1",      LI1),
+    ("mcon",     MCON),
+    ("met1",     MET1),
+    ("met1_pin", MET1_PIN),
+    ("via1",     VIA1),
+    ("met2",     MET2),
+    ("met2_pin", MET2_PIN),
+)
+PNP_JOINTS = (
+    ("li1",  "mcon"),
+    ("mcon", "met1"),
+    ("met1", "met1_pin"),
+    ("met1", "via1"),
+    ("via1", "met2"),
+    ("met2", "met2_pin"),
+)
+PNP_LABELS = (
+    (LI1_LABEL,  ("li1",)),
+    (MET1_LABEL, ("met1", "met1_pin")),
+    (MET1_PIN,   ("met1", "met1_pin")),
+    (MET2_LABEL, ("met2", "met2_pin")),
+    (MET2_PIN,   ("met2", "met2_pin")),
+)
 
-    def __init__(self, layout, top):
+# The resistor body is cut out of the poly, so the two heads of a unit
+# come out as two conductors.
+RES_CUTS = (("heads", POLY, POLY_RES),)
+RES_STACK = PNP_STACK + (
+    ("tap",      TAP),
+    ("licon",    LICON),
+    ("via2",     VIA2),
+    ("met3",     MET3),
+    ("met3_pin", MET3_PIN),
+)
+RES_JOINTS = PNP_JOINTS + (
+    ("heads", "licon"),
+    ("tap",   "licon"),
+    ("licon", "li1"),
+    ("met2",  "via2"),
+    ("via2",  "met3"),
+    ("met3",  "met3_pin"),
+)
+RES_LABELS = PNP_LABELS + (
+    (MET3_LABEL, ("met3", "met3_pin")),
+    (MET3_PIN,   ("met3", "met3_pin")),
+)
+
+
+class Nets:
+    """Flat connectivity of one layer stack with label names."""
+
+    def __init__(self, layout, top, stack=PNP_STACK, joints=PNP_JOINTS, labels=PNP_LABELS, cuts=()):
         self.extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
         self.extractor.threads = 1
 
         make = self.extractor.make_layer
-        self.li1      = make(layer_index(layout, LI1), "li1")
-        self.mcon     = make(layer_index(layout, MCON), "mcon")
-        self.met1     = make(layer_index(layout, MET1), "met1")
-        self.met1_pin = make(layer_index(layout, MET1_PIN), "met1_pin")
-        self.via1     = make(layer_index(layout, VIA1), "via1")
-        self.met2     = make(layer_index(layout, MET2), "met2")
-        self.met2_pin = make(layer_index(layout, MET2_PIN), "met2_pin")
+        self.layers = {name: make(layer_index(layout, gds), name) for name, gds in stack}
+        for name, base, hole in cuts:
+            region = make(layer_index(layout, base), name + "_base") - make(layer_index(layout, hole), name + "_hole")
+            self.extractor.register(region, name)
+            self.layers[name] = region
 
         connect = self.extractor.connect
-        for layer in (self.li1, self.mcon, self.met1, self.met1_pin, self.via1, self.met2, self.met2_pin):
+        for layer in self.layers.values():
             connect(layer)
-        connect(self.li1, self.mcon)
-        connect(self.mcon, self.met1)
-        connect(self.met1, self.met1_pin)
-        connect(self.met1, self.via1)
-        connect(self.via1, self.met2)
-        connect(self.met2, self.met2_pin)
+        for lower, upper in joints:
+            connect(self.layers[lower], self.layers[upper])
         self.extractor.extract_netlist()
 
         # Every label of a net is kept, not one name chosen by the extractor,
         # because the kit's unit cell carries its own Emitter, Base and
         # Collector labels on the same nets as e1, e2 and vss.
         self.names = {}
-        label_layers = (
-            (LI1_LABEL, (self.li1,)),
-            (MET1_LABEL, (self.met1, self.met1_pin)),
-            (MET1_PIN, (self.met1, self.met1_pin)),
-            (MET2_LABEL, (self.met2, self.met2_pin)),
-            (MET2_PIN, (self.met2, self.met2_pin)),
-        )
-        for gds, conductors in label_layers:
+        for gds, conductors in labels:
             for string, point in flat_texts(layout, top, gds):
                 net = self.probe(conductors, point)
                 if net is not None:
                     self.names.setdefault(net, set()).add(string)
 
     def probe(self, conductors, point):
-        for layer in conductors:
-            net = self.extractor.probe_net(layer, point)
+        for name in conductors:
+            net = self.extractor.probe_net(self.layers[name], point)
             if net is not None:
                 return net.cluster_id
         return None
 
     def emitter_names(self, point):
-        net = self.probe((self.met1, self.met1_pin, self.li1), point)
+        net = self.probe(("met1", "met1_pin", "li1"), point)
         if net is None:
             return None
         return self.names.get(net, set())
 
 
 # ------------------------------------------------------------------------------
-# PNP array
+# Shared geometry
 # ------------------------------------------------------------------------------
 
 class Unit:
@@ -196,6 +253,74 @@ class Unit:
     def centre(self):
         return db.Point(self.x2 // 2, self.y2 // 2)
 
+
+class Offset:
+    """Centroid of units against a reference centre, exact in doubled dbu."""
+
+    def __init__(self, units, reference_x2, reference_y2, grid):
+        self.count = len(units)
+        self.x2 = sum(unit.x2 for unit in units) - self.count * reference_x2
+        self.y2 = sum(unit.y2 for unit in units) - self.count * reference_y2
+        self.limit2 = 2 * self.count * grid
+
+    @property
+    def passes(self):
+        return abs(self.x2) <= self.limit2 and abs(self.y2) <= self.limit2
+
+    @property
+    def size(self):
+        return Fraction(max(abs(self.x2), abs(self.y2)), 2 * self.count)
+
+    def dx_nm(self, nm_per_dbu):
+        return float(Fraction(self.x2, 2 * self.count)) * nm_per_dbu
+
+    def dy_nm(self, nm_per_dbu):
+        return float(Fraction(self.y2, 2 * self.count)) * nm_per_dbu
+
+    def describe(self, subject, nm_per_dbu, grid):
+        dx_nm = self.dx_nm(nm_per_dbu)
+        dy_nm = self.dy_nm(nm_per_dbu)
+        if abs(self.x2) > abs(self.y2):
+            axis, worst = "x", dx_nm
+        elif abs(self.y2) > abs(self.x2):
+            axis, worst = "y", dy_nm
+        else:
+            axis, worst = "x and y", dx_nm
+        return (f"{subject} by {abs(worst):.3f} nm in {axis} "
+                f"(dx {dx_nm:+.3f} nm, dy {dy_nm:+.3f} nm, limit {grid * nm_per_dbu:.3f} nm)")
+
+
+def find_guard_ring(layout, top, units):
+    markers = db.Region()
+    for unit in units:
+        markers.insert(unit.box)
+    taps = flat_region(layout, top, TAP).merged()
+    pplus = flat_region(layout, top, PPLUS)
+
+    rings = []
+    for polygon in taps.not_interacting(markers).each():
+        for hole in range(polygon.holes()):
+            inside = db.Region(db.Polygon(list(polygon.each_point_hole(hole))))
+            if markers.not_inside(inside).is_empty():
+                rings.append(polygon)
+                break
+
+    if not rings:
+        return None, "guard ring is not one closed ring around every unit"
+    for ring in rings:
+        if (db.Region(ring) - pplus).is_empty():
+            return ring, None
+    return None, f"guard ring is not covered by p+ implant ({PPLUS[0]}/{PPLUS[1]})"
+
+
+def check_guard_ring(layout, top, units):
+    ring, miss = find_guard_ring(layout, top, units)
+    return [miss] if miss else []
+
+
+# ------------------------------------------------------------------------------
+# PNP array
+# ------------------------------------------------------------------------------
 
 def infer_pitch(coordinates, threshold):
     # Coordinates are doubled, so a threshold of one marker size groups
@@ -256,23 +381,11 @@ def check_pnp(layout, top, options):
     dx_nm = dy_nm = None
     if len(q1_units) == 1 and q2_units:
         q1 = q1_units[0]
-        count = len(q2_units)
-        offset_x2 = sum(unit.x2 for unit in q2_units) - count * q1.x2
-        offset_y2 = sum(unit.y2 for unit in q2_units) - count * q1.y2
-        limit_x2 = 2 * count * grid
-        dx_nm = float(Fraction(offset_x2, 2 * count)) * nm_per_dbu
-        dy_nm = float(Fraction(offset_y2, 2 * count)) * nm_per_dbu
-        if abs(offset_x2) > limit_x2 or abs(offset_y2) > limit_x2:
-            if abs(offset_x2) > abs(offset_y2):
-                axis, worst = "x", dx_nm
-            elif abs(offset_y2) > abs(offset_x2):
-                axis, worst = "y", dy_nm
-            else:
-                axis, worst = "x and y", dx_nm
-            misses.append(
-                f"Q2 centroid off Q1 by {abs(worst):.3f} nm in {axis} "
-                f"(dx {dx_nm:+.3f} nm, dy {dy_nm:+.3f} nm, limit {grid * nm_per_dbu:.3f} nm)"
-            )
+        offset = Offset(q2_units, q1.x2, q1.y2, grid)
+        dx_nm = offset.dx_nm(nm_per_dbu)
+        dy_nm = offset.dy_nm(nm_per_dbu)
+        if not offset.passes:
+            misses.append(offset.describe("Q2 centroid off Q1", nm_per_dbu, grid))
 
     # Dummies
     size = min(min(unit.box.width(), unit.box.height()) for unit in units)
@@ -327,26 +440,287 @@ def check_surround(q1, units, pitch_x2, pitch_y2):
     return misses
 
 
-def check_guard_ring(layout, top, units):
-    markers = db.Region()
+# ------------------------------------------------------------------------------
+# Resistor array
+# ------------------------------------------------------------------------------
+
+LISTED_POINTS = 4
+
+
+def plural(count, noun):
+    return f"{count} {noun}" if count == 1 else f"{count} {noun}s"
+
+
+def um(value, dbu):
+    return f"{value * dbu:.3f}"
+
+
+def where(units, dbu):
+    points = [f"({um(unit.x2, dbu / 2)}, {um(unit.y2, dbu / 2)})" for unit in units[:LISTED_POINTS]]
+    text = "at " + ", ".join(points) + " um"
+    if len(units) > LISTED_POINTS:
+        text += f" and {len(units) - LISTED_POINTS} more"
+    return text
+
+
+def head_points(box):
+    middle_x = (box.left + box.right) // 2
+    middle_y = (box.bottom + box.top) // 2
+    if box.height() >= box.width():
+        return db.Point(middle_x, box.top + 1), db.Point(middle_x, box.bottom - 1)
+    return db.Point(box.right + 1, middle_y), db.Point(box.left - 1, middle_y)
+
+
+def node_name(node):
+    return "/".join(node) if isinstance(node, tuple) else "an unlabelled net"
+
+
+class Chain:
+    def __init__(self, start, units, end, ending):
+        self.start = start
+        self.units = units
+        self.end = end
+        self.ending = ending
+
+
+def trace_chains(adjacency):
+    """Walk from every labelled net through unlabelled nets of two units."""
+    visited = set()
+    chains = []
+    starts = sorted(node for node in adjacency if isinstance(node, tuple))
+    for start in starts:
+        for first in adjacency[start]:
+            if id(first) in visited:
+                continue
+            path = [first]
+            visited.add(id(first))
+            current = other_end(first, start)
+            ending = None
+            while not isinstance(current, tuple):
+                links = adjacency[current]
+                if len(links) != 2:
+                    ending = "branches" if len(links) > 2 else "ends open"
+                    break
+                following = links[1] if links[0] is path[-1] else links[0]
+                if id(following) in visited:
+                    ending = "closes a loop"
+                    break
+                path.append(following)
+                visited.add(id(following))
+                current = other_end(following, current)
+            chains.append(Chain(start, path, current, ending))
+    return chains, visited
+
+
+def other_end(unit, node):
+    return unit.ends[1] if unit.ends[0] == node else unit.ends[0]
+
+
+def check_unit_kind(layout, top, units, dbu):
+    misses = []
+
+    sizes = {}
     for unit in units:
-        markers.insert(unit.box)
-    taps = flat_region(layout, top, TAP).merged()
-    pplus = flat_region(layout, top, PPLUS)
+        sizes.setdefault((unit.box.width(), unit.box.height()), []).append(unit)
+    if len(sizes) > 1:
+        listed = sorted(sizes.items(), key=lambda item: -len(item[1]))
+        misses.append("units differ in size: " + ", ".join(
+            f"{um(width, dbu)} x {um(height, dbu)} um ({len(group)})" for (width, height), group in listed))
 
-    rings = []
-    for polygon in taps.not_interacting(markers).each():
-        for hole in range(polygon.holes()):
-            inside = db.Region(db.Polygon(list(polygon.each_point_hole(hole))))
-            if markers.not_inside(inside).is_empty():
-                rings.append(polygon)
+    rpm = flat_region(layout, top, RPM)
+    urpm = flat_region(layout, top, URPM)
+    outside = [unit for unit in units if not (db.Region(unit.box) - rpm).is_empty()]
+    if outside:
+        misses.append(f"{plural(len(outside), 'unit')} not inside rpm ({RPM[0]}/{RPM[1]}) {where(outside, dbu)}")
+    marked = [unit for unit in units if not (db.Region(unit.box) & urpm).is_empty()]
+    if marked:
+        misses.append(f"{plural(len(marked), 'unit')} under urpm ({URPM[0]}/{URPM[1]}) {where(marked, dbu)}")
+    return misses
+
+
+def check_port_labels(nets):
+    misses = []
+    for name in PORTS + (VSS,):
+        carriers = [net for net, names in nets.names.items() if name in names]
+        if not carriers:
+            misses.append(f"no label {name}" if name == VSS else f"port {name} missing (no label)")
+        elif len(carriers) > 1:
+            misses.append(f"{name} is on {len(carriers)} unconnected nets")
+    shorts = set()
+    for names in nets.names.values():
+        known = sorted(names & set(PORTS + (VSS,)))
+        if len(known) > 1:
+            shorts.add(" and ".join(known))
+    misses.extend(f"{pair} shorted" for pair in sorted(shorts))
+    return misses
+
+
+def check_rows(units, dbu):
+    # Centres are doubled, so a threshold of one body length groups centres
+    # closer than half a unit into one row.
+    threshold = min(unit.box.height() for unit in units)
+    ordered = sorted(units, key=lambda unit: -unit.y2)
+    rows = [[ordered[0]]]
+    for unit in ordered[1:]:
+        if rows[-1][-1].y2 - unit.y2 > threshold:
+            rows.append([])
+        rows[-1].append(unit)
+
+    ends = []
+    for row in rows:
+        row.sort(key=lambda unit: unit.x2)
+        y = sum(unit.y2 for unit in row) / (2 * len(row))
+        for side, unit in (("left", row[0]), ("right", row[-1])):
+            if unit.role != "dummy":
+                ends.append(f"y {um(y, dbu)} um {side} ({unit.role or 'active'})")
+            if len(row) == 1:
                 break
+    misses = ["row end not a dummy: " + ", ".join(ends)] if ends else []
+    return rows, misses
 
-    if not rings:
-        return ["guard ring is not one closed ring around every unit"]
-    if not any((db.Region(ring) - pplus).is_empty() for ring in rings):
-        return [f"guard ring is not covered by p+ implant ({PPLUS[0]}/{PPLUS[1]})"]
-    return []
+
+def check_res(layout, top, options):
+    dbu = layout.dbu
+    nm_per_dbu = dbu * 1000.0
+    grid = grid_in_dbu(options.grid, dbu)
+    misses = []
+
+    # Units
+    bodies = flat_region(layout, top, POLY_RES).merged()
+    units = [Unit(polygon.bbox()) for polygon in bodies.each()]
+    if not units:
+        raise CheckError(f"no resistor units (no {POLY_RES[0]}/{POLY_RES[1]} bodies)")
+    units.sort(key=lambda unit: (-unit.y2, unit.x2))
+    misses.extend(check_unit_kind(layout, top, units, dbu))
+
+    # Terminals
+    nets = Nets(layout, top, RES_STACK, RES_JOINTS, RES_LABELS, RES_CUTS)
+    misses.extend(check_port_labels(nets))
+    known = set(PORTS + (VSS,))
+
+    def node_of(net):
+        names = sorted(nets.names.get(net, set()) & known)
+        return tuple(names) if names else net
+
+    headless = []
+    shorted = []
+    adjacency = {}
+    for unit in units:
+        terminals = [nets.probe(("heads",), point) for point in head_points(unit.box)]
+        unit.role = None
+        if None in terminals:
+            unit.role = "open"
+            headless.append(unit)
+            continue
+        unit.ends = tuple(node_of(net) for net in terminals)
+        if unit.ends == ((VSS,), (VSS,)):
+            unit.role = "dummy"
+        elif unit.ends[0] == unit.ends[1]:
+            unit.role = "shorted"
+            shorted.append(unit)
+        else:
+            for node in unit.ends:
+                adjacency.setdefault(node, []).append(unit)
+    if headless:
+        misses.append(f"{plural(len(headless), 'unit')} without a poly head at each end {where(headless, dbu)}")
+    if shorted:
+        misses.append(f"{plural(len(shorted), 'unit')} with both heads on one net {where(shorted, dbu)}")
+
+    # Chains
+    chains, visited = trace_chains(adjacency)
+    labelled = set().union(*nets.names.values())
+    members = {}
+    claimed = set()
+    for name, start, end in RESISTORS:
+        found = [chain for chain in chains
+                 if chain.ending is None and {chain.start, chain.end} == {(start,), (end,)}]
+        if len(found) == 1:
+            members[name] = found[0].units
+            claimed.add(id(found[0]))
+            for unit in found[0].units:
+                unit.role = name
+        elif len(found) > 1:
+            claimed.update(id(chain) for chain in found)
+            misses.append(f"{name} has {len(found)} parallel chains between {start} and {end}")
+        elif labelled >= {start, end}:
+            misses.append(f"{name} has no chain from {start} to {end}")
+    for chain in chains:
+        if id(chain) in claimed:
+            continue
+        start = node_name(chain.start)
+        count = len(chain.units)
+        if chain.ending is None:
+            misses.append(f"chain of {plural(count, 'unit')} from {start} to {node_name(chain.end)} "
+                          "is no resistor of the array")
+        else:
+            last = chain.units[-1]
+            misses.append(f"chain from {start} {chain.ending} after {plural(count, 'unit')}, "
+                          f"{where([last], dbu)}")
+    loose = [unit for unit in units if unit.role is None and id(unit) not in visited]
+    if loose:
+        misses.append(f"{plural(len(loose), 'active unit')} on no chain {where(loose, dbu)}")
+
+    # Unit counts
+    if options.counts is not None:
+        wrong = [f"{name} {len(members[name])} (design {options.counts[name]})"
+                 for name, _, _ in RESISTORS
+                 if name in members and len(members[name]) != options.counts[name]]
+        if wrong:
+            misses.append("unit count off the design: " + ", ".join(wrong))
+
+    # Centroid
+    left = min(unit.box.left for unit in units)
+    right = max(unit.box.right for unit in units)
+    bottom = min(unit.box.bottom for unit in units)
+    upper = max(unit.box.top for unit in units)
+    offsets = {name: Offset(members[name], left + right, bottom + upper, grid)
+               for name, _, _ in RESISTORS if name in members}
+    failing = [name for name, offset in offsets.items() if not offset.passes]
+    if failing:
+        worst = max(failing, key=lambda name: offsets[name].size)
+        text = offsets[worst].describe(f"{worst} centroid off the array centre", nm_per_dbu, grid)
+        others = [f"{name} (dx {offsets[name].dx_nm(nm_per_dbu):+.3f} nm, "
+                  f"dy {offsets[name].dy_nm(nm_per_dbu):+.3f} nm)"
+                  for name in failing if name != worst]
+        if others:
+            text += ", also " + ", ".join(others)
+        misses.append(text)
+
+    # Rows
+    rows, row_misses = check_rows(units, dbu)
+    misses.extend(row_misses)
+
+    # Guard ring
+    ring, miss = find_guard_ring(layout, top, units)
+    if miss:
+        misses.append(miss)
+    elif not ring_on_vss(layout, top, nets, ring):
+        misses.append(f"guard ring is not tied to {VSS}")
+
+    if misses:
+        return False, "; ".join(misses)
+
+    dummies = sum(unit.role == "dummy" for unit in units)
+    counts = ", ".join(f"{name} {len(members[name])}" for name, _, _ in RESISTORS)
+    judged = (f"counts match {options.design}" if options.counts is not None
+              else "counts not judged (no --design)")
+    worst = max(offsets, key=lambda name: offsets[name].size)
+    width, height = units[0].box.width(), units[0].box.height()
+    return True, (
+        f"{len(units)} units in {len(rows)} rows, {dummies} dummies, {counts}, {judged}, "
+        f"worst centroid {worst} dx {offsets[worst].dx_nm(nm_per_dbu):+.3f} nm, "
+        f"dy {offsets[worst].dy_nm(nm_per_dbu):+.3f} nm, unit {um(width, dbu)} x {um(height, dbu)} um"
+    )
+
+
+def ring_on_vss(layout, top, nets, ring):
+    contacts = flat_region(layout, top, LICON) & db.Region(ring)
+    for polygon in contacts.each():
+        box = polygon.bbox()
+        net = nets.probe(("tap",), box.center())
+        if net is not None and VSS in nets.names.get(net, set()):
+            return True
+    return False
 
 
 # ------------------------------------------------------------------------------
@@ -355,7 +729,34 @@ def check_guard_ring(layout, top, units):
 
 KINDS = {
     "pnp": check_pnp,
+    "res": check_res,
 }
+
+
+def read_design(path):
+    """Unit counts of the resistors from [core] a, b and tap_units."""
+    try:
+        with open(path, "rb") as handle:
+            core = tomllib.load(handle)["core"]
+    except OSError as error:
+        raise ValueError(f"cannot read ({error.strerror or first_line(error)})")
+    except tomllib.TOMLDecodeError as error:
+        raise ValueError(f"not TOML ({first_line(error)})")
+    except (KeyError, TypeError):
+        core = None
+    if not isinstance(core, dict):
+        raise ValueError("has no [core] table")
+
+    values = {}
+    for key in ("a", "b", "tap_units"):
+        value = core.get(key)
+        if isinstance(value, bool) or not isinstance(value, int) or value <= 0:
+            raise ValueError(f"[core] {key} must be a positive whole number, not {value!r}")
+        values[key] = value
+    a, b, tap = values["a"], values["b"], values["tap_units"]
+    if b <= tap:
+        raise ValueError(f"[core] b ({b}) must exceed tap_units ({tap})")
+    return {"R1a": b - tap, "R1b": tap, "R2a": b - tap, "R2b": tap, "R3": a}
 
 
 def parse_arguments(argv):
@@ -370,11 +771,21 @@ def parse_arguments(argv):
     parser.add_argument("--q2-net", default="e2", help="emitter net of the Q2 units (default: e2)")
     parser.add_argument("--grid", type=float, default=DEFAULT_GRID_UM,
                         help="centroid tolerance in um (default: 0.005)")
+    parser.add_argument("--design", default=None, metavar="TOML",
+                        help="sized design whose [core] a, b and tap_units set the resistor unit counts (res only)")
     options = parser.parse_args(argv)
     if not (math.isfinite(options.grid) and options.grid > 0):
         parser.error("--grid must be a positive number")
     if options.q1_net == options.q2_net:
         parser.error("--q1-net and --q2-net must differ")
+    options.counts = None
+    if options.design is not None:
+        if options.kind != "res":
+            parser.error("--design applies to the res kind only")
+        try:
+            options.counts = read_design(options.design)
+        except ValueError as error:
+            parser.error(f"--design {options.design} {error}")
     return options
 
 
@@ -402,7 +813,7 @@ def klayout_arguments(variables):
     # Under "klayout -zz -r" the options arrive as -rd variables instead of
     # sys.argv, for example -rd kind=pnp -rd files="a.gds b.gds".
     argv = [variables["kind"]] + str(variables.get("files", "")).split()
-    for name in ("top", "q1_net", "q2_net", "grid"):
+    for name in ("top", "q1_net", "q2_net", "grid", "design"):
         if name in variables:
             argv += ["--" + name.replace("_", "-"), str(variables[name])]
     return argv

@@ -26,18 +26,7 @@ set guard_width  0.70
 # first ones and the rest become dummies.
 set q2_order {{-1 1} {1 -1} {1 1} {-1 -1} {0 1} {0 -1} {-1 0} {1 0}}
 
-proc rect {layer x0 y0 x1 y1} {
-    box ${x0}um ${y0}um ${x1}um ${y1}um
-    paint $layer
-}
-
-proc label_port {name layer x0 y0 x1 y1 index} {
-    rect $layer $x0 $y0 $x1 $y1
-    label $name FreeSans 0.4um 0 0 0 c $layer
-    port make $index
-    port use signal
-    port class inout
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 # ------------------------------------------------------------------------------
 # Units

@@ -1,11 +1,15 @@
 # ==============================================================================
-# test_build.py  make build renders and judges nothing
+# test_build.py  make build renders and draws, and judges nothing
 # ==============================================================================
 
 import os
+import re
 import shutil
 import subprocess
 from pathlib import Path
+
+import klayout.db as db
+import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 JUDGES = ("signoff", "klayout", "check_matching", "emitter_resistance")
@@ -18,6 +22,14 @@ exit 1
 
 def copy_project(target):
     shutil.copytree(ROOT, target, ignore=shutil.ignore_patterns("build", ".venv", ".git", "__pycache__", ".pytest_cache"))
+
+
+# The shared environment is marked up to date, because a copy whose
+# pyproject.toml is newer would otherwise reinstall it from the copy.
+def make_build(project, *arguments, env=None):
+    venv = ROOT / ".venv"
+    command = ["make", "build", f"VENV={venv}", "-o", str(venv / "installed"), *arguments]
+    return subprocess.run(command, cwd=project, env=env, capture_output=True, text=True)
 
 
 def test_dry_run_names_no_judge():
@@ -39,11 +51,69 @@ def test_build_calls_no_judge(tmp_path):
         stub.chmod(0o755)
 
     env = dict(os.environ, PATH=f"{stubs}:{os.environ['PATH']}", PYTHON_EXE=str(stubs / "python_exe"))
-    result = subprocess.run(
-        ["make", "build", "VENV=" + str(ROOT / ".venv"), "KLAYOUT_PY=" + str(stubs / "python_exe")],
-        cwd=project, env=env, capture_output=True, text=True,
-    )
+    result = make_build(project, "KLAYOUT_PY=" + str(stubs / "python_exe"), env=env)
     assert result.returncode == 0, result.stdout + result.stderr
     assert not log.exists(), log.read_text()
-    assert (project / "build" / "gds" / "pnp_array.gds").stat().st_size > 0
-    assert (project / "build" / "cells" / "pnp_array.spice").read_text() == (ROOT / "cells" / "pnp_array.spice").read_text()
+    for cell in ("pnp_array", "res_array"):
+        assert (project / "build" / "gds" / f"{cell}.gds").stat().st_size > 0
+        assert (project / "build" / "cells" / f"{cell}.spice").read_text() == (ROOT / "cells" / f"{cell}.spice").read_text()
+
+
+# ------------------------------------------------------------------------------
+# Resistor array layouts of other designs
+# ------------------------------------------------------------------------------
+
+def write_design(path, a, b, tap_units, width, length):
+    device = "sky130_fd_pr__res_high_po_" + f"{width:.2f}".replace(".", "p")
+    path.write_text(
+        f'n = 8\n[core]\na = {a}\nb = {b}\ntap_units = {tap_units}\n'
+        f'[resistor]\ndevice = "{device}"\nwidth_um = {width}\nlength_um = {length}\n'
+    )
+    return path
+
+
+def gds_contents(path):
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+    labels = set()
+    for layer in layout.layer_indexes():
+        for shape in top.shapes(layer).each(db.Shapes.STexts):
+            labels.add(shape.text.string)
+    return labels, sum(1 for _ in top.each_inst())
+
+
+# Three rows end on the right, and the narrowest unit has the tightest stubs.
+@pytest.mark.parametrize("a, b, tap_units, width, length", [
+    (2, 42, 10, 2.85, 16.0),
+    (12, 60, 30, 0.35, 20.0),
+])
+def test_other_designs_draw_every_port(tmp_path, a, b, tap_units, width, length):
+    project = tmp_path / "project"
+    copy_project(project)
+    design = write_design(tmp_path / "design.toml", a, b, tap_units, width, length)
+    result = make_build(project, f"DESIGN={design}")
+    assert result.returncode == 0, result.stdout + result.stderr
+
+    labels, instances = gds_contents(project / "build" / "gds" / "res_array.gds")
+    assert {"vref", "tap1", "e1", "tap2", "y", "e2", "vss"} <= labels
+    pattern = (project / "build" / "layout" / "res_array.params.tcl").read_text().split("set pattern {")[1]
+    assert instances == len(re.findall(r"\b(?:D|R1a|R1b|R2a|R2b|R3)\b", pattern))
+
+
+def test_build_fails_without_resistor_gds(tmp_path):
+    project = tmp_path / "project"
+    copy_project(project)
+    (project / "layout" / "res_array.tcl").write_text("quit -noprompt\n")
+    result = make_build(project)
+    assert result.returncode != 0
+    assert "Magic wrote no res_array.gds" in result.stdout + result.stderr
+
+
+def test_build_fails_on_a_bad_design(tmp_path):
+    project = tmp_path / "project"
+    copy_project(project)
+    design = write_design(tmp_path / "design.toml", 13, 138, 34, 2.85, 16.0)
+    result = make_build(project, f"DESIGN={design}")
+    assert result.returncode != 0
+    assert "odd" in result.stderr

@@ -29,8 +29,8 @@ def verdicts(result):
     return [line for line in result.stdout.splitlines() if line]
 
 
-def check_one(path, *options):
-    result = run("pnp", *options, path)
+def check_one(path, *options, kind="pnp"):
+    result = run(kind, *options, path)
     lines = verdicts(result)
     assert len(lines) == 1, result.stdout + result.stderr
     assert lines[0].startswith(f"{path}: ")
@@ -266,25 +266,28 @@ def test_every_miss_is_reported(tmp_path):
 # Inputs that cannot be checked
 # ------------------------------------------------------------------------------
 
-def test_missing_file_fails(tmp_path):
+@pytest.mark.parametrize("kind", ["pnp", "res"])
+def test_missing_file_fails(tmp_path, kind):
     path = tmp_path / "absent.gds"
-    code, line = check_one(path)
+    code, line = check_one(path, kind=kind)
     assert code == 1
     assert line == f"{path}: FAIL file not found"
 
 
-def test_text_file_fails(tmp_path):
+@pytest.mark.parametrize("kind", ["pnp", "res"])
+def test_text_file_fails(tmp_path, kind):
     path = tmp_path / "notes.gds"
     path.write_text("this is a text file, not a layout\n")
-    code, line = check_one(path)
+    code, line = check_one(path, kind=kind)
     assert code == 1
     assert line.startswith(f"{path}: FAIL cannot read layout")
 
 
-def test_random_bytes_fail(tmp_path):
+@pytest.mark.parametrize("kind", ["pnp", "res"])
+def test_random_bytes_fail(tmp_path, kind):
     path = tmp_path / "noise.gds"
     path.write_bytes(random.Random(130).randbytes(4096))
-    code, line = check_one(path)
+    code, line = check_one(path, kind=kind)
     assert code == 1
     assert line.startswith(f"{path}: FAIL cannot read layout")
 
@@ -316,7 +319,7 @@ def test_unreadable_file_does_not_hide_good_one(tmp_path):
 # Usage
 # ------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("arguments", [["res", "a.gds"], ["pnp"], ["pnp", "--grid", "0", "a.gds"],
+@pytest.mark.parametrize("arguments", [["cap", "a.gds"], ["pnp"], ["pnp", "--grid", "0", "a.gds"],
                                        ["pnp", "--grid", "fine", "a.gds"], ["pnp", "--grid", "inf", "a.gds"],
                                        ["pnp", "--q1-net", "e2", "a.gds"]])
 def test_usage_errors_exit_2(arguments):

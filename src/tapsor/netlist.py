@@ -9,6 +9,8 @@ from pathlib import Path
 
 import jinja2
 
+from tapsor import res_pattern
+
 GRID_UNITS = 25
 PNP_DEVICE = "sky130_fd_pr__pnp_05v5_W3p40L3p40"
 
@@ -42,6 +44,13 @@ def read_design(path):
     return design
 
 
+def read_resistors(path, design):
+    try:
+        return res_pattern.resistor_design(design)
+    except res_pattern.PatternError as error:
+        raise DesignError(f"{path}: {error}")
+
+
 def render_pnp_array(q2_units):
     return _templates.get_template("pnp_array.spice.j2").render(
         q2_units=q2_units,
@@ -50,8 +59,55 @@ def render_pnp_array(q2_units):
     )
 
 
+def _length(resistors):
+    return f"{resistors.length_um:g}"
+
+
+def render_res_array(resistors, pattern):
+    chains = []
+    for name, units in res_pattern.chain_order(pattern).items():
+        first, last = res_pattern.CHAIN_NETS[name]
+        nodes = [first] + [f"{name.lower()}_{k}" for k in range(1, len(units))] + [last]
+        chains.append((name, [(f"{name}_{k + 1}", nodes[k], nodes[k + 1]) for k in range(len(units))]))
+    dummies = sum(row.count(res_pattern.DUMMY) for row in pattern)
+    return _templates.get_template("res_array.spice.j2").render(
+        a=resistors.a,
+        b=resistors.b,
+        tap_units=resistors.tap_units,
+        rows=len(pattern),
+        columns=len(pattern[0]),
+        chains=chains,
+        dummies=dummies,
+        device=resistors.device,
+        length=_length(resistors),
+    )
+
+
+def render_res_params(resistors, pattern, gds_dir):
+    rows = "\n".join("    {" + " ".join(names) + "}" for names in pattern)
+    widths = " ".join(f"{name} {res_pattern.TRACK_WIDTHS_UM[name]:g}" for name in res_pattern.RESISTORS)
+    nets = " ".join(f"{name} {{{' '.join(res_pattern.CHAIN_NETS[name])}}}" for name in res_pattern.RESISTORS)
+    return (
+        "# Written by tapsor.netlist; do not edit.\n"
+        f"set out_dir      {gds_dir}\n"
+        f"set device       {resistors.device}\n"
+        f"set width        {resistors.width_um:g}\n"
+        f"set length       {_length(resistors)}\n"
+        f"set column_pitch {resistors.column_pitch_um:g}\n"
+        f"set row_pitch    {resistors.row_pitch_um:g}\n"
+        f"set resistors    {{{' '.join(res_pattern.RESISTORS)}}}\n"
+        f"set track_widths {{{widths}}}\n"
+        f"set track_space  {res_pattern.TRACK_SPACE_UM:g}\n"
+        f"set track_gap    {res_pattern.TRACK_GAP_UM:g}\n"
+        f"set chain_nets   {{{nets}}}\n"
+        f"set pattern {{\n{rows}\n}}\n"
+    )
+
+
 def render(design_path, out_dir):
     design = read_design(design_path)
+    resistors = read_resistors(design_path, design)
+    pattern = res_pattern.pattern_for(resistors)
     out_dir = Path(out_dir)
     (out_dir / "cells").mkdir(parents=True, exist_ok=True)
     (out_dir / "layout").mkdir(parents=True, exist_ok=True)
@@ -64,10 +120,13 @@ def render(design_path, out_dir):
         f"set active_q2 {design['n']}\n"
     )
 
+    (out_dir / "cells" / "res_array.spice").write_text(render_res_array(resistors, pattern))
+    (out_dir / "layout" / "res_array.params.tcl").write_text(render_res_params(resistors, pattern, out_dir / "gds"))
+
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m tapsor.netlist")
-    parser.add_argument("design", help="specification or sized design (TOML)")
+    parser.add_argument("design", help="sized design (TOML)")
     parser.add_argument("out", help="build folder")
     args = parser.parse_args(argv)
     try:

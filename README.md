@@ -8,12 +8,12 @@ The two commands below do all the set-up on a fresh machine. Each makes a Python
 
 | command | work |
 |---|---|
-| `make run` | the main job on the embedded default specification `specs/bg_por.toml`: renders every netlist and layout, runs the project's own layout checks and then `signoff run signoff/bg_por.toml` |
+| `make run` | the main job on the embedded default specification `specs/bg_por.toml` and its sized design `designs/bg_por.toml`: renders every netlist and layout, runs the project's own layout checks and then `signoff run signoff/bg_por.toml` |
 | `make test` | the unit tests, then the same build, checks and sign-off, then prints `signoff/pending` |
 
 `.ci/run` calls `make test` and prints the time of each stage.
 
-Every named package was served by PyPI: numpy, scipy, optuna, jinja2 and spicelib at run time, pytest and klayout for the tests, and setuptools to build the package.
+The package imports numpy, scipy, jinja2 and spicelib at run time, and the tests import pytest and klayout. All of them, and setuptools to build the package, come from PyPI.
 
 ## 2. Tools
 
@@ -31,6 +31,14 @@ A design is signed off only when the last line of `signoff run` reads `SIGNOFF P
 
 ## 3. Commands
 
+The sizing from the analysis is reached from Python or with `make design`, as listed below.
+
+| call | work |
+|---|---|
+| `tapsor.size_bandgap(n=8, vdd=1.8)` | solves R2/R3, the unit counts, the unit segment, the tap and the offset gain from the analysis of the article (`doc/core_sizing.rst`), and returns them with `r_ratio` and `tc_pred_ppm`; `write="designs/bg_por.toml"` writes the design file |
+| `python -m tapsor.design -o designs/bg_por.toml` | the same from the shell, printing every figure |
+| `python -m tapsor.spec specs/bg_por.toml --corners tt,ss` | reads and checks a specification and prints the corners taken from its specification table |
+
 The `tapsor` command has the four subcommands below. A subcommand that is not built yet exits with status 2 and says so.
 
 | command | work | state |
@@ -45,12 +53,13 @@ The `tapsor` command has the four subcommands below. A subcommand that is not bu
 | target | work |
 |---|---|
 | `setup` | the virtual environment |
-| `build` | renders every netlist and layout from source into `build/` and judges nothing |
-| `check` | `layout/check_matching.py` and `layout/emitter_resistance.py` on the built layouts |
+| `build` | renders every netlist and layout from the design into `build/` and judges nothing |
+| `check` | `layout/check_matching.py` on both arrays and `layout/emitter_resistance.py` on the PNP array |
+| `design` | rewrites `designs/bg_por.toml` from `specs/bg_por.toml` with `tapsor.size_bandgap` |
 | `signoff` | `signoff run signoff/bg_por.toml -D build=$(BUILD)` |
 | `lock` | copies the locked specification into the project (never called by CI) |
 
-`BUILD=folder` builds and judges another run folder, and `SPEC=file` renders another specification.
+`BUILD=folder` builds and judges another run folder, `DESIGN=file` renders another sized design, and `SPEC=file` sizes another specification.
 
 ## 5. Cells
 
@@ -59,6 +68,7 @@ The cells that exist are listed below. The state of every other part is kept in 
 | cell | schematic | layout | report |
 |---|---|---|---|
 | `pnp_array` | `cells/pnp_array.spice`, written by `tapsor.netlist` | `layout/pnp_array.tcl` | `doc/pnp_array.rst` |
+| `res_array` | `cells/res_array.spice`, written by `tapsor.netlist` | `layout/res_array.tcl` | `doc/res_array.rst` |
 
 ## 6. Repository
 
@@ -66,8 +76,9 @@ The cells that exist are listed below. The state of every other part is kept in 
 |---|---|
 | `src/tapsor/` | the package and its templates |
 | `specs/bg_por.toml` | the specification as the user writes it |
+| `designs/bg_por.toml` | the sized design, written by `tapsor.size_bandgap` |
 | `cells/` | schematics rendered from the design |
 | `layout/` | Magic Tcl, the matching check and the emitter resistance extraction |
 | `signoff/` | sign-off configuration, the copy of the locked specification table, the pending list |
-| `tests/` | pytest, with case builders in `tests/cases/` and fault patches in `tests/faults/` |
-| `doc/` | cell reports and the design review table |
+| `tests/` | pytest, with case builders and the ideal-amplifier test core in `tests/cases/` and fault patches in `tests/faults/` |
+| `doc/` | the core sizing report, cell reports and the design review table |
