@@ -314,7 +314,7 @@ def find_guard_ring(layout, top, units):
 
 
 def check_guard_ring(layout, top, units):
-    ring, miss = find_guard_ring(layout, top, units)
+    _, miss = find_guard_ring(layout, top, units)
     return [miss] if miss else []
 
 

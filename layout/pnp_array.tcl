@@ -111,25 +111,7 @@ label_port e2 metal2 [expr {-$spoke_half}] [expr {$landing - $hole_half - 1.20}]
 
 set g0 $guard_inner
 set g1 [expr {$guard_inner + $guard_width}]
-foreach {x0 y0 x1 y1} [list \
-        -$g1 -$g1  $g1 -$g0 \
-        -$g1  $g0  $g1  $g1 \
-        -$g1 -$g1 -$g0  $g1 \
-         $g0 -$g1  $g1  $g1] {
-    rect psubdiff $x0 $y0 $x1 $y1
-    rect locali   $x0 $y0 $x1 $y1
-    rect metal1   $x0 $y0 $x1 $y1
-}
-set c0 [expr {$g0 + 0.17}]
-set c1 [expr {$g1 - 0.17}]
-foreach {x0 y0 x1 y1} [list \
-        -$c1 -$c1  $c1 -$c0 \
-        -$c1  $c0  $c1  $c1 \
-        -$c1 -$c1 -$c0  $c1 \
-         $c0 -$c1  $c1  $c1] {
-    rect psubdiffcont $x0 $y0 $x1 $y1
-    rect mcon         $x0 $y0 $x1 $y1
-}
+guard_ring -$g0 -$g0 $g0 $g0 $guard_width
 
 set array_edge [expr {2 * $pitch + $unit_half - 0.35}]
 for {set k -2} {$k <= 2} {incr k} {

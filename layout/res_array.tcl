@@ -330,28 +330,7 @@ set ring_x0 [expr {[strap_x $outer_strap left] - $strap_width / 2.0 - $guard_spa
 set ring_x1 [expr {[strap_x $outer_strap right] + $strap_width / 2.0 + $guard_space}]
 set ring_y0 [expr {[row_bottom 0] - $half - $guard_space}]
 set ring_y1 [expr {[row_top $last] + $half + $guard_space}]
-set outer_x0 [expr {$ring_x0 - $guard_width}]
-set outer_x1 [expr {$ring_x1 + $guard_width}]
-set outer_y0 [expr {$ring_y0 - $guard_width}]
-set outer_y1 [expr {$ring_y1 + $guard_width}]
-
-foreach {x0 y0 x1 y1} [list \
-        $outer_x0 $outer_y0 $outer_x1 $ring_y0 \
-        $outer_x0 $ring_y1  $outer_x1 $outer_y1 \
-        $outer_x0 $outer_y0 $ring_x0  $outer_y1 \
-        $ring_x1  $outer_y0 $outer_x1 $outer_y1] {
-    rect psubdiff $x0 $y0 $x1 $y1
-    rect locali   $x0 $y0 $x1 $y1
-    rect metal1   $x0 $y0 $x1 $y1
-}
-foreach {x0 y0 x1 y1} [list \
-        [expr {$outer_x0 + 0.17}] [expr {$outer_y0 + 0.17}] [expr {$outer_x1 - 0.17}] [expr {$ring_y0 - 0.17}] \
-        [expr {$outer_x0 + 0.17}] [expr {$ring_y1 + 0.17}]  [expr {$outer_x1 - 0.17}] [expr {$outer_y1 - 0.17}] \
-        [expr {$outer_x0 + 0.17}] [expr {$outer_y0 + 0.17}] [expr {$ring_x0 - 0.17}]  [expr {$outer_y1 - 0.17}] \
-        [expr {$ring_x1 + 0.17}]  [expr {$outer_y0 + 0.17}] [expr {$outer_x1 - 0.17}] [expr {$outer_y1 - 0.17}]] {
-    rect psubdiffcont $x0 $y0 $x1 $y1
-    rect mcon         $x0 $y0 $x1 $y1
-}
+guard_ring $ring_x0 $ring_y0 $ring_x1 $ring_y1 $guard_width
 
 # ------------------------------------------------------------------------------
 # Dummies to the guard ring
@@ -377,7 +356,7 @@ for {set row 0} {$row < $rows} {incr row} {
     }
 }
 
-label_port vss metal1 [expr {($ring_x0 + $ring_x1) / 2.0 - 1.00}] $outer_y0 \
+label_port vss metal1 [expr {($ring_x0 + $ring_x1) / 2.0 - 1.00}] [expr {$ring_y0 - $guard_width}] \
                       [expr {($ring_x0 + $ring_x1) / 2.0 + 1.00}] $ring_y0 7
 
 # ------------------------------------------------------------------------------

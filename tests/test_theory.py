@@ -6,6 +6,7 @@ import math
 
 import numpy
 import pytest
+from scipy.optimize import brentq
 
 from tapsor import theory
 
@@ -177,15 +178,41 @@ def test_offset_gain_by_hand():
     assert theory.offset_gain(268e3, 27.2e3, 2e-6, 27.0, 0.25) == pytest.approx(15.83, rel=2e-3)
 
 
+def large_signal_vref(vbe1, dvbe, i0, r1a, r1b, r3, offset, celsius):
+    """VREF of the ideal-amplifier core with R1 = R2 and an offset at the X input.
+
+    The offset adds to the X tap, so the amplifier settles where
+    tapX + offset = tapY. VBE follows VT ln(I/i0) about its values at i0.
+    """
+    vt = float(theory.thermal_voltage(celsius))
+    r1 = r1a + r1b
+
+    def vbe_q1(current):
+        return vbe1 + vt * math.log(current / i0)
+
+    def vbe_q2(current):
+        return vbe1 - dvbe + vt * math.log(current / i0)
+
+    # tapX + offset = tapY, and VREF - tapX = i1 r1a, VREF - tapY = i2 r1a
+    def mismatch(i1):
+        i2 = i1 - offset / r1a
+        return vbe_q1(i1) + i1 * r1b + offset - (vbe_q2(i2) + i2 * (r3 + r1b))
+
+    nominal = dvbe / r3
+    lower = max(nominal * 0.2, abs(offset) / r1a * 1.01 + 1e-12)
+    i1 = brentq(mismatch, lower, nominal * 5, xtol=1e-18, rtol=1e-14)
+    return vbe_q1(i1) + i1 * r1
+
+
 @pytest.mark.parametrize("tap", [0.0, 0.17, 0.3])
 def test_offset_gain_matches_the_large_signal_solve(tap):
     r1, r3, vbe1 = 268e3, 27.2e3, 0.70
     dvbe = theory.thermal_voltage(27.0) * math.log(8)
     i0 = dvbe / r3
     arguments = dict(vbe1=vbe1, dvbe=dvbe, i0=i0, r1a=r1 * (1 - tap), r1b=r1 * tap, r3=r3, celsius=27.0)
-    zero = theory.vref_with_offset(offset=0.0, **arguments)
-    plus = theory.vref_with_offset(offset=1e-4, **arguments)
-    minus = theory.vref_with_offset(offset=-1e-4, **arguments)
+    zero = large_signal_vref(offset=0.0, **arguments)
+    plus = large_signal_vref(offset=1e-4, **arguments)
+    minus = large_signal_vref(offset=-1e-4, **arguments)
     assert zero == pytest.approx(vbe1 + r1 / r3 * dvbe, abs=1e-9)
     gain = (plus - minus) / 2e-4
     assert gain == pytest.approx(theory.offset_gain(r1, r3, i0, 27.0, tap), rel=0.01)

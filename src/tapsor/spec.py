@@ -60,7 +60,6 @@ class Spec:
     trials:         int
     seed:           int
     corners:        tuple
-    rows:           tuple
 
     def corner(self, name):
         for corner in self.corners:
@@ -78,12 +77,6 @@ class Spec:
         if len(set(names)) != len(names):
             raise SpecError("a corner is named twice in the corner list")
         return tuple(chosen)
-
-    def row(self, name):
-        for row in self.rows:
-            if row.get("name") == name:
-                return row
-        raise SpecError(f"the specification table has no row '{name}'")
 
 
 # ------------------------------------------------------------------------------
@@ -191,7 +184,6 @@ def load(path, pdk_root=None):
     corners = read_corners(table, limits_path)
     if "tt" not in [corner.name for corner in corners]:
         raise SpecError(f"{limits_path}: the specification table has no tt corner")
-    rows = tuple(table.get("spec", []))
 
     # Core
     n = data["n"]
@@ -212,7 +204,7 @@ def load(path, pdk_root=None):
     return Spec(
         path=path, limits_path=limits_path, kit=kit, pdk=str(pdk),
         n=n, vdd=vdd, pnp=data["pnp"], resistor=data["resistor"], branch_current=current,
-        trials=data["trials"], seed=data["seed"], corners=corners, rows=rows,
+        trials=data["trials"], seed=data["seed"], corners=corners,
     )
 
 

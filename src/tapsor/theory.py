@@ -6,7 +6,7 @@ import math
 from dataclasses import dataclass
 
 import numpy
-from scipy.optimize import brentq, minimize_scalar
+from scipy.optimize import minimize_scalar
 
 BOLTZMANN = 1.380649e-23
 CHARGE    = 1.602176634e-19
@@ -125,11 +125,10 @@ def tc_slope(curves, ratio):
 
 @dataclass(frozen=True)
 class Units:
-    a:        int
-    b:        int
-    ratio:    float
-    error:    float
-    tc_ppm:   float
+    a:      int
+    b:      int
+    ratio:  float
+    tc_ppm: float
 
     @property
     def total(self):
@@ -151,7 +150,7 @@ def unit_choices(curves, ratio, a_range):
             if b <= 0:
                 continue
             quantised = b / a
-            choices.append(Units(a, b, quantised, quantised / ratio - 1, curves.box_tc(quantised)))
+            choices.append(Units(a, b, quantised, curves.box_tc(quantised)))
     return choices
 
 
@@ -192,28 +191,3 @@ def offset_gain(r1, r3, current, celsius, tap_fraction):
     """Gain from an input offset to VREF, 1/((1 - f) β)."""
     return 1.0 / ((1.0 - tap_fraction) * feedback_factor(r1, r3, current, celsius))
 
-
-def vref_with_offset(vbe1, dvbe, i0, r1a, r1b, r3, offset, celsius):
-    """VREF of the ideal-amplifier core with R1 = R2 and an offset at the X input.
-
-    The offset adds to the X tap, so the amplifier settles where
-    tapX + offset = tapY. VBE follows VT ln(I/i0) about its values at i0.
-    """
-    vt = float(thermal_voltage(celsius))
-    r1 = r1a + r1b
-
-    def vbe_q1(current):
-        return vbe1 + vt * math.log(current / i0)
-
-    def vbe_q2(current):
-        return vbe1 - dvbe + vt * math.log(current / i0)
-
-    # tapX + offset = tapY, and VREF - tapX = i1 r1a, VREF - tapY = i2 r1a
-    def mismatch(i1):
-        i2 = i1 - offset / r1a
-        return vbe_q1(i1) + i1 * r1b + offset - (vbe_q2(i2) + i2 * (r3 + r1b))
-
-    nominal = dvbe / r3
-    lower = max(nominal * 0.2, abs(offset) / r1a * 1.01 + 1e-12)
-    i1 = brentq(mismatch, lower, nominal * 5, xtol=1e-18, rtol=1e-14)
-    return vbe_q1(i1) + i1 * r1
