@@ -54,9 +54,9 @@ build: setup
 # ------------------------------------------------------------------------------
 
 check:
-	$(KLAYOUT_PY) layout/check_matching.py pnp $(BUILD)/gds/pnp_array.gds
+	$(KLAYOUT_PY) layout/check_matching.py pnp --design $(DESIGN) $(BUILD)/gds/pnp_array.gds
 	$(KLAYOUT_PY) layout/check_matching.py res --design $(DESIGN) $(BUILD)/gds/res_array.gds
-	$(KLAYOUT_PY) layout/emitter_resistance.py $(BUILD)/gds/pnp_array.gds \
+	$(KLAYOUT_PY) layout/emitter_resistance.py $(BUILD)/gds/pnp_array.gds --design $(DESIGN) \
 	    --work $(BUILD)/extract/pnp_array --cross-check
 
 # ------------------------------------------------------------------------------

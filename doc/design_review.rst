@@ -119,3 +119,29 @@ The second review read the plan and the specification and simulated nothing. Eac
      - On a 10 ms ramp at sf and -40 C, ``vdd_ok`` can rise near VDD = 1.1 V against a lagging VREF of 0.8 V, and the settle timer covers under 10 mV of the ramp.
      - The comparator low-supply hold lasts until VREF exceeds 0.805 VDD at every corner and temperature, shown by a 10 ms ramp in the por bench.
      - ``unbuilt:case:por_slow_cold_ramp``
+
+3. Cases of the review of the revised POR
+-----------------------------------------
+
+The review of the revised POR read the requirements and sections 1.2 and 3 of the TAPSOR architecture, and ran two small ngspice decks on the kit (diode voltages of both MOS types at every corner, and a stand-in current-starved ring swept over the supply). Its three cases held and changed sections 1.1, 1.2, 3, 6, 7 and 9 of the architecture. The figures in the cases are the review's and were not run again here. The POR, the ring and the RTL are not built yet, so each case stands in ``signoff/pending`` under the rows below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 35 30
+
+   * - id
+     - case
+     - rule for the design
+     - pending row
+   * - P1
+     - At tt and 125 C, VDD stops at 1.50 V, inside the hysteresis below the 1.53 V trip, so there is no release and the dip memory is never set. A 50 us dip to 1.0 V with ``bg_ready`` still high then returns in 1 us, and ``por_n`` is released 2 us after ``vdd_ok`` with VREF still 0.28 V low.
+     - The settle timer is also held cleared while the low-supply hold is asserted. M + 8 cycles at the slowest ``clk`` must still end before the 200 us ramp carries VDD from the hold release to 1.60 V (about 22 us at sf and -40 C). The plateau and dip are an Icarus case and a dip case of the por bench at tt and 125 C and at sf and -40 C.
+     - ``unbuilt:case:por_dip_before_release``
+   * - P2
+     - ``clk`` comes from a ring biased by the bandgap and nearly stops while VREF is low. At ``bg_ready`` rising (ss, -40 C, 1 us ramp) the period is about 2.5 us and no edge samples ``bg_ready`` low, and a dip to 0.9 V at sf and -40 C gives one edge in 40 us. A timer that clears on edges still passes from a zero start state, which Verilator uses by default.
+     - Every clear of ``settle_timer`` and ``power_good_sequencer`` is an asynchronous level. The Icarus tests start from all-X with ``clk`` held still, and the Verilator model in d_cosim runs with ``+verilator+rand+reset+2`` at two seeds.
+     - ``unbuilt:case:rtl_async_clears``
+   * - P3
+     - No row of the specification has a 10 ms ramp, a dip or a clock corner, so sign-off never runs the cases S1 to S3. Run in CI with the ring, one 10 ms transient costs 17 to 25 minutes.
+     - The slow-ramp hold is the row ``por_hold``, on a bench of ``bandgap`` and ``por`` without the ring (10 ms ramp, about 10 s a run), which holds the lowest VDD with ``vdd_ok`` high at 1.45 V or above at every corner and temperature. The timer cases are Icarus tests with a clock model, one d_cosim run of the dip is part of the por bench, and the ring is a cell of its own.
+     - ``unbuilt:cell:ring`` and ``unbuilt:row:por_hold``

@@ -20,6 +20,8 @@ except ImportError:
 # ------------------------------------------------------------------------------
 
 PNP_MARKER = (82, 44)
+NWELL      = (64, 20)
+DIFF       = (65, 20)
 TAP        = (65, 44)
 POLY       = (66, 20)
 POLY_RES   = (66, 13)
@@ -42,7 +44,8 @@ MET3       = (70, 20)
 MET3_LABEL = (70, 5)
 MET3_PIN   = (70, 16)
 
-DEFAULT_GRID_UM = 0.005
+DEFAULT_GRID_UM  = 0.005
+DEFAULT_PLACE_UM = 0.05
 
 # Resistors of res_array as (name, from port, to port)
 RESISTORS = (
@@ -142,7 +145,7 @@ def grid_in_dbu(grid_um, dbu):
 # Connectivity
 # ------------------------------------------------------------------------------
 
-PNP_STACK = (
+METAL_STACK = (
     ("li1",      LI1),
     ("mcon",     MCON),
     ("met1",     MET1),
@@ -151,7 +154,7 @@ PNP_STACK = (
     ("met2",     MET2),
     ("met2_pin", MET2_PIN),
 )
-PNP_JOINTS = (
+METAL_JOINTS = (
     ("li1",  "mcon"),
     ("mcon", "met1"),
     ("met1", "met1_pin"),
@@ -159,7 +162,7 @@ PNP_JOINTS = (
     ("via1", "met2"),
     ("met2", "met2_pin"),
 )
-PNP_LABELS = (
+METAL_LABELS = (
     (LI1_LABEL,  ("li1",)),
     (MET1_LABEL, ("met1", "met1_pin")),
     (MET1_PIN,   ("met1", "met1_pin")),
@@ -167,17 +170,30 @@ PNP_LABELS = (
     (MET2_PIN,   ("met2", "met2_pin")),
 )
 
+# The emitter, base and collector diffusions are conductors too, so each
+# terminal of a unit is judged where it lies and not through a pad above it.
+PNP_STACK = METAL_STACK + (
+    ("diff",  DIFF),
+    ("tap",   TAP),
+    ("licon", LICON),
+)
+PNP_JOINTS = METAL_JOINTS + (
+    ("diff",  "licon"),
+    ("tap",   "licon"),
+    ("licon", "li1"),
+)
+
 # The resistor body is cut out of the poly, so the two heads of a unit
 # come out as two conductors.
 RES_CUTS = (("heads", POLY, POLY_RES),)
-RES_STACK = PNP_STACK + (
+RES_STACK = METAL_STACK + (
     ("tap",      TAP),
     ("licon",    LICON),
     ("via2",     VIA2),
     ("met3",     MET3),
     ("met3_pin", MET3_PIN),
 )
-RES_JOINTS = PNP_JOINTS + (
+RES_JOINTS = METAL_JOINTS + (
     ("heads", "licon"),
     ("tap",   "licon"),
     ("licon", "li1"),
@@ -185,7 +201,7 @@ RES_JOINTS = PNP_JOINTS + (
     ("via2",  "met3"),
     ("met3",  "met3_pin"),
 )
-RES_LABELS = PNP_LABELS + (
+RES_LABELS = METAL_LABELS + (
     (MET3_LABEL, ("met3", "met3_pin")),
     (MET3_PIN,   ("met3", "met3_pin")),
 )
@@ -194,7 +210,7 @@ RES_LABELS = PNP_LABELS + (
 class Nets:
     """Flat connectivity of one layer stack with label names."""
 
-    def __init__(self, layout, top, stack=PNP_STACK, joints=PNP_JOINTS, labels=PNP_LABELS, cuts=()):
+    def __init__(self, layout, top, stack, joints, labels, cuts=()):
         self.extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
         self.extractor.threads = 1
 
@@ -229,11 +245,13 @@ class Nets:
                 return net.cluster_id
         return None
 
-    def emitter_names(self, point):
-        net = self.probe(("met1", "met1_pin", "li1"), point)
-        if net is None:
-            return None
-        return self.names.get(net, set())
+    def region_names(self, conductor, region):
+        """Label names of every net under the pieces of region, None for a piece on no net."""
+        found = []
+        for piece in region.decompose_trapezoids_to_region().each():
+            net = self.probe((conductor,), piece.bbox().center())
+            found.append(None if net is None else self.names.get(net, set()))
+        return found
 
 
 # ------------------------------------------------------------------------------
@@ -241,12 +259,13 @@ class Nets:
 # ------------------------------------------------------------------------------
 
 class Unit:
-    def __init__(self, box):
+    def __init__(self, box, centre_box=None):
         self.box = box
-        # Centres are kept at twice their value so that odd-sized markers
+        # Centres are kept at twice their value so that odd-sized boxes
         # stay in whole database units.
-        self.x2 = box.left + box.right
-        self.y2 = box.bottom + box.top
+        centre_box = centre_box or box
+        self.x2 = centre_box.left + centre_box.right
+        self.y2 = centre_box.bottom + centre_box.top
         self.role = "dummy"
 
     @property
@@ -290,32 +309,74 @@ class Offset:
                 f"(dx {dx_nm:+.3f} nm, dy {dy_nm:+.3f} nm, limit {grid * nm_per_dbu:.3f} nm)")
 
 
+# ------------------------------------------------------------------------------
+# Guard ring
+# ------------------------------------------------------------------------------
+
+def ring_width(ring):
+    """Narrowest side of a ring, from its outline and the box of its hole."""
+    outer = ring.bbox()
+    inner = db.Polygon(list(ring.each_point_hole(0))).bbox()
+    return min(inner.left - outer.left, outer.right - inner.right,
+               inner.bottom - outer.bottom, outer.top - inner.top)
+
+
+def encloses(polygon, markers):
+    for hole in range(polygon.holes()):
+        inside = db.Region(db.Polygon(list(polygon.each_point_hole(hole))))
+        if markers.not_inside(inside).is_empty():
+            return True
+    return False
+
+
 def find_guard_ring(layout, top, units):
     markers = db.Region()
     for unit in units:
         markers.insert(unit.box)
-    taps = flat_region(layout, top, TAP).merged()
+
+    # Taps that touch only at a corner point stay apart, so such a ring is
+    # open, as the substrate tie it stands for is.
+    taps = flat_region(layout, top, TAP).merged(True, 0)
     pplus = flat_region(layout, top, PPLUS)
 
-    rings = []
-    for polygon in taps.not_interacting(markers).each():
-        for hole in range(polygon.holes()):
-            inside = db.Region(db.Polygon(list(polygon.each_point_hole(hole))))
-            if markers.not_inside(inside).is_empty():
-                rings.append(polygon)
-                break
-
+    rings = [polygon for polygon in taps.not_interacting(markers).each() if encloses(polygon, markers)]
     if not rings:
         return None, "guard ring is not one closed ring around every unit"
+
+    # At double scale a shrink by one dbu less than the ring width removes
+    # every joint narrower than the tap, so the ring must still enclose the
+    # units afterwards.
+    doubled = db.ICplxTrans(2.0)
+    narrow = None
     for ring in rings:
+        width = ring_width(ring)
+        opened = db.Region(ring).transformed(doubled).sized(-(width - 1)).merged(True, 0)
+        if not any(encloses(polygon, markers.transformed(doubled)) for polygon in opened.each()):
+            narrow = (f"guard ring is closed only through a joint narrower than its tap width "
+                      f"({width * layout.dbu:.3f} um)")
+            continue
         if (db.Region(ring) - pplus).is_empty():
             return ring, None
-    return None, f"guard ring is not covered by p+ implant ({PPLUS[0]}/{PPLUS[1]})"
+        narrow = f"guard ring is not covered by p+ implant ({PPLUS[0]}/{PPLUS[1]})"
+    return None, narrow
 
 
-def check_guard_ring(layout, top, units):
-    _, miss = find_guard_ring(layout, top, units)
-    return [miss] if miss else []
+def ring_on_vss(layout, top, nets, ring):
+    contacts = flat_region(layout, top, LICON) & db.Region(ring)
+    for polygon in contacts.each():
+        net = nets.probe(("tap",), polygon.bbox().center())
+        if net is not None and VSS in nets.names.get(net, set()):
+            return True
+    return False
+
+
+def check_guard_ring(layout, top, nets, units):
+    ring, miss = find_guard_ring(layout, top, units)
+    if miss:
+        return [miss]
+    if not ring_on_vss(layout, top, nets, ring):
+        return [f"guard ring is not tied to {VSS}"]
+    return []
 
 
 # ------------------------------------------------------------------------------
@@ -330,7 +391,7 @@ def infer_pitch(coordinates, threshold):
     if not gaps:
         return None
     # The lower median of the column gaps is used so that one unit moved
-    # by a few nanometres does not set the pitch.
+    # off its column does not set the pitch.
     return sorted(gaps)[(len(gaps) - 1) // 2]
 
 
@@ -338,44 +399,105 @@ def format_position(i, j):
     return f"({i}, {j})"
 
 
+def join_positions(units):
+    return ", ".join(format_position(*unit.position) for unit in units)
+
+
+class PnpUnit(Unit):
+    """A PNP marker with the terminals of the device inside it."""
+
+    def __init__(self, marker, emitter, base, collector):
+        self.emitter = emitter
+        self.base = base
+        self.collector = collector
+        super().__init__(marker, emitter.bbox() if not emitter.is_empty() else None)
+        self.position = None
+
+
+def pnp_units(layout, top):
+    markers = flat_boxes(layout, top, PNP_MARKER)
+    if not markers:
+        raise CheckError(f"no PNP units (no {PNP_MARKER[0]}/{PNP_MARKER[1]} markers)")
+    diff = flat_region(layout, top, DIFF)
+    tap = flat_region(layout, top, TAP)
+    nwell = flat_region(layout, top, NWELL)
+    units = []
+    for marker in markers:
+        inside = db.Region(marker)
+        units.append(PnpUnit(marker, (diff & inside).merged(), (tap & nwell & inside).merged(),
+                             ((tap - nwell) & inside).merged()))
+    return units
+
+
+def classify(unit, nets, q1_net, q2_net):
+    """Role of a unit from the labels on its emitter, base and collector."""
+    emitter = nets.region_names("diff", unit.emitter)
+    names = set().union(*(found or set() for found in emitter)) & {q1_net, q2_net, VSS}
+    if len(names) > 1:
+        unit.role = "short"
+        unit.short = sorted(names)
+    elif None in emitter or not names:
+        unit.role = "floating"
+    else:
+        unit.role = {q1_net: "q1", q2_net: "q2", VSS: "dummy"}[names.pop()]
+
+    unit.tied = {}
+    for terminal, region in (("base", unit.base), ("collector", unit.collector)):
+        found = nets.region_names("tap", region)
+        unit.tied[terminal] = bool(found) and all(names is not None and VSS in names for names in found)
+
+
+def place(units, q1, pitch_x2, pitch_y2, tolerance2):
+    """Grid position of every unit, None for one off the grid."""
+    for unit in units:
+        i = round((unit.x2 - q1.x2) / pitch_x2)
+        j = round((unit.y2 - q1.y2) / pitch_y2)
+        unit.error_x2 = unit.x2 - q1.x2 - i * pitch_x2
+        unit.error_y2 = unit.y2 - q1.y2 - j * pitch_y2
+        unit.nearest = (i, j)
+        on_grid = abs(unit.error_x2) <= tolerance2 and abs(unit.error_y2) <= tolerance2
+        unit.position = (i, j) if on_grid else None
+
+
 def check_pnp(layout, top, options):
     dbu = layout.dbu
     nm_per_dbu = dbu * 1000.0
     grid = grid_in_dbu(options.grid, dbu)
+    tolerance = grid_in_dbu(options.place_tol, dbu)
     misses = []
 
-    units = [Unit(box) for box in flat_boxes(layout, top, PNP_MARKER)]
-    if not units:
-        raise CheckError(f"no PNP units (no {PNP_MARKER[0]}/{PNP_MARKER[1]} markers)")
-
-    # Classification
-    nets = Nets(layout, top)
+    units = pnp_units(layout, top)
+    nets = Nets(layout, top, PNP_STACK, PNP_JOINTS, METAL_LABELS)
     for unit in units:
-        names = nets.emitter_names(unit.centre)
-        if names is None:
-            continue
-        on_q1 = options.q1_net in names
-        on_q2 = options.q2_net in names
-        if on_q1 and on_q2:
-            unit.role = "short"
-        elif on_q1:
-            unit.role = "q1"
-        elif on_q2:
-            unit.role = "q2"
+        classify(unit, nets, options.q1_net, options.q2_net)
 
     q1_units = [unit for unit in units if unit.role == "q1"]
     q2_units = [unit for unit in units if unit.role == "q2"]
-    shorted = [unit for unit in units if unit.role == "short"]
+
+    # Emitters
+    no_emitter = [unit for unit in units if unit.emitter.is_empty()]
+    if no_emitter:
+        misses.append(f"{plural(len(no_emitter), 'marker')} without an emitter diffusion {where(no_emitter, dbu)}")
+    sizes = {}
+    for unit in units:
+        if not unit.emitter.is_empty():
+            box = unit.emitter.bbox()
+            sizes.setdefault((box.width(), box.height(), unit.emitter.area()), []).append(unit)
+    if len(sizes) > 1:
+        listed = sorted(sizes.items(), key=lambda item: -len(item[1]))
+        misses.append("emitters differ: " + ", ".join(
+            f"{um(width, dbu)} x {um(height, dbu)} um, {area * dbu * dbu:.4f} um2 ({len(group)})"
+            for (width, height, area), group in listed))
 
     # Unit count
-    if shorted:
-        where = ", ".join(f"({unit.x2 * dbu / 2:.3f}, {unit.y2 * dbu / 2:.3f}) um" for unit in shorted)
-        misses.append(f"emitter on both {options.q1_net} and {options.q2_net} at {where}")
+    for unit in units:
+        if unit.role == "short":
+            misses.append(f"emitter on {' and '.join(unit.short)} {where([unit], dbu)}")
     if len(q1_units) != 1:
         misses.append(f"{len(q1_units)} units on {options.q1_net}, expected exactly one, "
-                      "so centroid and dummies were not checked")
-    if not q2_units:
-        misses.append(f"no unit on {options.q2_net}")
+                      "so centroid and placement were not checked")
+    if len(q2_units) != options.q2_units:
+        misses.append(f"{len(q2_units)} units on {options.q2_net}, design n = {options.q2_units}")
 
     # Centroid
     dx_nm = dy_nm = None
@@ -387,7 +509,7 @@ def check_pnp(layout, top, options):
         if not offset.passes:
             misses.append(offset.describe("Q2 centroid off Q1", nm_per_dbu, grid))
 
-    # Dummies
+    # Placement
     size = min(min(unit.box.width(), unit.box.height()) for unit in units)
     pitch_x2 = infer_pitch([unit.x2 for unit in units], size)
     pitch_y2 = infer_pitch([unit.y2 for unit in units], size)
@@ -395,10 +517,20 @@ def check_pnp(layout, top, options):
         if pitch_x2 is None or pitch_y2 is None:
             misses.append("pitch cannot be inferred, units do not form rows and columns")
         else:
-            misses.extend(check_surround(q1_units[0], units, pitch_x2, pitch_y2))
+            place(units, q1_units[0], pitch_x2, pitch_y2, 2 * tolerance)
+            misses.extend(check_placement(units, nm_per_dbu, tolerance))
+
+    # Terminals
+    floating = [unit for unit in units if unit.role == "floating"]
+    if floating:
+        misses.append(f"emitter on no port net {locate(floating, dbu)}")
+    for terminal in ("base", "collector"):
+        loose = [unit for unit in units if not unit.tied[terminal]]
+        if loose:
+            misses.append(f"{terminal} not on {VSS} {locate(loose, dbu)}")
 
     # Guard ring
-    misses.extend(check_guard_ring(layout, top, units))
+    misses.extend(check_guard_ring(layout, top, nets, units))
 
     if misses:
         return False, "; ".join(misses)
@@ -406,37 +538,63 @@ def check_pnp(layout, top, options):
     pitch_x = pitch_x2 * dbu / 2
     pitch_y = pitch_y2 * dbu / 2
     return True, (
-        f"{len(units)} units, {len(q2_units)} Q2, dx {dx_nm:+.3f} nm, dy {dy_nm:+.3f} nm, "
-        f"pitch {pitch_x:.3f} x {pitch_y:.3f} um"
+        f"{len(units)} units, {len(q2_units)} Q2 (design n = {options.q2_units}), "
+        f"dx {dx_nm:+.3f} nm, dy {dy_nm:+.3f} nm, pitch {pitch_x:.3f} x {pitch_y:.3f} um"
     )
 
 
-def check_surround(q1, units, pitch_x2, pitch_y2):
+def locate(units, dbu):
+    """Grid positions where the units were placed, else their centres."""
+    placed = [unit for unit in units if unit.position is not None]
+    unplaced = [unit for unit in units if unit.position is None]
+    parts = []
+    if placed:
+        parts.append("at " + join_positions(placed))
+    if unplaced:
+        parts.append(where(unplaced, dbu))
+    return " and ".join(parts)
+
+
+def check_placement(units, nm_per_dbu, tolerance):
+    misses = []
+    off_grid = [unit for unit in units if unit.position is None]
+    for unit in off_grid:
+        misses.append(f"unit between grid positions near {format_position(*unit.nearest)}, "
+                      f"off by {unit.error_x2 * nm_per_dbu / 2:+.3f} nm in x and {unit.error_y2 * nm_per_dbu / 2:+.3f} nm in y "
+                      f"(tolerance {tolerance * nm_per_dbu:.3f} nm)")
+
+    held = {}
+    for unit in units:
+        if unit.position is not None:
+            held.setdefault(unit.position, []).append(unit)
+
     no_dummy = []
     not_dummy = []
     no_unit = []
+    crowded = []
     for j in range(2, -3, -1):
         for i in range(-2, 3):
-            if i == 0 and j == 0:
-                continue
-            target_x2 = q1.x2 + i * pitch_x2
-            target_y2 = q1.y2 + j * pitch_y2
-            found = [unit for unit in units
-                     if 4 * abs(unit.x2 - target_x2) <= pitch_x2
-                     and 4 * abs(unit.y2 - target_y2) <= pitch_y2]
+            found = held.pop((i, j), [])
             outer = max(abs(i), abs(j)) == 2
+            if len(found) > 1:
+                crowded.append(format_position(i, j))
+            if (i, j) == (0, 0):
+                continue
             if not found:
                 (no_dummy if outer else no_unit).append(format_position(i, j))
-            elif outer and any(unit.role != "dummy" for unit in found):
+            elif outer and any(unit.role in ("q1", "q2", "short") for unit in found):
                 not_dummy.append(format_position(i, j))
 
-    misses = []
     if no_dummy:
         misses.append("no dummy at " + ", ".join(no_dummy))
     if not_dummy:
         misses.append("active unit instead of dummy at " + ", ".join(not_dummy))
     if no_unit:
         misses.append("no unit at " + ", ".join(no_unit))
+    if crowded:
+        misses.append("more than one unit at " + ", ".join(crowded))
+    if held:
+        misses.append("unit outside the 5 x 5 grid at " + ", ".join(format_position(*position) for position in sorted(held)))
     return misses
 
 
@@ -691,11 +849,7 @@ def check_res(layout, top, options):
     misses.extend(row_misses)
 
     # Guard ring
-    ring, miss = find_guard_ring(layout, top, units)
-    if miss:
-        misses.append(miss)
-    elif not ring_on_vss(layout, top, nets, ring):
-        misses.append(f"guard ring is not tied to {VSS}")
+    misses.extend(check_guard_ring(layout, top, nets, units))
 
     if misses:
         return False, "; ".join(misses)
@@ -713,16 +867,6 @@ def check_res(layout, top, options):
     )
 
 
-def ring_on_vss(layout, top, nets, ring):
-    contacts = flat_region(layout, top, LICON) & db.Region(ring)
-    for polygon in contacts.each():
-        box = polygon.bbox()
-        net = nets.probe(("tap",), box.center())
-        if net is not None and VSS in nets.names.get(net, set()):
-            return True
-    return False
-
-
 # ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
@@ -733,30 +877,44 @@ KINDS = {
 }
 
 
-def read_design(path):
-    """Unit counts of the resistors from [core] a, b and tap_units."""
+def read_table(path):
     try:
         with open(path, "rb") as handle:
-            core = tomllib.load(handle)["core"]
+            return tomllib.load(handle)
     except OSError as error:
         raise ValueError(f"cannot read ({error.strerror or first_line(error)})")
     except tomllib.TOMLDecodeError as error:
         raise ValueError(f"not TOML ({first_line(error)})")
-    except (KeyError, TypeError):
-        core = None
+
+
+def whole_number(value, name):
+    if isinstance(value, bool) or not isinstance(value, int) or value <= 0:
+        raise ValueError(f"{name} must be a positive whole number, not {value!r}")
+    return value
+
+
+def read_design(path):
+    """Unit counts of the resistors from [core] a, b and tap_units."""
+    core = read_table(path).get("core")
     if not isinstance(core, dict):
         raise ValueError("has no [core] table")
-
-    values = {}
-    for key in ("a", "b", "tap_units"):
-        value = core.get(key)
-        if isinstance(value, bool) or not isinstance(value, int) or value <= 0:
-            raise ValueError(f"[core] {key} must be a positive whole number, not {value!r}")
-        values[key] = value
-    a, b, tap = values["a"], values["b"], values["tap_units"]
+    a, b, tap = (whole_number(core.get(key), f"[core] {key}") for key in ("a", "b", "tap_units"))
     if b <= tap:
         raise ValueError(f"[core] b ({b}) must exceed tap_units ({tap})")
     return {"R1a": b - tap, "R1b": tap, "R2a": b - tap, "R2b": tap, "R3": a}
+
+
+def read_emitter_ratio(path):
+    """Number of Q2 units, the design's n."""
+    table = read_table(path)
+    if "n" not in table:
+        raise ValueError("has no n")
+    return whole_number(table["n"], "n")
+
+
+def positive_length(parser, option, value):
+    if not (math.isfinite(value) and value > 0):
+        parser.error(f"{option} must be a positive number, not {value}")
 
 
 def parse_arguments(argv):
@@ -771,21 +929,39 @@ def parse_arguments(argv):
     parser.add_argument("--q2-net", default="e2", help="emitter net of the Q2 units (default: e2)")
     parser.add_argument("--grid", type=float, default=DEFAULT_GRID_UM,
                         help="centroid tolerance in um (default: 0.005)")
+    parser.add_argument("--place-tol", type=float, default=DEFAULT_PLACE_UM,
+                        help="distance in um from a grid position within which a PNP unit counts as "
+                             "placed there (default: 0.05)")
     parser.add_argument("--design", default=None, metavar="TOML",
-                        help="sized design whose [core] a, b and tap_units set the resistor unit counts (res only)")
+                        help="sized design: its n sets the number of Q2 units (pnp), its [core] a, b "
+                             "and tap_units the resistor unit counts (res)")
+    parser.add_argument("--q2-units", type=int, default=None, metavar="N",
+                        help="number of Q2 units, instead of a design (pnp only)")
     options = parser.parse_args(argv)
-    if not (math.isfinite(options.grid) and options.grid > 0):
-        parser.error("--grid must be a positive number")
+    positive_length(parser, "--grid", options.grid)
+    positive_length(parser, "--place-tol", options.place_tol)
     if options.q1_net == options.q2_net:
         parser.error("--q1-net and --q2-net must differ")
+
     options.counts = None
-    if options.design is not None:
-        if options.kind != "res":
-            parser.error("--design applies to the res kind only")
-        try:
-            options.counts = read_design(options.design)
-        except ValueError as error:
-            parser.error(f"--design {options.design} {error}")
+    if options.kind == "pnp":
+        if (options.design is None) == (options.q2_units is None):
+            parser.error("the pnp kind needs exactly one of --design and --q2-units")
+        if options.q2_units is not None and options.q2_units <= 0:
+            parser.error(f"--q2-units must be a positive whole number, not {options.q2_units}")
+        if options.design is not None:
+            try:
+                options.q2_units = read_emitter_ratio(options.design)
+            except ValueError as error:
+                parser.error(f"--design {options.design} {error}")
+    else:
+        if options.q2_units is not None:
+            parser.error("--q2-units applies to the pnp kind only")
+        if options.design is not None:
+            try:
+                options.counts = read_design(options.design)
+            except ValueError as error:
+                parser.error(f"--design {options.design} {error}")
     return options
 
 
@@ -813,7 +989,7 @@ def klayout_arguments(variables):
     # Under "klayout -zz -r" the options arrive as -rd variables instead of
     # sys.argv, for example -rd kind=pnp -rd files="a.gds b.gds".
     argv = [variables["kind"]] + str(variables.get("files", "")).split()
-    for name in ("top", "q1_net", "q2_net", "grid", "design"):
+    for name in ("top", "q1_net", "q2_net", "grid", "place_tol", "design", "q2_units"):
         if name in variables:
             argv += ["--" + name.replace("_", "-"), str(variables[name])]
     return argv

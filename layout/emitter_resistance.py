@@ -3,9 +3,11 @@
 # ==============================================================================
 
 import argparse
+import math
 import os
 import subprocess
 import sys
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -17,6 +19,10 @@ MAGICRC = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/magi
 
 
 class MeasureError(Exception):
+    pass
+
+
+class UsageError(Exception):
     pass
 
 
@@ -38,7 +44,10 @@ def flatten(gds, top, out_gds):
     if not Path(gds).is_file():
         raise MeasureError(f"{gds}: file not found")
 
-    import klayout.db as db
+    try:
+        import klayout.db as db
+    except ImportError as error:
+        raise MeasureError(f"cannot import klayout.db ({error})")
 
     layout = db.Layout()
     try:
@@ -62,7 +71,8 @@ def flatten(gds, top, out_gds):
 def extract(gds, top, nets, work):
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
-    for stale in (f"{top}.spice", f"{top}.res.ext"):
+    outputs = (f"{top}.spice", f"{top}.res.ext", f"{top}.ext")
+    for stale in outputs:
         (work / stale).unlink(missing_ok=True)
     flatten(gds, top, work / f"{top}.gds")
 
@@ -80,7 +90,7 @@ def extract(gds, top, nets, work):
         raise MeasureError(f"Magic extraction did not finish (see {work / 'extract.log'})")
 
     texts = []
-    for name in (f"{top}.spice", f"{top}.res.ext"):
+    for name in outputs:
         if not (work / name).is_file():
             raise MeasureError(f"Magic wrote no {work / name} (see {work / 'extract.log'})")
         texts.append((work / name).read_text(errors="replace"))
@@ -118,10 +128,10 @@ def read_network(spice_text):
     return resistors, devices
 
 
-def read_positions(res_ext_text):
+def read_devices(text, source="res.ext"):
     scale_um = None
-    positions = {}
-    for number, line in enumerate(res_ext_text.splitlines(), 1):
+    placed = []
+    for number, line in enumerate(text.splitlines(), 1):
         fields = line.split()
         if not fields:
             continue
@@ -129,18 +139,25 @@ def read_positions(res_ext_text):
             try:
                 scale_um = float(fields[3]) * 1e-8
             except (IndexError, ValueError):
-                raise MeasureError(f"res.ext line {number}: cannot read the scale")
+                raise MeasureError(f"{source} line {number}: cannot read the scale")
         elif fields[0] == "device":
             # device TYPE MODEL x0 y0 x1 y1 SUBSTRATE, then name, length and
             # attributes of the base, the emitter and the collector
             if scale_um is None:
-                raise MeasureError(f"res.ext line {number}: device before the scale line")
+                raise MeasureError(f"{source} line {number}: device before the scale line")
             try:
                 x0, y0 = float(fields[3]), float(fields[4])
                 emitter = fields[11].strip('"')
             except (IndexError, ValueError):
-                raise MeasureError(f"res.ext line {number}: cannot read the device")
-            positions.setdefault(emitter, (x0 * scale_um, y0 * scale_um))
+                raise MeasureError(f"{source} line {number}: cannot read the device")
+            placed.append((emitter, x0 * scale_um, y0 * scale_um))
+    return placed
+
+
+def read_positions(res_ext_text):
+    positions = {}
+    for emitter, x_um, y_um in read_devices(res_ext_text):
+        positions.setdefault(emitter, (x_um, y_um))
     return positions
 
 
@@ -201,14 +218,52 @@ def effective_resistance(resistors, port, node):
     return ohms
 
 
-def measure(spice_text, res_ext_text, q1_net="e1", q2_net="e2"):
+def floating_report(floating, ext_text, origin, nets):
+    offset = origin or (0.0, 0.0)
+    placed = {}
+    for emitter, x_um, y_um in read_devices(ext_text, "ext"):
+        placed.setdefault(emitter, []).append((x_um - offset[0], y_um - offset[1]))
+
+    entries = []
+    for name, emitter in floating:
+        spots = [f"({x_um:+.2f}, {y_um:+.2f}) um" for x_um, y_um in placed.get(emitter, [])]
+        if not spots:
+            entries.append(f"{name} on {emitter} (no position in the extraction)")
+        elif origin is None:
+            entries.append(f"{name} on {emitter} at {' or '.join(spots)} in layout coordinates")
+        else:
+            entries.append(f"{name} on {emitter} at {' or '.join(spots)}")
+    return f"emitter on neither {nets[0]}, {nets[1]} nor {nets[2]}: " + ", ".join(entries)
+
+
+def measure(spice_text, res_ext_text, ext_text="", q1_net="e1", q2_net="e2", vss_net="vss"):
     resistors, devices = read_network(spice_text)
     positions = read_positions(res_ext_text)
-    units = []
+
+    # Sort devices
+    active = []
+    floating = []
     for name, _, _, emitter in devices:
         net = emitter.split(".")[0]
-        if net not in (q1_net, q2_net):
+        if net == vss_net:
             continue
+        if net in (q1_net, q2_net):
+            active.append((name, net, emitter))
+        else:
+            floating.append((name, emitter))
+
+    # Floating emitters
+    # A unit cut off from its port, for example by a missing via, is a net of
+    # its own that Magic names from a corner (a_n1628_948#). Only the plain
+    # extraction places it, because res.ext lists the devices of e1 and e2.
+    if floating:
+        q1_nodes = [emitter for _, net, emitter in active if net == q1_net]
+        origin = positions.get(q1_nodes[0]) if len(q1_nodes) == 1 else None
+        raise MeasureError(floating_report(floating, ext_text, origin, (q1_net, q2_net, vss_net)))
+
+    # Active units
+    units = []
+    for name, net, emitter in active:
         if emitter not in positions:
             raise MeasureError(f"{name}: emitter node {emitter} has no device position")
         if emitter == net:
@@ -234,16 +289,17 @@ def measure(spice_text, res_ext_text, q1_net="e1", q2_net="e2"):
 # Judgement
 # ------------------------------------------------------------------------------
 
-def judge(units, limit_pct=LIMIT_PCT):
+def judge(units, q2_units, limit_pct=LIMIT_PCT):
     q1 = next(unit for unit in units if unit.role == "Q1")
     q2 = [unit for unit in units if unit.role == "Q2"]
     worst = max(q2, key=lambda unit: abs(unit.ohms - q1.ohms))
     worst_pct = 100 * abs(worst.ohms - q1.ohms) / q1.ohms
     summary = (
         f"Q1 {q1.ohms:.3f} ohm, Q2 {min(u.ohms for u in q2):.3f} to {max(u.ohms for u in q2):.3f} ohm, "
-        f"worst {worst_pct:.2f} % at ({worst.x_um:+.2f}, {worst.y_um:+.2f}) um, limit {limit_pct:.2f} %"
+        f"worst {worst_pct:.2f} % at ({worst.x_um:+.2f}, {worst.y_um:+.2f}) um, limit {limit_pct:.2f} %, "
+        f"Q2 count {len(q2)} against n = {q2_units}"
     )
-    return worst_pct <= limit_pct, summary
+    return worst_pct <= limit_pct and len(q2) == q2_units, summary
 
 
 def table(units):
@@ -291,6 +347,44 @@ def ngspice_resistance(resistors, port, node, work):
 # Command
 # ------------------------------------------------------------------------------
 
+def read_ratio(path):
+    try:
+        with open(path, "rb") as handle:
+            design = tomllib.load(handle)
+    except FileNotFoundError:
+        raise UsageError(f"{path}: design file not found")
+    except OSError as error:
+        raise UsageError(f"{path}: cannot read the design ({error.strerror or error})")
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise UsageError(f"{path}: not a TOML design ({str(error).splitlines()[0]})")
+    if "n" not in design:
+        raise UsageError(f"{path}: no top-level n, the emitter ratio")
+    n = design["n"]
+    if not isinstance(n, int) or isinstance(n, bool) or n < 1:
+        raise UsageError(f"{path}: n = {n!r} is not a positive whole number of Q2 units")
+    return n
+
+
+def positive_limit(text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a number")
+    if not math.isfinite(value) or value <= 0:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a finite positive percentage")
+    return value
+
+
+def positive_count(text):
+    try:
+        value = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number")
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a positive number of units")
+    return value
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Emitter wiring resistance of the PNP array")
     parser.add_argument("gds")
@@ -298,14 +392,35 @@ def main(argv=None):
     parser.add_argument("--work", required=True, help="folder for the extraction")
     parser.add_argument("--q1-net", default="e1")
     parser.add_argument("--q2-net", default="e2")
-    parser.add_argument("--limit-pct", type=float, default=LIMIT_PCT)
+    parser.add_argument("--limit-pct", type=positive_limit, default=LIMIT_PCT)
     parser.add_argument("--cross-check", action="store_true", help="repeat Q1 and the worst Q2 unit in ngspice")
+    ratio = parser.add_mutually_exclusive_group(required=True)
+    ratio.add_argument("--design", help="design TOML whose top-level n is the number of Q2 units")
+    ratio.add_argument("--q2-units", type=positive_count, help="number of Q2 units")
     args = parser.parse_args(argv)
 
+    if args.design is None:
+        q2_units = args.q2_units
+    else:
+        try:
+            q2_units = read_ratio(args.design)
+        except UsageError as error:
+            parser.exit(2, f"{parser.prog}: error: {error}\n")
+
     try:
-        spice_text, res_ext_text = extract(args.gds, args.top, [args.q1_net, args.q2_net], args.work)
-        units = measure(spice_text, res_ext_text, args.q1_net, args.q2_net)
-        passed, summary = judge(units, args.limit_pct)
+        return check(args, q2_units)
+    except Exception as error:
+        # Any other error still ends in one FAIL line, not a traceback
+        message = (str(error).splitlines() or [""])[0]
+        print(f"{args.gds}: FAIL check crashed ({type(error).__name__}: {message})")
+        return 1
+
+
+def check(args, q2_units):
+    try:
+        spice_text, res_ext_text, ext_text = extract(args.gds, args.top, [args.q1_net, args.q2_net], args.work)
+        units = measure(spice_text, res_ext_text, ext_text, args.q1_net, args.q2_net)
+        passed, summary = judge(units, q2_units, args.limit_pct)
         report = table(units)
         if args.cross_check:
             resistors, _ = read_network(spice_text)

@@ -25,10 +25,13 @@ MeasureError = emitter_resistance.MeasureError
 HAND_OHMS = emitter_cases.HAND_OHMS
 
 
-def run(*arguments, cwd=ROOT):
+DESIGN = ROOT / "designs" / "bg_por.toml"
+
+
+def run(*arguments, cwd=ROOT, env=None):
     result = subprocess.run(
         [sys.executable, str(SCRIPT), *map(str, arguments)],
-        capture_output=True, text=True, cwd=cwd,
+        capture_output=True, text=True, cwd=cwd, env=env,
     )
     assert "Traceback" not in result.stderr, result.stderr
     return result
@@ -71,9 +74,12 @@ def test_hand_network_positions():
 
 def test_hand_network_report():
     units = emitter_resistance.measure(*emitter_cases.hand_texts())
-    passed, summary = emitter_resistance.judge(units)
+    passed, summary = emitter_resistance.judge(units, 3)
     assert not passed
-    assert summary == "Q1 20.000 ohm, Q2 17.000 to 22.000 ohm, worst 15.00 % at (+6.44, +6.44) um, limit 1.00 %"
+    assert summary == (
+        "Q1 20.000 ohm, Q2 17.000 to 22.000 ohm, worst 15.00 % at (+6.44, +6.44) um, limit 1.00 %, "
+        "Q2 count 3 against n = 3"
+    )
     assert emitter_resistance.table(units).splitlines() == [
         "unit      dx_um    dy_um       ohm  vs_q1_pct",
         "Q1         0.00     0.00    20.000      0.000",
@@ -122,7 +128,7 @@ def test_ngspice_missing_fails(tmp_path, monkeypatch):
 ])
 def test_spread_limit(q2_ohms, expected):
     units = emitter_resistance.measure(*emitter_cases.star_texts(100.0, [(100.0, 1, 0), (q2_ohms, -1, 0)]))
-    passed, summary = emitter_resistance.judge(units)
+    passed, summary = emitter_resistance.judge(units, 2)
     assert passed is expected, summary
     assert f"worst {abs(q2_ohms - 100.0):.2f} % at (-6.44, +0.00) um, limit 1.00 %" in summary
 
@@ -137,7 +143,7 @@ def test_worst_in_both_orders(small, large):
     summaries = []
     for order in (q2, q2[::-1]):
         units = emitter_resistance.measure(*emitter_cases.star_texts(100.0, order))
-        passed, summary = emitter_resistance.judge(units)
+        passed, summary = emitter_resistance.judge(units, 2)
         assert not passed
         summaries.append(summary)
     assert summaries[0] == summaries[1]
@@ -191,25 +197,26 @@ def test_magic_without_netlist_fails(tmp_path, monkeypatch):
 
 def test_command_missing_gds(tmp_path):
     gds = tmp_path / "absent.gds"
-    result = run(gds, "--work", tmp_path / "work")
+    result = run(gds, "--work", tmp_path / "work", "--q2-units", 8)
     assert result.returncode == 1
     assert result.stdout.splitlines() == [f"{gds}: FAIL {gds}: file not found"]
     assert result.stderr == ""
 
 
-def fake_extraction(monkeypatch, spice, res_ext):
-    monkeypatch.setattr(emitter_resistance, "extract", lambda *arguments: (spice, res_ext))
+def fake_extraction(monkeypatch, spice, res_ext, ext=""):
+    monkeypatch.setattr(emitter_resistance, "extract", lambda *arguments: (spice, res_ext, ext))
 
 
 def test_command_reports_hand_network(tmp_path, monkeypatch, capsys):
     fake_extraction(monkeypatch, *emitter_cases.hand_texts())
-    code = emitter_resistance.main(["hand.gds", "--work", str(tmp_path), "--cross-check"])
+    code = emitter_resistance.main(["hand.gds", "--work", str(tmp_path), "--cross-check", "--q2-units", "3"])
     lines = capsys.readouterr().out.splitlines()
     assert code == 1
     assert "ngspice Q1 e1.t0: 20.0000 ohm against 20.0000 ohm" in lines
     assert "ngspice Q2 e2.t2: 17.0000 ohm against 17.0000 ohm" in lines
     assert lines[-1] == (
-        "hand.gds: FAIL Q1 20.000 ohm, Q2 17.000 to 22.000 ohm, worst 15.00 % at (+6.44, +6.44) um, limit 1.00 %"
+        "hand.gds: FAIL Q1 20.000 ohm, Q2 17.000 to 22.000 ohm, worst 15.00 % at (+6.44, +6.44) um, limit 1.00 %, "
+        "Q2 count 3 against n = 3"
     )
     assert (tmp_path / "emitter_resistance.txt").read_text().splitlines()[-1] == lines[-1].split("FAIL ")[1]
 
@@ -219,10 +226,146 @@ def test_cross_check_limit(tmp_path, monkeypatch, capsys, error, expected):
     resistors, units = emitter_cases.star(100.0, [(100.0, 1, 0), (100.0, -1, 0)])
     fake_extraction(monkeypatch, *emitter_cases.texts(resistors, units))
     monkeypatch.setattr(emitter_resistance, "ngspice_resistance", lambda *arguments: 100.0 * (1 + error))
-    code = emitter_resistance.main(["star.gds", "--work", str(tmp_path), "--cross-check"])
+    code = emitter_resistance.main(["star.gds", "--work", str(tmp_path), "--cross-check", "--q2-units", "2"])
     last = capsys.readouterr().out.splitlines()[-1]
     assert code == expected, last
     assert last.startswith("star.gds: FAIL" if expected else "star.gds: PASS")
+
+
+# ------------------------------------------------------------------------------
+# Floating emitter
+# ------------------------------------------------------------------------------
+
+def test_floating_emitter_fails_and_is_named():
+    with pytest.raises(MeasureError) as caught:
+        emitter_resistance.measure(*emitter_cases.floating({(-1, 1)}))
+    assert str(caught.value) == "emitter on neither e1, e2 nor vss: X1 on a_n1628_948# at (-6.44, +6.44) um"
+
+
+def test_two_floating_emitters_are_both_named():
+    with pytest.raises(MeasureError) as caught:
+        emitter_resistance.measure(*emitter_cases.floating({(-1, 1), (1, -1)}))
+    assert "X1 on a_n1628_948# at (-6.44, +6.44) um" in str(caught.value)
+    assert "X2 on a_948_n1628# at (+6.44, -6.44) um" in str(caught.value)
+
+
+def test_floating_emitter_without_position_fails():
+    with pytest.raises(MeasureError, match=r"X1 on a_n1628_948# \(no position in the extraction\)"):
+        emitter_resistance.measure(*emitter_cases.floating({(-1, 1)}, placed=False))
+
+
+def test_floating_emitter_fails_the_command(tmp_path, monkeypatch, capsys):
+    fake_extraction(monkeypatch, *emitter_cases.floating({(1, -1)}))
+    code = emitter_resistance.main(["float.gds", "--work", str(tmp_path), "--q2-units", "8"])
+    lines = capsys.readouterr().out.splitlines()
+    assert code == 1
+    assert lines == ["float.gds: FAIL emitter on neither e1, e2 nor vss: X2 on a_948_n1628# at (+6.44, -6.44) um"]
+
+
+# ------------------------------------------------------------------------------
+# Q2 count
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("count, expected", [(7, False), (8, True), (9, False)])
+def test_q2_count_against_design(count, expected):
+    units = emitter_resistance.measure(*emitter_cases.ring_texts(count))
+    passed, summary = emitter_resistance.judge(units, 8)
+    assert passed is expected, summary
+    assert summary.endswith(f", Q2 count {count} against n = 8")
+
+
+@pytest.mark.parametrize("count, expected", [(7, 1), (8, 0), (9, 1)])
+def test_q2_count_from_design_file(tmp_path, monkeypatch, capsys, count, expected):
+    fake_extraction(monkeypatch, *emitter_cases.ring_texts(count))
+    code = emitter_resistance.main(["ring.gds", "--work", str(tmp_path), "--design", str(DESIGN)])
+    last = capsys.readouterr().out.splitlines()[-1]
+    assert code == expected, last
+    assert last.startswith("ring.gds: PASS Q1 " if expected == 0 else "ring.gds: FAIL Q1 ")
+    assert last.endswith(f", Q2 count {count} against n = 8")
+
+
+# ------------------------------------------------------------------------------
+# Options
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("option", ["--limit-pct", "--q2-units"])
+@pytest.mark.parametrize("value", ["nan", "inf", "0", "-1"])
+def test_numeric_option_refused(tmp_path, capsys, option, value):
+    arguments = ["any.gds", "--work", str(tmp_path), option, value]
+    if option != "--q2-units":
+        arguments += ["--q2-units", "8"]
+    with pytest.raises(SystemExit) as caught:
+        emitter_resistance.main(arguments)
+    assert caught.value.code == 2
+    assert f"argument {option}: '{value}'" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("ratio", [[], ["--q2-units", "8", "--design", str(DESIGN)]], ids=["neither", "both"])
+def test_ratio_source_exactly_one(tmp_path, ratio):
+    result = run(tmp_path / "any.gds", "--work", tmp_path / "work", *ratio)
+    assert result.returncode == 2
+    assert "--design" in result.stderr and "--q2-units" in result.stderr
+    assert result.stdout == ""
+
+
+# ------------------------------------------------------------------------------
+# Design file
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name, content, message", [
+    ("missing",  None,                         "design file not found"),
+    ("garbled",  "n = = 8\n[core\n",           "not a TOML design"),
+    ("no n",     "vdd = 1.8\n[core]\nn = 8\n", "no top-level n"),
+    ("n zero",   "n = 0\n",                    "n = 0 is not a positive whole number"),
+    ("n true",   "n = true\n",                 "n = True is not a positive whole number"),
+    ("n float",  "n = 8.5\n",                  "n = 8.5 is not a positive whole number"),
+    ("n string", 'n = "8"\n',                  "n = '8' is not a positive whole number"),
+])
+def test_bad_design_is_usage_error(tmp_path, name, content, message):
+    design = tmp_path / "design.toml"
+    if content is not None:
+        design.write_text(content)
+    result = run(tmp_path / "any.gds", "--work", tmp_path / "work", "--design", design)
+    assert result.returncode == 2
+    assert result.stdout == ""
+    lines = result.stderr.splitlines()
+    assert len(lines) == 1, result.stderr
+    assert lines[0].startswith(f"emitter_resistance.py: error: {design}: {message}")
+
+
+def test_design_ratio_read():
+    assert emitter_resistance.read_ratio(DESIGN) == 8
+
+
+# ------------------------------------------------------------------------------
+# Failures of the command
+# ------------------------------------------------------------------------------
+
+def test_missing_klayout_fails(tmp_path):
+    stub = tmp_path / "stub" / "klayout"
+    stub.mkdir(parents=True)
+    (stub / "__init__.py").write_text('raise ImportError("no klayout here")\n')
+    gds = tmp_path / "pnp_array.gds"
+    gds.write_bytes(b"")
+    env = dict(os.environ, PYTHONPATH=os.pathsep.join(filter(None, [str(stub.parent), os.environ.get("PYTHONPATH")])))
+
+    result = run(gds, "--work", tmp_path / "work", "--q2-units", 8, env=env)
+    assert result.returncode != 0
+    assert result.stdout.splitlines() == [f"{gds}: FAIL cannot import klayout.db (no klayout here)"]
+    assert result.stderr == ""
+
+
+def test_crash_gives_one_fail_line(tmp_path, monkeypatch, capsys):
+    def crash(*arguments):
+        raise RuntimeError("table broke\nsecond line")
+
+    fake_extraction(monkeypatch, *emitter_cases.hand_texts())
+    monkeypatch.setattr(emitter_resistance, "measure", crash)
+    code = emitter_resistance.main(["hand.gds", "--work", str(tmp_path), "--q2-units", "3"])
+    captured = capsys.readouterr()
+    assert code == 1
+    assert captured.out.splitlines() == ["hand.gds: FAIL check crashed (RuntimeError: table broke)"]
+    assert captured.err == ""
 
 
 # ------------------------------------------------------------------------------
@@ -240,10 +383,11 @@ def test_built_array(tmp_path):
     gds = tmp_path / "pnp_array.gds"
     assert gds.is_file(), magic.stdout[-2000:]
 
-    result = run(gds, "--work", tmp_path / "work", "--cross-check")
+    result = run(gds, "--work", tmp_path / "work", "--cross-check", "--design", DESIGN)
     lines = result.stdout.splitlines()
     assert result.returncode == 0, result.stdout
     assert lines[-1].startswith(f"{gds}: PASS Q1 ")
+    assert lines[-1].endswith(", Q2 count 8 against n = 8")
     assert sum(line.startswith("Q1 ") for line in lines) == 1
     assert sum(line.startswith("Q2 ") for line in lines) == 8
     assert sum(line.startswith("ngspice Q") for line in lines) == 2

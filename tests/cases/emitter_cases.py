@@ -51,6 +51,13 @@ def res_ext_text(resistors, units, scale_first=True):
     return "\n".join(lines) + "\n"
 
 
+def ext_text(units):
+    """Plain extraction file, which places every device by its net."""
+    lines = ["tech sky130A", SCALE]
+    lines += [device_line(emitter.split(".")[0], column, row) for emitter, column, row in units]
+    return "\n".join(lines) + "\n"
+
+
 def texts(resistors, units):
     return spice_text(resistors, units), res_ext_text(resistors, units)
 
@@ -108,6 +115,45 @@ def star(q1_ohms, q2_units):
 
 def star_texts(q1_ohms, q2_units):
     return texts(*star(q1_ohms, q2_units))
+
+
+# ------------------------------------------------------------------------------
+# Q2 count
+# ------------------------------------------------------------------------------
+
+# Ring order of pnp_array.tcl, then one place outside the 3 x 3 centre
+RING = ((-1, 1), (1, -1), (1, 1), (-1, -1), (0, 1), (0, -1), (-1, 0), (1, 0), (2, 0))
+
+
+def ring_texts(count, ohms=100.0):
+    return star_texts(ohms, [(ohms, column, row) for column, row in RING[:count]])
+
+
+# ------------------------------------------------------------------------------
+# Floating emitter
+# ------------------------------------------------------------------------------
+
+# Names as Magic gives them to a Q2 emitter cut off by a missing via1, from
+# the lower left corner of the emitter in internal units.
+FLOATING_NODES = {(-1, 1): "a_n1628_948#", (1, -1): "a_948_n1628#"}
+
+
+def floating(places, placed=True):
+    """Q1 and eight Q2 units, of which those at places float."""
+    resistors, units = star(100.0, [(100.0, column, row) for column, row in RING[:8]])
+    connected = []
+    everything = []
+    for emitter, column, row in units:
+        if (column, row) in places and emitter.startswith("e2"):
+            everything.append((FLOATING_NODES[column, row], column, row))
+        else:
+            connected.append((emitter, column, row))
+            everything.append((emitter, column, row))
+    resistors = [resistor for resistor in resistors if any(resistor[0] == unit[0] for unit in connected)]
+    spice = spice_text(resistors, everything)
+    res_ext = res_ext_text(resistors, connected)
+    ext = ext_text(everything if placed else connected)
+    return spice, res_ext, ext
 
 
 # ------------------------------------------------------------------------------

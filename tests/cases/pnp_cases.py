@@ -9,7 +9,10 @@ import klayout.db as db
 # ------------------------------------------------------------------------------
 
 PNP_MARKER = (82, 44)
+NWELL      = (64, 20)
+DIFF       = (65, 20)
 TAP        = (65, 44)
+LICON      = (66, 44)
 PPLUS      = (94, 20)
 LI1        = (67, 20)
 MCON       = (67, 44)
@@ -22,6 +25,9 @@ MET2_LABEL = (69, 5)
 PITCH        = 6440
 UNIT_HALF    = 3350
 RING_WIDTH   = 400
+WELL_HALF    = 2600
+BASE_HALF    = 2300
+DIFF_HALF    = 1000
 EMITTER_HALF = 500
 STRIP_OFFSET = 1500
 WIRE_HALF    = 150
@@ -33,20 +39,34 @@ ARRAY = tuple((i, j) for j in range(2, -3, -1) for i in range(-2, 3))
 DEFAULT_LABELS = {"q1": "e1", "q2": "e2", "vss": "vss"}
 
 
-def ring_boxes(inner_x, inner_y, width, gap=False):
+def ring_boxes(inner_x, inner_y, width, gap=False, joint=None):
+    """Four sides of a ring; joint shortens the top side so that it meets the
+    right side only along that many dbu of the right side's left edge."""
     outer_x = inner_x + width
     outer_y = inner_y + width
+    top = db.Box(-outer_x, inner_y, outer_x, outer_y)
+    right_top = inner_y
+    if joint is not None:
+        top = db.Box(-outer_x, inner_y, inner_x, outer_y)
+        right_top = inner_y + joint
     boxes = [
         db.Box(-outer_x, -outer_y, outer_x, -inner_y),
-        db.Box(-outer_x, inner_y, outer_x, outer_y),
+        top,
         db.Box(-outer_x, -inner_y, -inner_x, inner_y),
     ]
     if gap:
         boxes.append(db.Box(inner_x, -inner_y, outer_x, -500))
-        boxes.append(db.Box(inner_x, 500, outer_x, inner_y))
+        boxes.append(db.Box(inner_x, 500, outer_x, right_top))
     else:
-        boxes.append(db.Box(inner_x, -inner_y, outer_x, inner_y))
+        boxes.append(db.Box(inner_x, -inner_y, outer_x, right_top))
     return boxes
+
+
+def side_contacts(half):
+    """One licon in the middle of each side of a square ring of outer half size."""
+    middle = half - RING_WIDTH // 2
+    return [db.Box(x - 85, y - 85, x + 85, y + 85)
+            for x, y in ((-middle, 0), (middle, 0), (0, -middle), (0, middle))]
 
 
 def label_list(value):
@@ -59,25 +79,40 @@ def label_list(value):
 # Cells
 # ------------------------------------------------------------------------------
 
-def make_unit(layout):
-    """Stand-in unit: marker, collector tap ring and emitter at the centre."""
-    unit = layout.create_cell("pnp_unit")
-    unit.shapes(layout.layer(*PNP_MARKER)).insert(db.Box(-UNIT_HALF, -UNIT_HALF, UNIT_HALF, UNIT_HALF))
-    for box in ring_boxes(UNIT_HALF - RING_WIDTH, UNIT_HALF - RING_WIDTH, RING_WIDTH):
-        unit.shapes(layout.layer(*TAP)).insert(box)
-        unit.shapes(layout.layer(*LI1)).insert(box)
-    emitter = db.Box(-EMITTER_HALF, -EMITTER_HALF, EMITTER_HALF, EMITTER_HALF)
-    unit.shapes(layout.layer(*LI1)).insert(emitter)
-    unit.shapes(layout.layer(*MCON)).insert(db.Box(-85, -85, 85, 85))
-    unit.shapes(layout.layer(*MET1)).insert(emitter)
+def make_unit(layout, emitter_half=DIFF_HALF, base_tied=True):
+    """Stand-in unit: marker, collector ring, base ring in an n-well, emitter.
+
+    The base ring is strapped to the collector ring on the left in li1, as
+    layout/pnp_array.tcl does for the kit's unit.
+    """
+    unit = layout.create_cell(f"pnp_unit_{emitter_half}_{base_tied}")
+    shapes = {gds: unit.shapes(layout.layer(*gds)) for gds in (PNP_MARKER, NWELL, DIFF, TAP, LICON, LI1, MCON, MET1)}
+    shapes[PNP_MARKER].insert(db.Box(-UNIT_HALF, -UNIT_HALF, UNIT_HALF, UNIT_HALF))
+    shapes[NWELL].insert(db.Box(-WELL_HALF, -WELL_HALF, WELL_HALF, WELL_HALF))
+    for half in (UNIT_HALF, BASE_HALF):
+        for box in ring_boxes(half - RING_WIDTH, half - RING_WIDTH, RING_WIDTH):
+            shapes[TAP].insert(box)
+            shapes[LI1].insert(box)
+        for box in side_contacts(half):
+            shapes[LICON].insert(box)
+    if base_tied:
+        shapes[LI1].insert(db.Box(-UNIT_HALF + RING_WIDTH // 2, -WIRE_HALF, -BASE_HALF + RING_WIDTH // 2, WIRE_HALF))
+
+    shapes[DIFF].insert(db.Box(-emitter_half, -emitter_half, emitter_half, emitter_half))
+    pad = db.Box(-EMITTER_HALF, -EMITTER_HALF, EMITTER_HALF, EMITTER_HALF)
+    shapes[LICON].insert(db.Box(-85, -85, 85, 85))
+    shapes[LI1].insert(pad)
+    shapes[MCON].insert(db.Box(-85, -85, 85, 85))
+    shapes[MET1].insert(pad)
     return unit
 
 
-def make_dummy(layout, unit):
-    """Unit with its emitter strapped to the collector ring in li1."""
-    dummy = layout.create_cell("pnp_dummy")
+def make_dummy(layout, unit, tied=True):
+    """Unit with its emitter strapped to the base and collector rings in li1."""
+    dummy = layout.create_cell(f"pnp_dummy_{unit.name}_{tied}")
     dummy.insert(db.CellInstArray(unit.cell_index(), db.Trans()))
-    dummy.shapes(layout.layer(*LI1)).insert(db.Box(0, -WIRE_HALF, UNIT_HALF - RING_WIDTH // 2, WIRE_HALF))
+    if tied:
+        dummy.shapes(layout.layer(*LI1)).insert(db.Box(0, -WIRE_HALF, UNIT_HALF - RING_WIDTH // 2, WIRE_HALF))
     return dummy
 
 
@@ -86,17 +121,24 @@ def make_dummy(layout, unit):
 # ------------------------------------------------------------------------------
 
 def write_pnp_array(path, q1=((0, 0),), q2=NEIGHBOURS, moves=None, missing=(), extra=(),
-                    ring_gap=False, ring_pplus=True, labels=None, second_top=False,
-                    pitch_x=PITCH, pitch_y=PITCH):
+                    ring_gap=False, ring_joint=None, ring_tie=True, ring_pplus=True, labels=None,
+                    second_top=False, pitch_x=PITCH, pitch_y=PITCH, floating=(), untied=(),
+                    small_emitter=(), base_open=()):
     """Write a 5 x 5 PNP array around Q1 at (0, 0) to path.
 
-    q1, q2    grid positions (i, j) of the units wired to the Q1 and Q2 labels
-    moves     {(i, j): (dx, dy)} shift of single units in dbu
-    missing   grid positions left empty
-    extra     further dummy positions, which can lie outside the guard ring
-    labels    net names for keys q1, q2 and vss as a name, a list of names or None
-    pitch_x   unit pitch along x in dbu (at 6440 the collector rings abut)
-    pitch_y   unit pitch along y in dbu
+    q1, q2         grid positions (i, j) of the units wired to the Q1 and Q2 labels
+    moves          {(i, j): (dx, dy)} shift of single units in dbu
+    missing        grid positions left empty
+    extra          further dummy positions, which can lie outside the guard ring
+    ring_joint     length in dbu along which the top side of the guard ring tap meets its right side
+    ring_tie       licon between the guard ring tap and its li1
+    labels         net names for keys q1, q2 and vss as a name, a list of names or None
+    pitch_x        unit pitch along x in dbu (at 6440 the collector rings abut)
+    pitch_y        unit pitch along y in dbu
+    floating       positions of units whose emitter goes nowhere
+    untied         dummy positions without the strap from emitter to base and collector
+    small_emitter  positions of units whose emitter diffusion is 10 nm smaller on every side
+    base_open      positions of active units without the strap from base to collector
     """
     moves = moves or {}
     names = dict(DEFAULT_LABELS)
@@ -105,9 +147,19 @@ def write_pnp_array(path, q1=((0, 0),), q2=NEIGHBOURS, moves=None, missing=(), e
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("pnp_array")
-    unit = make_unit(layout)
-    dummy = make_dummy(layout, unit)
-    shapes = {gds: top.shapes(layout.layer(*gds)) for gds in (TAP, PPLUS, LI1, MCON, MET1, VIA1, MET2)}
+    # Variants are made when first used, so no unused cell becomes a second top cell.
+    cells = {}
+
+    def cell_for(emitter_half, dummy, tied):
+        key = (emitter_half, dummy, tied)
+        if key not in cells:
+            if not dummy:
+                cells[key] = make_unit(layout, emitter_half, tied)
+            else:
+                cells[key] = make_dummy(layout, cell_for(emitter_half, False, True), tied)
+        return cells[key]
+
+    shapes = {gds: top.shapes(layout.layer(*gds)) for gds in (TAP, LICON, PPLUS, LI1, MCON, MET1, VIA1, MET2)}
 
     guard_x = 2 * pitch_x + UNIT_HALF + GUARD_SPACE
     guard_y = 2 * pitch_y + UNIT_HALF + GUARD_SPACE
@@ -122,7 +174,10 @@ def write_pnp_array(path, q1=((0, 0),), q2=NEIGHBOURS, moves=None, missing=(), e
         x = i * pitch_x + dx
         y = j * pitch_y + dy
         active = position in q1 or position in q2
-        top.insert(db.CellInstArray((unit if active else dummy).cell_index(), db.Trans(x, y)))
+        emitter_half = DIFF_HALF - 10 if position in small_emitter else DIFF_HALF
+        dummy = not active and position not in floating
+        cell = cell_for(emitter_half, dummy, position not in (untied if dummy else base_open))
+        top.insert(db.CellInstArray(cell.cell_index(), db.Trans(x, y)))
         if not active:
             continue
 
@@ -140,6 +195,15 @@ def write_pnp_array(path, q1=((0, 0),), q2=NEIGHBOURS, moves=None, missing=(), e
             shapes[MET2].insert(db.Box(strip - WIRE_HALF, y - WIRE_HALF, strip + WIRE_HALF, bus_y))
             q2_strips.append(strip)
 
+    # Collector rings joined in li1 where a wider pitch keeps them apart
+    reach = UNIT_HALF - RING_WIDTH
+    for i, j in ARRAY:
+        x, y = i * pitch_x, j * pitch_y
+        if i < 2:
+            shapes[LI1].insert(db.Box(x + reach, y + 2000, x + pitch_x - reach, y + 2300))
+        if j < 2:
+            shapes[LI1].insert(db.Box(x - 2300, y + reach, x - 2000, y + pitch_y - reach))
+
     met2_labels = top.shapes(layout.layer(*MET2_LABEL))
     for strips, bus, key in ((q2_strips, bus_y, "q2"), (q1_strips, -bus_y, "q1")):
         if not strips:
@@ -149,7 +213,7 @@ def write_pnp_array(path, q1=((0, 0),), q2=NEIGHBOURS, moves=None, missing=(), e
             met2_labels.insert(db.Text(name, db.Trans(min(strips), bus)))
 
     # Guard ring, tied to the collector rings through li1 straps
-    for box in ring_boxes(guard_x, guard_y, GUARD_WIDTH, gap=ring_gap):
+    for box in ring_boxes(guard_x, guard_y, GUARD_WIDTH, gap=ring_gap, joint=ring_joint):
         shapes[TAP].insert(box)
     for box in ring_boxes(guard_x, guard_y, GUARD_WIDTH):
         shapes[LI1].insert(box)
@@ -159,6 +223,8 @@ def write_pnp_array(path, q1=((0, 0),), q2=NEIGHBOURS, moves=None, missing=(), e
             shapes[PPLUS].insert(box)
     middle = guard_x + GUARD_WIDTH // 2
     shapes[MCON].insert(db.Box(-middle - 85, -85, -middle + 85, 85))
+    if ring_tie:
+        shapes[LICON].insert(db.Box(-middle - 85, 400, -middle + 85, 570))
     edge = 2 * pitch_x + UNIT_HALF - RING_WIDTH // 2
     for side in (-1, 1):
         shapes[LI1].insert(db.Box(min(side * edge, side * middle), -WIRE_HALF,
