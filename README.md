@@ -54,7 +54,7 @@ The `tapsor` command has the four subcommands below. A subcommand that is not bu
 |---|---|
 | `setup` | the virtual environment |
 | `build` | renders every netlist and layout from the design into `build/` and judges nothing |
-| `check` | `layout/check_matching.py` on both arrays and `layout/emitter_resistance.py` on the PNP array |
+| `check` | `layout/check_matching.py` on both arrays and `layout/emitter_resistance.py` on the PNP array, each holding the unit counts to the design |
 | `design` | rewrites `designs/bg_por.toml` from `specs/bg_por.toml` with `tapsor.size_bandgap` |
 | `signoff` | `signoff run signoff/bg_por.toml -D build=$(BUILD)` |
 | `lock` | copies the locked specification into the project (never called by CI) |
