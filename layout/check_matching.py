@@ -3,10 +3,8 @@
 # ==============================================================================
 
 import argparse
-import math
 import os
 import sys
-import tomllib
 from fractions import Fraction
 
 try:
@@ -14,6 +12,11 @@ try:
 except ImportError:
     print("check_matching.py: FAIL the klayout Python module cannot be imported", file=sys.stderr)
     sys.exit(1)
+
+# The script is also loaded by path (klayout -r, tests), where its folder
+# is not on the module path.
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from design_inputs import emitter_ratio, first_line, positive_number, positive_whole, resistor_counts  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Layers
@@ -66,11 +69,6 @@ class CheckError(Exception):
 # ------------------------------------------------------------------------------
 # Layout access
 # ------------------------------------------------------------------------------
-
-def first_line(error):
-    text = str(error).strip()
-    return text.splitlines()[0] if text else type(error).__name__
-
 
 def load_flat(path, top_name):
     if not os.path.exists(path):
@@ -267,10 +265,6 @@ class Unit:
         self.x2 = centre_box.left + centre_box.right
         self.y2 = centre_box.bottom + centre_box.top
         self.role = "dummy"
-
-    @property
-    def centre(self):
-        return db.Point(self.x2 // 2, self.y2 // 2)
 
 
 class Offset:
@@ -877,46 +871,6 @@ KINDS = {
 }
 
 
-def read_table(path):
-    try:
-        with open(path, "rb") as handle:
-            return tomllib.load(handle)
-    except OSError as error:
-        raise ValueError(f"cannot read ({error.strerror or first_line(error)})")
-    except tomllib.TOMLDecodeError as error:
-        raise ValueError(f"not TOML ({first_line(error)})")
-
-
-def whole_number(value, name):
-    if isinstance(value, bool) or not isinstance(value, int) or value <= 0:
-        raise ValueError(f"{name} must be a positive whole number, not {value!r}")
-    return value
-
-
-def read_design(path):
-    """Unit counts of the resistors from [core] a, b and tap_units."""
-    core = read_table(path).get("core")
-    if not isinstance(core, dict):
-        raise ValueError("has no [core] table")
-    a, b, tap = (whole_number(core.get(key), f"[core] {key}") for key in ("a", "b", "tap_units"))
-    if b <= tap:
-        raise ValueError(f"[core] b ({b}) must exceed tap_units ({tap})")
-    return {"R1a": b - tap, "R1b": tap, "R2a": b - tap, "R2b": tap, "R3": a}
-
-
-def read_emitter_ratio(path):
-    """Number of Q2 units, the design's n."""
-    table = read_table(path)
-    if "n" not in table:
-        raise ValueError("has no n")
-    return whole_number(table["n"], "n")
-
-
-def positive_length(parser, option, value):
-    if not (math.isfinite(value) and value > 0):
-        parser.error(f"{option} must be a positive number, not {value}")
-
-
 def parse_arguments(argv):
     parser = argparse.ArgumentParser(
         prog="check_matching.py",
@@ -927,19 +881,17 @@ def parse_arguments(argv):
     parser.add_argument("--top", default=None, metavar="CELL", help="top cell (default: the single top cell)")
     parser.add_argument("--q1-net", default="e1", help="emitter net of Q1 (default: e1)")
     parser.add_argument("--q2-net", default="e2", help="emitter net of the Q2 units (default: e2)")
-    parser.add_argument("--grid", type=float, default=DEFAULT_GRID_UM,
+    parser.add_argument("--grid", type=positive_number, default=DEFAULT_GRID_UM,
                         help="centroid tolerance in um (default: 0.005)")
-    parser.add_argument("--place-tol", type=float, default=DEFAULT_PLACE_UM,
+    parser.add_argument("--place-tol", type=positive_number, default=DEFAULT_PLACE_UM,
                         help="distance in um from a grid position within which a PNP unit counts as "
                              "placed there (default: 0.05)")
     parser.add_argument("--design", default=None, metavar="TOML",
                         help="sized design: its n sets the number of Q2 units (pnp), its [core] a, b "
                              "and tap_units the resistor unit counts (res)")
-    parser.add_argument("--q2-units", type=int, default=None, metavar="N",
+    parser.add_argument("--q2-units", type=positive_whole, default=None, metavar="N",
                         help="number of Q2 units, instead of a design (pnp only)")
     options = parser.parse_args(argv)
-    positive_length(parser, "--grid", options.grid)
-    positive_length(parser, "--place-tol", options.place_tol)
     if options.q1_net == options.q2_net:
         parser.error("--q1-net and --q2-net must differ")
 
@@ -947,11 +899,9 @@ def parse_arguments(argv):
     if options.kind == "pnp":
         if (options.design is None) == (options.q2_units is None):
             parser.error("the pnp kind needs exactly one of --design and --q2-units")
-        if options.q2_units is not None and options.q2_units <= 0:
-            parser.error(f"--q2-units must be a positive whole number, not {options.q2_units}")
         if options.design is not None:
             try:
-                options.q2_units = read_emitter_ratio(options.design)
+                options.q2_units = emitter_ratio(options.design)
             except ValueError as error:
                 parser.error(f"--design {options.design} {error}")
     else:
@@ -959,7 +909,7 @@ def parse_arguments(argv):
             parser.error("--q2-units applies to the pnp kind only")
         if options.design is not None:
             try:
-                options.counts = read_design(options.design)
+                options.counts = resistor_counts(options.design)
             except ValueError as error:
                 parser.error(f"--design {options.design} {error}")
     return options

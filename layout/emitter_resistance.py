@@ -3,15 +3,16 @@
 # ==============================================================================
 
 import argparse
-import math
 import os
 import subprocess
 import sys
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from design_inputs import emitter_ratio, positive_number, positive_whole  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 LIMIT_PCT = 1.0
@@ -19,10 +20,6 @@ MAGICRC = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/magi
 
 
 class MeasureError(Exception):
-    pass
-
-
-class UsageError(Exception):
     pass
 
 
@@ -347,44 +344,6 @@ def ngspice_resistance(resistors, port, node, work):
 # Command
 # ------------------------------------------------------------------------------
 
-def read_ratio(path):
-    try:
-        with open(path, "rb") as handle:
-            design = tomllib.load(handle)
-    except FileNotFoundError:
-        raise UsageError(f"{path}: design file not found")
-    except OSError as error:
-        raise UsageError(f"{path}: cannot read the design ({error.strerror or error})")
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise UsageError(f"{path}: not a TOML design ({str(error).splitlines()[0]})")
-    if "n" not in design:
-        raise UsageError(f"{path}: no top-level n, the emitter ratio")
-    n = design["n"]
-    if not isinstance(n, int) or isinstance(n, bool) or n < 1:
-        raise UsageError(f"{path}: n = {n!r} is not a positive whole number of Q2 units")
-    return n
-
-
-def positive_limit(text):
-    try:
-        value = float(text)
-    except ValueError:
-        raise argparse.ArgumentTypeError(f"{text!r} is not a number")
-    if not math.isfinite(value) or value <= 0:
-        raise argparse.ArgumentTypeError(f"{text!r} is not a finite positive percentage")
-    return value
-
-
-def positive_count(text):
-    try:
-        value = int(text)
-    except ValueError:
-        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number")
-    if value < 1:
-        raise argparse.ArgumentTypeError(f"{text!r} is not a positive number of units")
-    return value
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Emitter wiring resistance of the PNP array")
     parser.add_argument("gds")
@@ -392,20 +351,20 @@ def main(argv=None):
     parser.add_argument("--work", required=True, help="folder for the extraction")
     parser.add_argument("--q1-net", default="e1")
     parser.add_argument("--q2-net", default="e2")
-    parser.add_argument("--limit-pct", type=positive_limit, default=LIMIT_PCT)
+    parser.add_argument("--limit-pct", type=positive_number, default=LIMIT_PCT)
     parser.add_argument("--cross-check", action="store_true", help="repeat Q1 and the worst Q2 unit in ngspice")
     ratio = parser.add_mutually_exclusive_group(required=True)
     ratio.add_argument("--design", help="design TOML whose top-level n is the number of Q2 units")
-    ratio.add_argument("--q2-units", type=positive_count, help="number of Q2 units")
+    ratio.add_argument("--q2-units", type=positive_whole, help="number of Q2 units")
     args = parser.parse_args(argv)
 
     if args.design is None:
         q2_units = args.q2_units
     else:
         try:
-            q2_units = read_ratio(args.design)
-        except UsageError as error:
-            parser.exit(2, f"{parser.prog}: error: {error}\n")
+            q2_units = emitter_ratio(args.design)
+        except ValueError as error:
+            parser.error(f"--design {args.design} {error}")
 
     try:
         return check(args, q2_units)

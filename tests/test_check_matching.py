@@ -12,37 +12,21 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-SCRIPT = ROOT / "layout" / "check_matching.py"
 sys.path.insert(0, str(ROOT / "tests" / "cases"))
 
+import matching_runs  # noqa: E402
 import pnp_cases  # noqa: E402  (imports klayout.db, so a missing module fails collection)
+from matching_runs import SCRIPT, run, verdicts  # noqa: E402
 
 spec = importlib.util.spec_from_file_location("check_matching", SCRIPT)
 check_matching = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(check_matching)
 
 
-def run(*arguments):
-    result = subprocess.run(
-        [sys.executable, str(SCRIPT), *map(str, arguments)],
-        capture_output=True, text=True, cwd=ROOT,
-    )
-    assert "Traceback" not in result.stderr, result.stderr
-    return result
-
-
-def verdicts(result):
-    return [line for line in result.stdout.splitlines() if line]
-
-
 def check_one(path, *options, kind="pnp", q2_units=8):
     if kind == "pnp" and q2_units is not None:
         options = ("--q2-units", q2_units) + options
-    result = run(kind, *options, path)
-    lines = verdicts(result)
-    assert len(lines) == 1, result.stdout + result.stderr
-    assert lines[0].startswith(f"{path}: ")
-    return result.returncode, lines[0]
+    return matching_runs.check_one(kind, path, *options)
 
 
 # ------------------------------------------------------------------------------
@@ -282,21 +266,6 @@ def test_place_tol_option_widens_window(tmp_path):
     assert code == 0, line
 
 
-def test_unit_between_positions_fails(tmp_path):
-    path = pnp_cases.write_pnp_array(tmp_path / "between.gds", moves={(1, -2): (1290, 0)})
-    code, line = check_one(path)
-    assert code == 1
-    assert line == (f"{path}: FAIL unit between grid positions near (1, -2), off by +1290.000 nm in x "
-                    "and +0.000 nm in y (tolerance 50.000 nm); no dummy at (1, -2)")
-
-
-def test_two_units_at_one_position_fail(tmp_path):
-    path = pnp_cases.write_pnp_array(tmp_path / "stacked.gds", extra=[(2, 2)])
-    code, line = check_one(path)
-    assert code == 1
-    assert line == f"{path}: FAIL more than one unit at (2, 2)"
-
-
 # ------------------------------------------------------------------------------
 # Terminals and emitters
 # ------------------------------------------------------------------------------
@@ -328,28 +297,6 @@ def test_q2_count_from_design_file(tmp_path):
     assert line == f"{path}: FAIL 8 units on e2, design n = 6"
 
 
-def test_untied_dummy_fails(tmp_path):
-    path = pnp_cases.write_pnp_array(tmp_path / "untied.gds", untied=[(2, 2)])
-    code, line = check_one(path)
-    assert code == 1
-    assert line == f"{path}: FAIL emitter on no port net at (2, 2)"
-
-
-def test_open_base_fails(tmp_path):
-    path = pnp_cases.write_pnp_array(tmp_path / "open_base.gds", base_open=[(1, 1)])
-    code, line = check_one(path)
-    assert code == 1
-    assert line == f"{path}: FAIL base not on vss at (1, 1)"
-
-
-def test_smaller_emitter_fails(tmp_path):
-    path = pnp_cases.write_pnp_array(tmp_path / "small.gds", small_emitter=[(1, 1)])
-    code, line = check_one(path)
-    assert code == 1
-    assert line == (f"{path}: FAIL emitters differ: 2.000 x 2.000 um, 4.0000 um2 (24), "
-                    "1.980 x 1.980 um, 3.9204 um2 (1)")
-
-
 # ------------------------------------------------------------------------------
 # Guard ring
 # ------------------------------------------------------------------------------
@@ -369,13 +316,6 @@ def test_guard_ring_joint(tmp_path, joint, expected):
     else:
         assert code == 1
         assert line == f"{path}: FAIL {expected}"
-
-
-def test_guard_ring_not_tied_fails(tmp_path):
-    path = pnp_cases.write_pnp_array(tmp_path / "untied_ring.gds", ring_tie=False)
-    code, line = check_one(path)
-    assert code == 1
-    assert line == f"{path}: FAIL guard ring is not tied to vss"
 
 
 def test_guard_ring_gap_fails(tmp_path):
@@ -408,6 +348,27 @@ def test_every_miss_is_reported(tmp_path):
     assert line == (f"{path}: FAIL Q2 centroid off Q1 by 5.625 nm in x "
                     "(dx +5.625 nm, dy +0.000 nm, limit 5.000 nm); no dummy at (0, 2); "
                     "guard ring is not one closed ring around every unit")
+
+
+# ------------------------------------------------------------------------------
+# Single misses
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("case, expected", [
+    ({"moves": {(1, -2): (1290, 0)}},
+     "unit between grid positions near (1, -2), off by +1290.000 nm in x and +0.000 nm in y "
+     "(tolerance 50.000 nm); no dummy at (1, -2)"),
+    ({"extra": [(2, 2)]},         "more than one unit at (2, 2)"),
+    ({"untied": [(2, 2)]},        "emitter on no port net at (2, 2)"),
+    ({"base_open": [(1, 1)]},     "base not on vss at (1, 1)"),
+    ({"small_emitter": [(1, 1)]}, "emitters differ: 2.000 x 2.000 um, 4.0000 um2 (24), 1.980 x 1.980 um, 3.9204 um2 (1)"),
+    ({"ring_tie": False},         "guard ring is not tied to vss"),
+], ids=["between", "stacked", "untied_dummy", "open_base", "small_emitter", "untied_ring"])
+def test_single_miss(tmp_path, case, expected):
+    path = pnp_cases.write_pnp_array(tmp_path / "miss.gds", **case)
+    code, line = check_one(path)
+    assert code == 1
+    assert line == f"{path}: FAIL {expected}"
 
 
 # ------------------------------------------------------------------------------
@@ -501,6 +462,7 @@ def test_q2_units_must_be_a_positive_whole_number(value):
 @pytest.mark.parametrize("text, message", [
     (None,           "cannot read"),
     ("n = [",        "not TOML"),
+    (b"\xff\xfe n = 8", "not TOML"),
     ("m = 8\n",      "has no n"),
     ("n = 0\n",      "n must be a positive whole number, not 0"),
     ("n = true\n",   "n must be a positive whole number, not True"),
@@ -508,7 +470,9 @@ def test_q2_units_must_be_a_positive_whole_number(value):
 ])
 def test_bad_design_is_a_usage_error(tmp_path, text, message):
     design = tmp_path / "design.toml"
-    if text is not None:
+    if isinstance(text, bytes):
+        design.write_bytes(text)
+    elif text is not None:
         design.write_text(text)
     result = run("pnp", "--design", design, "a.gds")
     assert result.returncode == 2

@@ -2,17 +2,17 @@
 # test_check_matching_res.py  Tests of the resistor array matching check
 # ==============================================================================
 
-import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-SCRIPT = ROOT / "layout" / "check_matching.py"
 sys.path.insert(0, str(ROOT / "tests" / "cases"))
 
+import matching_runs  # noqa: E402
 import res_cases  # noqa: E402  (imports klayout.db, so a missing module fails collection)
+from matching_runs import run  # noqa: E402
 
 COUNTS = "R1a 4, R1b 2, R2a 4, R2b 2, R3 2"
 GOOD_TAIL = "worst centroid R1a dx +0.000 nm, dy +0.000 nm, unit 2.850 x 10.000 um"
@@ -28,21 +28,8 @@ WIDE = ("d d " + res_cases.PLAN[0] + " x d", "d d " + res_cases.PLAN[1] + " d d"
 WIDE_EXTRA = (0, 11)
 
 
-def run(*arguments):
-    result = subprocess.run(
-        [sys.executable, str(SCRIPT), *map(str, arguments)],
-        capture_output=True, text=True, cwd=ROOT,
-    )
-    assert "Traceback" not in result.stderr, result.stderr
-    return result
-
-
 def check_one(path, *options):
-    result = run("res", *options, path)
-    lines = [line for line in result.stdout.splitlines() if line]
-    assert len(lines) == 1, result.stdout + result.stderr
-    assert lines[0].startswith(f"{path}: ")
-    return result.returncode, lines[0]
+    return matching_runs.check_one("res", path, *options)
 
 
 @pytest.fixture

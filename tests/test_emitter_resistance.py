@@ -313,28 +313,25 @@ def test_ratio_source_exactly_one(tmp_path, ratio):
 # ------------------------------------------------------------------------------
 
 @pytest.mark.parametrize("name, content, message", [
-    ("missing",  None,                         "design file not found"),
-    ("garbled",  "n = = 8\n[core\n",           "not a TOML design"),
-    ("no n",     "vdd = 1.8\n[core]\nn = 8\n", "no top-level n"),
-    ("n zero",   "n = 0\n",                    "n = 0 is not a positive whole number"),
-    ("n true",   "n = true\n",                 "n = True is not a positive whole number"),
-    ("n float",  "n = 8.5\n",                  "n = 8.5 is not a positive whole number"),
-    ("n string", 'n = "8"\n',                  "n = '8' is not a positive whole number"),
+    ("missing",  None,                         "cannot read (No such file or directory)"),
+    ("garbled",  "n = = 8\n[core\n",           "not TOML"),
+    ("binary",   b"\xff\xfe n = 8",             "not TOML"),
+    ("no n",     "vdd = 1.8\n[core]\nn = 8\n", "has no n"),
+    ("n zero",   "n = 0\n",                    "n must be a positive whole number, not 0"),
+    ("n true",   "n = true\n",                 "n must be a positive whole number, not True"),
+    ("n float",  "n = 8.5\n",                  "n must be a positive whole number, not 8.5"),
+    ("n string", 'n = "8"\n',                  "n must be a positive whole number, not '8'"),
 ])
 def test_bad_design_is_usage_error(tmp_path, name, content, message):
     design = tmp_path / "design.toml"
-    if content is not None:
+    if isinstance(content, bytes):
+        design.write_bytes(content)
+    elif content is not None:
         design.write_text(content)
     result = run(tmp_path / "any.gds", "--work", tmp_path / "work", "--design", design)
     assert result.returncode == 2
     assert result.stdout == ""
-    lines = result.stderr.splitlines()
-    assert len(lines) == 1, result.stderr
-    assert lines[0].startswith(f"emitter_resistance.py: error: {design}: {message}")
-
-
-def test_design_ratio_read():
-    assert emitter_resistance.read_ratio(DESIGN) == 8
+    assert result.stderr.splitlines()[-1].startswith(f"emitter_resistance.py: error: --design {design} {message}")
 
 
 # ------------------------------------------------------------------------------

@@ -11,12 +11,12 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 LAYOUT_SCRIPT = ROOT / "layout" / "pnp_array.tcl"
-MATCHING = ROOT / "layout" / "check_matching.py"
 EMITTERS = ROOT / "layout" / "emitter_resistance.py"
 DESIGN = ROOT / "designs" / "bg_por.toml"
 MAGICRC = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/magic/sky130A.magicrc"
 sys.path.insert(0, str(ROOT / "tests" / "cases"))
 
+import matching_runs  # noqa: E402
 import pnp_patches  # noqa: E402
 
 
@@ -35,12 +35,7 @@ def draw_array(folder, active_q2):
 
 
 def matching(gds, *options):
-    result = subprocess.run([sys.executable, str(MATCHING), "pnp", *map(str, options), str(gds)],
-                            capture_output=True, text=True, cwd=ROOT)
-    assert "Traceback" not in result.stderr, result.stderr
-    lines = result.stdout.splitlines()
-    assert len(lines) == 1, result.stdout + result.stderr
-    return result.returncode, lines[0]
+    return matching_runs.check_one("pnp", gds, *options)
 
 
 def emitters(gds, work, *options):

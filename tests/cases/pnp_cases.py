@@ -3,24 +3,14 @@
 # ==============================================================================
 
 import klayout.db as db
+from sky130_layers import (
+    DIFF, LI1, LICON, MCON, MET1, MET1_LABEL, MET2, MET2_LABEL,
+    NWELL, PNP_MARKER, PPLUS, TAP, VIA1,
+)
 
 # ------------------------------------------------------------------------------
-# Layers and geometry (dbu 0.001 um)
+# Geometry (dbu 0.001 um)
 # ------------------------------------------------------------------------------
-
-PNP_MARKER = (82, 44)
-NWELL      = (64, 20)
-DIFF       = (65, 20)
-TAP        = (65, 44)
-LICON      = (66, 44)
-PPLUS      = (94, 20)
-LI1        = (67, 20)
-MCON       = (67, 44)
-MET1       = (68, 20)
-MET1_LABEL = (68, 5)
-VIA1       = (68, 44)
-MET2       = (69, 20)
-MET2_LABEL = (69, 5)
 
 PITCH        = 6440
 UNIT_HALF    = 3350

@@ -3,15 +3,11 @@
 # ==============================================================================
 
 import klayout.db as db
+from sky130_layers import MCON, PNP_MARKER, TAP, VIA1
 
 # ------------------------------------------------------------------------------
-# Layers and geometry of layout/pnp_array.tcl (dbu 0.001 um)
+# Geometry of layout/pnp_array.tcl (dbu 0.001 um)
 # ------------------------------------------------------------------------------
-
-PNP_MARKER = (82, 44)
-TAP        = (65, 44)
-MCON       = (67, 44)
-VIA1       = (68, 44)
 
 PITCH       = 6440
 LANDING     = PITCH // 2

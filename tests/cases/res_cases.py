@@ -3,28 +3,14 @@
 # ==============================================================================
 
 import klayout.db as db
+from sky130_layers import (
+    LI1, LICON, MCON, MET1, MET1_LABEL, MET2, MET2_LABEL, MET2_PIN,
+    MET3, NPC, POLY, POLY_RES, PPLUS, RPM, TAP, VIA1, VIA2,
+)
 
 # ------------------------------------------------------------------------------
-# Layers and geometry (dbu 0.001 um)
+# Geometry (dbu 0.001 um)
 # ------------------------------------------------------------------------------
-
-TAP        = (65, 44)
-POLY       = (66, 20)
-POLY_RES   = (66, 13)
-LICON      = (66, 44)
-RPM        = (86, 20)
-NPC        = (95, 20)
-PPLUS      = (94, 20)
-LI1        = (67, 20)
-MCON       = (67, 44)
-MET1       = (68, 20)
-MET1_LABEL = (68, 5)
-VIA1       = (68, 44)
-MET2       = (69, 20)
-MET2_LABEL = (69, 5)
-MET2_PIN   = (69, 16)
-VIA2       = (69, 44)
-MET3       = (70, 20)
 
 BODY_HALF_WIDTH  = 1425
 BODY_HALF_LENGTH = 5000

@@ -1,0 +1,75 @@
+# ==============================================================================
+# design_inputs.py  Design file and option readers of the layout checks
+# ==============================================================================
+
+import argparse
+import math
+import tomllib
+
+
+def first_line(error):
+    text = str(error).strip()
+    return text.splitlines()[0] if text else type(error).__name__
+
+
+# ------------------------------------------------------------------------------
+# Design file
+# ------------------------------------------------------------------------------
+
+def read_table(path):
+    try:
+        with open(path, "rb") as handle:
+            return tomllib.load(handle)
+    except OSError as error:
+        raise ValueError(f"cannot read ({error.strerror or first_line(error)})")
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise ValueError(f"not TOML ({first_line(error)})")
+
+
+def whole_number(value, name):
+    if isinstance(value, bool) or not isinstance(value, int) or value <= 0:
+        raise ValueError(f"{name} must be a positive whole number, not {value!r}")
+    return value
+
+
+def emitter_ratio(path):
+    """Number of Q2 units, the design's n."""
+    table = read_table(path)
+    if "n" not in table:
+        raise ValueError("has no n")
+    return whole_number(table["n"], "n")
+
+
+def resistor_counts(path):
+    """Unit counts of the resistors from [core] a, b and tap_units."""
+    core = read_table(path).get("core")
+    if not isinstance(core, dict):
+        raise ValueError("has no [core] table")
+    a, b, tap = (whole_number(core.get(key), f"[core] {key}") for key in ("a", "b", "tap_units"))
+    if b <= tap:
+        raise ValueError(f"[core] b ({b}) must exceed tap_units ({tap})")
+    return {"R1a": b - tap, "R1b": tap, "R2a": b - tap, "R2b": tap, "R3": a}
+
+
+# ------------------------------------------------------------------------------
+# Option types
+# ------------------------------------------------------------------------------
+
+def positive_number(text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a number")
+    if not math.isfinite(value) or value <= 0:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a finite positive number")
+    return value
+
+
+def positive_whole(text):
+    try:
+        value = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number")
+    if value <= 0:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a positive whole number")
+    return value

@@ -78,7 +78,7 @@ The cells that exist are listed below. The state of every other part is kept in 
 | `specs/bg_por.toml` | the specification as the user writes it |
 | `designs/bg_por.toml` | the sized design, written by `tapsor.size_bandgap` |
 | `cells/` | schematics rendered from the design |
-| `layout/` | Magic Tcl, the matching check and the emitter resistance extraction |
+| `layout/` | Magic Tcl, the matching check, the emitter resistance extraction and their shared design file reader |
 | `signoff/` | sign-off configuration, the copy of the locked specification table, the pending list |
 | `tests/` | pytest, with case builders and the ideal-amplifier test core in `tests/cases/` and fault patches in `tests/faults/` |
 | `doc/` | the core sizing report, cell reports and the design review table |
