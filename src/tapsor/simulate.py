@@ -117,7 +117,9 @@ def run(deck, folder, name="run", expect=()):
     log = netlist.with_suffix(".log")
     log.unlink(missing_ok=True)
 
-    status = KitNgspice.run(netlist.name, cwd=folder, exe_log=True)
+    # spicelib writes the console log beside the netlist path it is given, so
+    # the path must be absolute to keep the log in the run folder.
+    status = KitNgspice.run(netlist.resolve(), cwd=folder, exe_log=True)
     text = log.read_text(errors="replace") if log.is_file() else ""
     console = netlist.with_suffix(".exe.log")
     if console.is_file():
