@@ -11,6 +11,8 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from tapsor import circuit
+
 ROOT = Path(__file__).resolve().parents[1]
 JUDGES = ("signoff", "klayout", "check_matching", "emitter_resistance")
 
@@ -67,7 +69,8 @@ def write_design(path, a, b, tap_units, width, length):
     device = "sky130_fd_pr__res_high_po_" + f"{width:.2f}".replace(".", "p")
     path.write_text(
         f'n = 8\n[core]\na = {a}\nb = {b}\ntap_units = {tap_units}\n'
-        f'[resistor]\ndevice = "{device}"\nwidth_um = {width}\nlength_um = {length}\n'
+        f'[resistor]\ndevice = "{device}"\nwidth_um = {width}\nlength_um = {length}\n\n'
+        + circuit.toml_text()
     )
     return path
 

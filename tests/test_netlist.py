@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from tapsor import netlist, res_pattern
+from tapsor import circuit, netlist, res_pattern
 
 ROOT = Path(__file__).resolve().parents[1]
 DEVICE = netlist.PNP_DEVICE
@@ -87,7 +87,7 @@ def resistor_schematic(path=DESIGN):
 def write_design(path, core="a = 14\nb = 138\ntap_units = 34\n", resistor=None):
     if resistor is None:
         resistor = 'device = "sky130_fd_pr__res_high_po_2p85"\nwidth_um = 2.85\nlength_um = 16.0\n'
-    path.write_text(f"n = 8\n[core]\n{core}[resistor]\n{resistor}")
+    path.write_text(f"n = 8\n[core]\n{core}[resistor]\n{resistor}\n" + circuit.toml_text())
     return path
 
 
@@ -149,9 +149,10 @@ def test_layout_parameters_carry_the_pattern(tmp_path):
     assert [row.strip()[1:-1].split() for row in rows] == pattern
 
 
-def test_render_writes_both_cells(tmp_path):
+def test_render_writes_every_cell(tmp_path):
     assert netlist.main([str(write_design(tmp_path / "design.toml")), str(tmp_path / "out")]) == 0
-    for name in ("cells/pnp_array.spice", "cells/res_array.spice",
+    for name in ("cells/pnp_array.spice", "cells/res_array.spice", "cells/opamp.spice",
+                 "cells/startup.spice", "cells/bandgap.spice",
                  "layout/pnp_array.params.tcl", "layout/res_array.params.tcl"):
         assert (tmp_path / "out" / name).stat().st_size > 0
 

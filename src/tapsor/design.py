@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy
 
-from . import devices, spec as specification, theory
+from . import circuit, devices, spec as specification, theory
 from .res_pattern import KIT_WIDTHS
 
 PACKAGE_ROOT = Path(__file__).resolve().parents[2]
@@ -237,7 +237,8 @@ length_um = {number(design.length_um)}
 unit_ohm  = {number(design.unit_ohm, 5)}
 r3_ohm    = {number(design.r3_ohm, 5)}
 r1_ohm    = {number(design.r1_ohm, 5)}
-"""
+
+""" + circuit.toml_text()
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text(text)
     return Path(path)

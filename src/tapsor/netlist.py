@@ -9,7 +9,7 @@ from pathlib import Path
 
 import jinja2
 
-from tapsor import res_pattern
+from tapsor import circuit, res_pattern
 
 GRID_UNITS = 25
 PNP_DEVICE = "sky130_fd_pr__pnp_05v5_W3p40L3p40"
@@ -18,6 +18,11 @@ _templates = jinja2.Environment(
     loader=jinja2.PackageLoader("tapsor", "templates"),
     keep_trailing_newline=True,
     undefined=jinja2.StrictUndefined,
+)
+_templates.globals.update(
+    fet=circuit.fet,
+    fet_series=circuit.fet_series,
+    resistor_series=circuit.resistor_series,
 )
 
 
@@ -104,9 +109,36 @@ def render_res_params(resistors, pattern, gds_dir):
     )
 
 
+def read_circuit(path, design):
+    try:
+        return circuit.read(design)
+    except circuit.CircuitError as error:
+        raise DesignError(f"{path}: {error}")
+
+
+def render_opamp(sizes):
+    return _templates.get_template("opamp.spice.j2").render(
+        **sizes, mim=circuit.MIM, zero_resistor=circuit.ZERO_RESISTOR)
+
+
+def render_startup(sizes):
+    return _templates.get_template("startup.spice.j2").render(
+        **sizes, pullup_resistor=circuit.PULLUP_RESISTOR)
+
+
+def render_bandgap(q2_units, resistors, bias, offset=False):
+    """The bandgap cell, or with offset its bench-only copy bandgap_offset,
+    which holds a source of vos in series with the op-amp's inp input."""
+    return _templates.get_template("bandgap.spice.j2").render(
+        name="bandgap_offset" if offset else "bandgap", offset=offset, q2_units=q2_units, a=resistors.a, b=resistors.b, tap_units=resistors.tap_units,
+        bias_units=bias["resistor_units"], bias_l_um=bias["resistor_l_um"],
+        bias_resistor=circuit.BIAS_RESISTOR)
+
+
 def render(design_path, out_dir):
     design = read_design(design_path)
     resistors = read_resistors(design_path, design)
+    sections = read_circuit(design_path, design)
     pattern = res_pattern.pattern_for(resistors)
     out_dir = Path(out_dir)
     (out_dir / "cells").mkdir(parents=True, exist_ok=True)
@@ -122,6 +154,14 @@ def render(design_path, out_dir):
 
     (out_dir / "cells" / "res_array.spice").write_text(render_res_array(resistors, pattern))
     (out_dir / "layout" / "res_array.params.tcl").write_text(render_res_params(resistors, pattern, out_dir / "gds"))
+
+    cells = out_dir / "cells"
+    (cells / "opamp.spice").write_text(render_opamp(sections["opamp"]))
+    (cells / "startup.spice").write_text(render_startup(sections["startup"]))
+    (cells / "bandgap.spice").write_text(render_bandgap(design["n"], resistors, sections["bias"]))
+    (out_dir / "benches").mkdir(parents=True, exist_ok=True)
+    (out_dir / "benches" / "bandgap_offset.spice").write_text(
+        render_bandgap(design["n"], resistors, sections["bias"], offset=True))
 
 
 def main(argv=None):
