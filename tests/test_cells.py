@@ -116,24 +116,34 @@ def test_design_file_holds_the_sizes_of_the_writer():
     assert circuit.toml_text() in DESIGN.read_text()
 
 
-@pytest.mark.parametrize("old, new, message", [
-    ("[startup]", "[start_up]", r"no \[startup\] section"),
-    ("pair_w_um           = 40", "pair_w_um           = 0", "positive"),
-    ("pair_w_um           = 40", "pair_w_um           = -40", "positive"),
-    ("pair_w_um           = 40", 'pair_w_um           = "40"', "positive"),
-    ("tail_units          = 3", "tail_units          = 2.5", "whole number"),
-    ("tail_units          = 3", "tail_units          = 0", "whole number"),
-    ("tail_units          = 3", "tail_units          = true", "not a number"),
-    ("source_l_um         = 20", "source_l_um         = 20.5", "outside the kit"),
-    ("inverter_w_um   = 0.42", "inverter_w_um   = 0.41", "below the kit"),
-    ("kick_l_um       = 20", "kick_l_um       = 20\nkick_fingers    = 2", "unknown keys"),
-    ("start_w_um      = 1\n", "", "has no start_w_um"),
+def with_value(text, key, value):
+    """The design text with one key's value replaced, or its line removed."""
+    pattern = re.compile(rf"^{key}\s*=.*$\n", re.M)
+    assert pattern.search(text), key
+    return pattern.sub("" if value is None else f"{key} = {value}\n", text, count=1)
+
+
+@pytest.mark.parametrize("key, value, message", [
+    ("pair_w_um", "0", "positive"),
+    ("pair_w_um", "-40", "positive"),
+    ("pair_w_um", '"40"', "positive"),
+    ("tail_units", "2.5", "whole number"),
+    ("tail_units", "0", "whole number"),
+    ("tail_units", "true", "not a number"),
+    ("source_l_um", "20.5", "outside the kit"),
+    ("inverter_w_um", "0.41", "below the kit"),
+    ("kick_l_um", "20\nkick_fingers = 2", "unknown keys"),
+    ("start_w_um", None, "has no start_w_um"),
 ])
-def test_bad_section_fails(tmp_path, old, new, message):
-    text = DESIGN.read_text()
-    assert old in text
+def test_bad_section_fails(tmp_path, key, value, message):
     with pytest.raises(netlist.DesignError, match=message):
-        rendered(tmp_path, text.replace(old, new, 1))
+        rendered(tmp_path, with_value(DESIGN.read_text(), key, value))
+
+
+def test_missing_section_fails(tmp_path):
+    text = DESIGN.read_text().replace("[startup]", "[start_up]", 1)
+    with pytest.raises(netlist.DesignError, match=r"no \[startup\] section"):
+        rendered(tmp_path, text)
 
 
 def test_one_q2_unit_renders(tmp_path):

@@ -250,7 +250,9 @@ def test_offset_sigma_against_monte_carlo(prediction, tmp_path):
     samples = simulate.run_many(jobs, workers=2)
     for seed, figures in zip(SEEDS, samples):
         check_vref(figures, f"seed {seed}")
-    assert len({figures["vref"] for figures in samples}) == SAMPLES
+    # VREF is echoed to 6 digits, so two draws can print the same VREF; the pair
+    # of VREF and input offset tells the draws apart.
+    assert len({(figures["vref"], figures["input"]) for figures in samples}) == SAMPLES
     low, high = sigma_band(SAMPLES)
     measured_input = statistics.stdev(figures["input"] for figures in samples)
     measured_vref = statistics.stdev(figures["vref"] for figures in samples)

@@ -14,14 +14,14 @@ from .devices import junctions
 # the bandgap datasheet, sections 2 and 3: the PMOS source units set most of
 # the offset, and the start device and bias kick set the start-up time.
 OPAMP = {
-    "pair_w_um":           40.0,
+    "pair_w_um":           80.0,
     "pair_l_um":           9.0,
-    "pair_fingers":        8,
+    "pair_fingers":        16,
     "tail_units":          3,
     "bias_w_um":           2.0,
     "bias_l_um":           8.0,
-    "source_w_um":         6.0,
-    "source_l_um":         20.0,
+    "source_w_um":         10.0,
+    "source_l_um":         12.0,
     "source_series":       2,
     "source_units":        2,
     "cascode_p_w_um":      4.0,
@@ -37,10 +37,10 @@ OPAMP = {
     "driver_w_um":         40.0,
     "driver_l_um":         2.0,
     "driver_fingers":      8,
-    "cap_units":           6,
+    "cap_units":           8,
     "cap_w_um":            30.0,
     "cap_l_um":            30.0,
-    "zero_units":          3,
+    "zero_units":          2,
     "zero_l_um":           20.0,
 }
 
