@@ -38,7 +38,7 @@ The findings of the design review of the TAPSOR architecture are tracked below. 
      - -40 C: a start signal of 0.08 mV to 0.41 mV, so a part with an opposing offset of 1 to 2 sigma rests at 0.60 V.
      - high
      - The start-up device pulls the driver gate down.
-     - Not built yet. Step 3 adds the startup bench with plus and minus 3 sigma injected and the row ``mismatch_startup``.
+     - The row ``mismatch_startup`` (20 samples at ss, -40 C and the 100 us ramp) holds on the schematic in ``signoff run``. The bench ``startup_offset``, run with ``signoff sim`` at ss and -40 C with 0.96 mV in series with the op-amp input in both senses, settles before VDD reaches 1.62 V on the 100 us ramp and within 12.2 us on the 1 us ramp (the bandgap datasheet, section 5).
    * - R4
      - ``bg_ready`` means that the start-up is off, not that VREF is valid.
      - 1 us ramp at ss: the reset is released 2 us after ``bg_ready`` on a rising reference.
@@ -68,7 +68,7 @@ The findings of the design review of the TAPSOR architecture are tracked below. 
      - ``vref_spread`` with 0.5 mV offset sigma: 3 sigma over mean of 1.97 % to 2.05 %.
      - high
      - Gain 1/((1 - f) β) in the budget, offset sigma of 0.36 mV or less.
-     - ``tests/test_prediction.py::test_offset_gain_against_ngspice`` (1 mV at the amplifier input of an ideal-amplifier core at tt and 27 C moves VREF by 14.40 mV against a predicted 14.38 at f = 0.174) and ``tests/test_theory.py::test_offset_gain_matches_the_large_signal_solve``. ``tapsor check --mc 40`` comes with step 4.
+     - ``tests/test_prediction.py::test_offset_gain_against_ngspice`` (ideal-amplifier core, 14.40 against a predicted 14.38 at f = 0.174), ``tests/test_opamp.py::test_offset_gain_within_10_percent`` (the transistor-level op-amp, plus and minus 1 mV in series with its input, 14.42 against 14.38) and ``tests/test_opamp.py::test_offset_sigma_against_monte_carlo`` (predicted input sigma 0.293 mV against 0.285 mV from 40 samples). The row ``vref_spread`` holds on the schematic in ``signoff run`` (the bandgap datasheet, section 4). ``tapsor check --mc 40`` comes with step 4.
    * - R9
      - R2/R3 solved with the slope of VBE2 is 9 % low.
      - R2/R3 = 9.0 gives 129 to 132 ppm/K, against 21 to 23 ppm/K near 9.875.
@@ -80,19 +80,19 @@ The findings of the design review of the TAPSOR architecture are tracked below. 
      - ``loop`` on the extracted ``bandgap``: the driver drain and ``vref`` are one net.
      - medium
      - ``bandgap`` has the pins ``vdrv`` and ``vref``, joined in ``bg_por``.
-     - Not built yet. Step 5 runs the loop bench on the extracted ``bandgap``.
+     - ``bandgap`` has the pins ``vdrv`` and ``vref``, and the tc, dc, startup and offset benches join them by node name. The loop bench comes with the remaining benches of step 3, and its run on the extracted ``bandgap`` with step 5.
    * - R11
      - The start-up figure goes negative on the slow ramp.
      - 100 us ramp: VREF settles before VDD reaches 1.62 V, so the figure is -5 us to -10 us.
      - medium
      - The larger of 0 and the last exit after VDD reaches 1.62 V, less that moment.
-     - Not built yet. Step 3 adds the measure cases (settled before 1.62 V, 19 us, 21 us).
+     - ``benches/measure.py`` with ``tests/test_measure.py``: fixed waveforms that settle before VDD reaches 1.62 V (0), 19 us and 21 us after it, that never settle (the span is printed), and missing and garbled files (no figure).
    * - R12
      - A DC analysis of the core can return the dead state.
      - The ideal-amplifier core converges to about 0.52 V at -40 C from node sets alone.
      - medium
      - Every DC bench starts from a started reference and fails outside 1.0 V to 1.4 V.
-     - The ideal-amplifier test core (``tests/cases/ideal_core.py``) starts every temperature from a running reference and refuses VREF outside 1.0 V to 1.4 V, and ``tests/test_prediction.py::test_core_started_low_is_refused`` feeds it a core started at 0.3 V, which must fail. The guards of the tc, dc, line and current benches, each with a dead-point case, come with step 3.
+     - The ideal-amplifier test core (``tests/cases/ideal_core.py``) refuses VREF outside 1.0 V to 1.4 V (``tests/test_prediction.py::test_core_started_low_is_refused``). The tc guard prints a failing figure for a sweep that leaves the window (``tests/test_measure.py::test_tc_dead_operating_point_fails`` with 0.5 V at -40 C, and ``test_tc_flat_dead_sweep_fails`` with 0.52 V at every temperature), and the dc guard prints no figure for a dead or moving sample (``test_dc_valid_window``, ``test_dc_must_be_still``). The fault ``pnp_ratio_one`` leaves VREF near 0.89 V at -40 C and fails ``vref_tc/schematic`` through that guard. The line and current guards come with their benches.
 
 2. Cases of the second review
 -----------------------------

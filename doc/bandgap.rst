@@ -1,0 +1,459 @@
+..
+   ==============================================================================
+   bandgap.rst  Datasheet of the bandgap core
+   ==============================================================================
+
+bandgap
+=======
+
+1. Design
+---------
+
+``bandgap`` is the amplified ΔVBE reference of the core sizing report. Q1 and the eight Q2 units of ``pnp_array`` carry equal currents set by R1 and R2 of ``res_array``, and R3 (a = 14 units) carries the ΔVBE of the two. The op-amp holds the taps of R1 and R2 equal. Its inputs sit 24 of the 138 units of R1 and R2 above the emitters, which lifts the common mode of the NMOS input pair by 0.174 of VREF - VBE. A PMOS common-source driver feeds VREF, the core and the bias branch.
+
+The op-amp is a folded cascode. The NMOS input pair folds into PMOS current sources near ``vdd``, and a low-voltage NMOS cascode mirror takes the output, the driver gate, to within 0.3 V of ``vss``. The compensation capacitor runs from the driver gate to ``vdd`` through a zero resistor, so the driver's source-gate voltage follows the supply above the dominant pole. Every op-amp current is mirrored from one bias branch fed from VREF through a res_high_po resistor, so the core and the op-amp share one zero-current state.
+
+The start-up circuit senses VREF with a stack of eight NMOS devices against a resistor pull-up, and two inverters square the result. While VREF is below the threshold (0.87 V to 1.0 V over the corners at their own supply), the start device pulls the driver gate down and a second device, the bias kick, pulls the PMOS source bias of the op-amp down. The kick is needed because that node carries the gates of six large PMOS units and otherwise charges for tens of microseconds on a fast supply ramp. Above the threshold both devices are off and ``bg_ready`` is high.
+
+The pins are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - description
+   * - ``vdd``
+     - supply, 1.62 V to 1.98 V
+   * - ``vss``
+     - ground, substrate and PNP collectors
+   * - ``vref``
+     - top of R1 and R2, and the output of the reference
+   * - ``vdrv``
+     - driver drain, joined to ``vref`` by the level above (by node name in every bench)
+   * - ``bg_ready``
+     - high once VREF is above the detector threshold and the start devices are off
+
+2. Devices
+----------
+
+The devices of ``opamp``, ``startup`` and the bias branch are listed below, from the sized design. A unit in series is a stack of that many devices of the given L, because the kit's MOS bins stop at L = 20.2 um. Units in parallel are repeated instances. Every MOS carries its drain and source areas and perimeters.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - function
+     - type
+     - W (um)
+     - L (um)
+     - fingers
+     - units
+   * - XN1, XN2
+     - input pair
+     - nfet_01v8
+     - 80
+     - 9
+     - 16
+     - 1 each
+   * - XNT
+     - tail
+     - nfet_01v8
+     - 2
+     - 8
+     - 1
+     - 3 in parallel
+   * - XNB0
+     - bias diode
+     - nfet_01v8
+     - 2
+     - 8
+     - 1
+     - 1
+   * - XNB1, XNB2
+     - sinks of the PMOS bias diodes
+     - nfet_01v8
+     - 2
+     - 8
+     - 1
+     - 1 each
+   * - XP1, XP2
+     - sources of the fold
+     - pfet_01v8
+     - 10
+     - 12
+     - 1
+     - 2 in parallel, each 2 in series
+   * - XPB0
+     - source bias diode (``pbias``)
+     - pfet_01v8
+     - 10
+     - 12
+     - 1
+     - 2 in series
+   * - XPB2
+     - source of the NMOS cascode bias
+     - pfet_01v8
+     - 10
+     - 12
+     - 1
+     - 2 in series
+   * - XPB1
+     - PMOS cascode bias diode
+     - pfet_01v8
+     - 0.5
+     - 8
+     - 1
+     - 1
+   * - XNBC
+     - NMOS cascode bias diode
+     - nfet_01v8
+     - 0.5
+     - 8
+     - 1
+     - 1
+   * - XP3, XP4
+     - folded cascodes
+     - pfet_01v8
+     - 4
+     - 1
+     - 1
+     - 1 each
+   * - XN5, XN6
+     - mirror cascodes
+     - nfet_01v8
+     - 4
+     - 1
+     - 1
+     - 1 each
+   * - XN3, XN4
+     - mirror
+     - nfet_01v8
+     - 8
+     - 16
+     - 1
+     - 1 each
+   * - XPD
+     - driver
+     - pfet_01v8
+     - 40
+     - 2
+     - 8
+     - 1
+   * - XC
+     - compensation, driver gate to ``cz``
+     - cap_mim_m3_1
+     - 30
+     - 30
+     -
+     - 8 in parallel
+   * - XRZ
+     - zero resistor, ``cz`` to ``vdd``
+     - res_high_po_0p35
+     - 0.35
+     - 20
+     -
+     - 2 in series
+   * - XRB
+     - bias resistor, VREF to ``ibias``
+     - res_high_po_0p35
+     - 0.35
+     - 20
+     -
+     - 60 in series
+   * - XRPU
+     - detector pull-up
+     - res_xhigh_po_0p35
+     - 0.35
+     - 80
+     -
+     - 8 in series
+   * - XND
+     - detector stack
+     - nfet_01v8
+     - 1
+     - 8
+     - 1
+     - 8 in series
+   * - XNI1, XPI1, XNI2, XPI2
+     - inverters
+     - nfet_01v8, pfet_01v8
+     - 0.42
+     - 1
+     - 1
+     - 1 each
+   * - XNS
+     - start device, driver gate to ``vss``
+     - nfet_01v8
+     - 1
+     - 20
+     - 1
+     - 1
+   * - XNK
+     - bias kick, ``pbias`` to ``vss``
+     - nfet_01v8
+     - 1
+     - 20
+     - 1
+     - 1
+
+3. Operating point
+------------------
+
+The operating point at tt, 27 C and 1.8 V is given below. It was printed by ``signoff sim signoff/bg_por.toml op --schematic --corner tt`` at commit ce8d8f2.
+
+Node voltages and branch currents are listed in the two tables below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - node
+     - voltage (V)
+   * - ``vref``
+     - 1.2345
+   * - ``e1`` (Q1 emitter)
+     - 0.6978
+   * - ``e2`` (Q2 emitters)
+     - 0.6433
+   * - ``tap1``, ``tap2`` (op-amp inputs)
+     - 0.7911
+   * - ``ibias``
+     - 0.6567
+   * - ``gate`` (driver gate)
+     - 0.7342
+   * - ``pbias``
+     - 0.5850
+   * - ``tail``
+     - 0.2491
+   * - ``a1`` (fold)
+     - 1.4565
+   * - ``bpc`` (PMOS cascode bias)
+     - 0.4144
+   * - ``bnc`` (NMOS cascode bias)
+     - 0.8097
+   * - ``m2`` (mirror gate)
+     - 0.5625
+   * - ``c1`` (mirror drain, output side)
+     - 0.2377
+   * - ``det`` (detector)
+     - 0.1669
+   * - ``bg_ready``
+     - 1.8000
+
+.. list-table::
+   :header-rows: 1
+
+   * - branch
+     - current (uA)
+   * - supply of the cell
+     - 8.00
+   * - driver (core branches and bias branch)
+     - 4.46
+   * - bias branch, ``ibias``
+     - 0.46
+   * - tail
+     - 1.36
+   * - each input device
+     - 0.68
+   * - each folded branch and the mirror
+     - 0.23
+
+The design equations of ``tapsor.opamp`` (``python -m tapsor.opamp designs/bg_por.toml``) predict a loop DC gain of 89.0 dB, a loop crossover of 113 kHz (135 kHz from the loop model, which adds the tap divider, the mirror doublet and the bias path from VREF), a phase margin of 77° and an input-referred offset sigma of 0.293 mV at tt and 27 C. The runs of ``tests/test_opamp.py`` at commit ce8d8f2 give a loop gain of 88.9 dB, a crossover of 123 kHz and a phase margin of 68° from a double-injection probe between ``vdrv`` and ``vref``, an offset gain of 14.42 against the predicted 14.38 with 1 mV in series with the input, and an input sigma of 0.285 mV from 40 mismatch samples.
+
+4. Figures over corners
+-----------------------
+
+The tables of this section come from the ``signoff run signoff/bg_por.toml`` of ``.ci/run`` on a clean clone of commit ce8d8f2, which ended in 756 s with SIGNOFF OPEN (run folders under ``build/signoff/bg_por/spec``). Every figure is on the schematic, because the layout is not drawn yet. Each corner keeps its own supply (tt 1.8 V, ss, sf and fs 1.62 V, ff 1.98 V).
+
+VREF, its box TC from the tc bench and its 3 sigma spread from the 40 mismatch samples of the dc bench are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - VREF at 27 C (V)
+     - least VREF (V)
+     - greatest VREF (V)
+     - box TC (ppm/K)
+     - 3 sigma over mean (%)
+   * - tt
+     - 1.2345
+     - 1.2301
+     - 1.2346
+     - 22.4
+     - 1.04
+   * - ss
+     - 1.2354
+     - 1.2311
+     - 1.2356
+     - 22.0
+     - 1.05
+   * - ff
+     - 1.2337
+     - 1.2292
+     - 1.2339
+     - 23.1
+     - 1.03
+   * - sf
+     - 1.2325
+     - 1.2279
+     - 1.2327
+     - 24.0
+     - 1.07
+   * - fs
+     - 1.2350
+     - 1.2307
+     - 1.2352
+     - 22.1
+     - 1.02
+
+The supply current of the cell, printed by the tc bench at three temperatures, is listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - -40 C (uA)
+     - 27 C (uA)
+     - 125 C (uA)
+   * - tt
+     - 7.03
+     - 8.00
+     - 9.07
+   * - ss
+     - 6.17
+     - 7.04
+     - 8.00
+   * - ff
+     - 8.23
+     - 9.33
+     - 10.56
+   * - sf
+     - 6.29
+     - 7.15
+     - 8.10
+   * - fs
+     - 7.91
+     - 9.03
+     - 10.29
+
+The start-up time of the startup bench, from all nodes at 0 V to VREF within 1 % of final after VDD reaches 1.62 V, is listed below in microseconds. On the 100 us ramp VREF settles before VDD reaches 1.62 V at every corner and temperature.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - 1 us, -40 C
+     - 1 us, 27 C
+     - 1 us, 125 C
+     - 100 us, -40 C
+     - 100 us, 27 C
+     - 100 us, 125 C
+   * - tt
+     - 9.1
+     - 9.1
+     - 7.7
+     - 0.0
+     - 0.0
+     - 0.0
+   * - ss
+     - 11.7
+     - 10.9
+     - 11.1
+     - 0.0
+     - 0.0
+     - 0.0
+   * - ff
+     - 6.9
+     - 7.5
+     - 8.0
+     - 0.0
+     - 0.0
+     - 0.0
+   * - sf
+     - 13.1
+     - 11.9
+     - 12.3
+     - 0.0
+     - 0.0
+     - 0.0
+   * - fs
+     - 5.8
+     - 7.8
+     - 9.4
+     - 0.0
+     - 0.0
+     - 0.0
+
+The 20 mismatch samples of the row ``mismatch_startup`` (ss, -40 C, 100 us ramp) all print 0 us, because each settles before VDD reaches 1.62 V.
+
+5. Runs outside sign-off
+------------------------
+
+The runs below were made with ``signoff sim`` on the schematic at commit ce8d8f2, after ``make build`` had rendered the bench-only copy ``bandgap_offset``.
+
+The start-up with an offset in series with the op-amp input is listed below. The offset of 0.96 mV is 3 sigma if the whole VREF sigma of the dc bench at ss (4.6 mV) is taken as op-amp offset through the offset gain of 14.38, which is more than the 0.88 mV of 3 times the predicted input sigma. The command was ``signoff sim signoff/bg_por.toml startup_offset --schematic --corner ss --at temp=-40 --at ramp=100u,1u --at cload=2p --at vos=-0.96m,0.96m``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - offset
+     - ramp
+     - start-up (us)
+     - final VREF (V)
+   * - -0.96 mV
+     - 100 us
+     - 0
+     - 1.2172
+   * - +0.96 mV
+     - 100 us
+     - 0
+     - 1.2449
+   * - -0.96 mV
+     - 1 us
+     - 12.15
+     - 1.2172
+   * - +0.96 mV
+     - 1 us
+     - 11.20
+     - 1.2449
+
+The start devices of a started reference at ff, 125 C and 1.98 V conduct 2.2 pA each (start device into the driver gate, and the kick into ``pbias``), against the 1 nA allowed. The command was ``signoff sim signoff/bg_por.toml leakage --schematic --corner ff --at temp=125``.
+
+The tail of the input pair keeps 0.172 V at fs, 125 C and 1.62 V, where the NMOS pair needs the most gate voltage, against the 0.15 V that the tap was chosen for. The command was ``signoff sim signoff/bg_por.toml op --schematic --corner fs --at temp=125``. The pair is 80 um wide because at 40 um, with the source lifted above the body and eight fingers, it left only 0.143 V there.
+
+The startup bench was also run at the other end of the supply range, with ``signoff sim signoff/bg_por.toml startup --schematic --corner C --at vdd=V --samples 0``. The worst start-up of each corner is listed below. Every case stays within 20 us, and the slowest is the 1 us ramp at sf, -40 C and 1.98 V, where the start device and the loop exchange control several times while VREF overshoots.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - VDD (V)
+     - worst start-up (us)
+     - where
+   * - ss
+     - 1.98
+     - 13.34
+     - 1 us ramp, -40 C
+   * - sf
+     - 1.98
+     - 14.68
+     - 1 us ramp, -40 C
+   * - fs
+     - 1.98
+     - 8.66
+     - 1 us ramp, 125 C
+   * - ff
+     - 1.62
+     - 8.80
+     - 1 us ramp, 125 C
+   * - tt
+     - 1.62
+     - 8.25
+     - 1 us ramp, -40 C
+
+6. Limits
+---------
+
+The tc bench sweeps temperature in one DC analysis from an operating point with VREF set near 1.23 V, not from a power-up transient. Its guard prints a failing figure when VREF leaves 1.0 V to 1.4 V at any temperature, so a sweep that lands in another state fails. The dc and startup benches reach their started reference by a transient from such an operating point and refuse one that is not still.
+
+The PSRR, line, loop and noise benches are not written yet, so the phase margin and the rejection at 10 kHz are known only from the runs of ``tests/test_opamp.py`` at tt and 27 C. The layout is not drawn, so nothing here is checked after extraction. On the 1 us ramp VREF overshoots nearly to VDD for a few microseconds before it settles, which the POR must allow for.

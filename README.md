@@ -38,6 +38,8 @@ The sizing from the analysis is reached from Python or with `make design`, as li
 | `tapsor.size_bandgap(n=8, vdd=1.8)` | solves R2/R3, the unit counts, the unit segment, the tap and the offset gain from the analysis of the article (`doc/core_sizing.rst`), and returns them with `r_ratio` and `tc_pred_ppm`; `write="designs/bg_por.toml"` writes the design file |
 | `python -m tapsor.design -o designs/bg_por.toml` | the same from the shell, printing every figure |
 | `python -m tapsor.spec specs/bg_por.toml --corners tt,ss` | reads and checks a specification and prints the corners taken from its specification table |
+| `python -m tapsor.opamp designs/bg_por.toml` | prints the op-amp's design equations for the sized design at tt and 27 C: currents, gains, poles, crossover, phase margin and offset sigma |
+| `python -m tapsor.netlist designs/bg_por.toml build` | renders the cell schematics into `build/cells/` and the bench-only copy `bandgap_offset` into `build/benches/` |
 
 The `tapsor` command has the four subcommands below. A subcommand that is not built yet exits with status 2 and says so.
 
@@ -69,8 +71,21 @@ The cells that exist are listed below. The state of every other part is kept in 
 |---|---|---|---|
 | `pnp_array` | `cells/pnp_array.spice`, written by `tapsor.netlist` | `layout/pnp_array.tcl` | `doc/pnp_array.rst` |
 | `res_array` | `cells/res_array.spice`, written by `tapsor.netlist` | `layout/res_array.tcl` | `doc/res_array.rst` |
+| `opamp` | `cells/opamp.spice`, written by `tapsor.netlist` | not drawn yet | `doc/bandgap.rst` |
+| `startup` | `cells/startup.spice`, written by `tapsor.netlist` | not drawn yet | `doc/bandgap.rst` |
+| `bandgap` | `cells/bandgap.spice`, written by `tapsor.netlist` | not drawn yet | `doc/bandgap.rst` |
 
-## 6. Repository
+## 6. Benches
+
+The benches `tc`, `dc` and `startup` are judged by `signoff run` on the rows `vref_tc`, `vref_spread`, `startup` and `mismatch_startup`. Until the bandgap layout is drawn, only the schematic items of those rows are held. The benches below are run by hand with `signoff sim` for the datasheet and are judged by no row.
+
+| bench | run |
+|---|---|
+| `op` | `signoff sim signoff/bg_por.toml op --schematic --corner tt` |
+| `leakage` | `signoff sim signoff/bg_por.toml leakage --schematic --corner ff --at temp=125` |
+| `startup_offset` | `make build`, then `signoff sim signoff/bg_por.toml startup_offset --schematic --corner ss --at temp=-40 --at ramp=100u,1u --at cload=2p --at vos=-0.96m,0.96m` |
+
+## 7. Repository
 
 | path | contents |
 |---|---|
@@ -78,7 +93,8 @@ The cells that exist are listed below. The state of every other part is kept in 
 | `specs/bg_por.toml` | the specification as the user writes it |
 | `designs/bg_por.toml` | the sized design, written by `tapsor.size_bandgap` |
 | `cells/` | schematics rendered from the design |
+| `benches/` | ngspice decks for `signoff`, and `measure.py`, which prints the figures of the tc, dc and startup benches |
 | `layout/` | Magic Tcl, the matching check, the emitter resistance extraction and their shared design file reader |
 | `signoff/` | sign-off configuration, the copy of the locked specification table, the pending list |
-| `tests/` | pytest, with case builders and the ideal-amplifier test core in `tests/cases/` and fault patches in `tests/faults/` |
-| `doc/` | the core sizing report, cell reports and the design review table |
+| `tests/` | pytest, with case builders, fixed waveforms and the ideal-amplifier test core in `tests/cases/` and fault patches in `tests/faults/` |
+| `doc/` | the core sizing report, cell reports, the bandgap datasheet and the design review table |
