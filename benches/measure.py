@@ -9,16 +9,16 @@ import os
 import sys
 from pathlib import Path
 
-VALID_V     = (1.0, 1.4)
-STILL_V     = 0.1e-3
-STILL_SHARE = 0.2
-REACH_V     = 1.62
-REACH_TOL_V = 1e-3
-BAND_PCT    = 1.0
-MIN_SPAN_US = 40.0
-TC_TEMPS    = tuple(range(-40, 130, 5))
-TEMP_TOL    = 1e-6
-ROOM_C      = 27.0
+VALID_V       = (1.0, 1.4)
+STILL_V       = 0.1e-3
+STILL_SHARE   = 0.2
+REACH_V       = 1.62
+REACH_TOL_V   = 1e-3
+BAND_PCT      = 1.0
+MIN_SPAN_US   = 40.0
+TC_TEMPS      = tuple(range(-40, 130, 5))
+TEMP_TOL      = 1e-6
+ROOM_C        = 27.0
 CURRENT_TEMPS = (-40, 27, 125)
 GUARD_TC_PPM  = 1e6
 

@@ -13,7 +13,7 @@ bandgap
 
 The op-amp is a folded cascode. The NMOS input pair folds into PMOS current sources near ``vdd``, and a low-voltage NMOS cascode mirror takes the output, the driver gate, to within 0.3 V of ``vss``. The compensation capacitor runs from the driver gate to ``vdd`` through a zero resistor, so the driver's source-gate voltage follows the supply above the dominant pole. Every op-amp current is mirrored from one bias branch fed from VREF through a res_high_po resistor, so the core and the op-amp share one zero-current state.
 
-The start-up circuit senses VREF with a stack of eight NMOS devices against a resistor pull-up, and two inverters square the result. While VREF is below the threshold (0.87 V to 1.0 V over the corners at their own supply), the start device pulls the driver gate down and a second device, the bias kick, pulls the PMOS source bias of the op-amp down. The kick is needed because that node carries the gates of six large PMOS units and otherwise charges for tens of microseconds on a fast supply ramp. Above the threshold both devices are off and ``bg_ready`` is high.
+The start-up circuit senses VREF with a stack of eight NMOS devices against a resistor pull-up, and two inverters square the result. While VREF is below the threshold (0.87 V to 1.0 V over the corners at their own supply), the start device pulls the driver gate down and a second device, the bias kick, pulls the PMOS source bias of the op-amp down. The kick is needed because that node carries the gates of six large PMOS units and is otherwise charged only by the small bias current on a fast supply ramp. Above the threshold both devices are off and ``bg_ready`` is high.
 
 The pins are listed below.
 
@@ -421,7 +421,7 @@ The start devices of a started reference at ff, 125 C and 1.98 V conduct 2.2 pA 
 
 The tail of the input pair keeps 0.172 V at fs, 125 C and 1.62 V, where the NMOS pair needs the most gate voltage, against the 0.15 V that the tap was chosen for. The command was ``signoff sim signoff/bg_por.toml op --schematic --corner fs --at temp=125``. The pair is 80 um wide because at 40 um, with the source lifted above the body and eight fingers, it left only 0.143 V there.
 
-The startup bench was also run at the other end of the supply range, with ``signoff sim signoff/bg_por.toml startup --schematic --corner C --at vdd=V --samples 0``. The worst start-up of each corner is listed below. Every case stays within 20 us, and the slowest is the 1 us ramp at sf, -40 C and 1.98 V, where the start device and the loop exchange control several times while VREF overshoots.
+The startup bench was also run at the other end of the supply range, with ``signoff sim signoff/bg_por.toml startup --schematic --corner C --at vdd=V --samples 0``. The worst start-up of each corner is listed below. Every case stays within 20 us, and the slowest is the 1 us ramp at sf, -40 C and 1.98 V.
 
 .. list-table::
    :header-rows: 1
@@ -456,4 +456,4 @@ The startup bench was also run at the other end of the supply range, with ``sign
 
 The tc bench sweeps temperature in one DC analysis from an operating point with VREF set near 1.23 V, not from a power-up transient. Its guard prints a failing figure when VREF leaves 1.0 V to 1.4 V at any temperature, so a sweep that lands in another state fails. The dc and startup benches reach their started reference by a transient from such an operating point and refuse one that is not still.
 
-The PSRR, line, loop and noise benches are not written yet, so the phase margin and the rejection at 10 kHz are known only from the runs of ``tests/test_opamp.py`` at tt and 27 C. The layout is not drawn, so nothing here is checked after extraction. On the 1 us ramp VREF overshoots nearly to VDD for a few microseconds before it settles, which the POR must allow for.
+The PSRR, line, loop and noise benches are not written yet. The phase margin is known only from the run of ``tests/test_opamp.py`` at tt and 27 C, and the rejection at 10 kHz, VREF at 1.45 V and the noise are not measured by any committed bench. The layout is not drawn, so nothing here is checked after extraction. On the 1 us ramp VREF overshoots nearly to VDD for a few microseconds before it settles, which the POR must allow for.

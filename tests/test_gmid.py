@@ -59,7 +59,7 @@ def finite_differences(folder, kind, corner, temp, length, vgs, vds=0.6, width=1
 @pytest.fixture(scope="module")
 def nfet(tmp_path_factory):
     folder = tmp_path_factory.mktemp("nfet")
-    return devices.gmid_table(TT, SPEC.pdk, folder, "nfet", (1.0,)), folder
+    return devices.gmid_table(TT, SPEC.pdk, folder, "nfet", (1.0,)), folder / "nfet_tt"
 
 
 @pytest.fixture(scope="module")

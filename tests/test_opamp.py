@@ -10,7 +10,7 @@ import numpy
 import pytest
 from scipy.stats import chi2
 
-from tapsor import devices, opamp, simulate, spec, theory
+from tapsor import devices, netlist, opamp, simulate, spec, theory
 
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = spec.load(ROOT / "specs" / "bg_por.toml")
@@ -63,17 +63,20 @@ def opamp_device(text, kind, drain, gate):
     return found[0]
 
 
-def bench_cells(offset=False):
-    """Cells with the op-amp supply through vamp, and an offset source in series with inp if asked."""
+def bench_cells():
+    """Cells with the op-amp supply through vamp."""
     lines, index, _, ports = amp_instance(cell_text())
     tokens = lines[index].split()
-    added = [f"vamp {ports['vdd']} {ports['vdd']}_amp 0"]
     tokens[1] = f"{ports['vdd']}_amp"
-    if offset:
-        tokens[3] = f"{ports['inp']}_os"
-        added.append(f"vos {ports['inp']}_os {ports['inp']} dc {{vos}}")
-    lines[index: index + 1] = [" ".join(tokens), *added]
+    lines[index: index + 1] = [" ".join(tokens), f"vamp {ports['vdd']} {ports['vdd']}_amp 0"]
     return "\n".join(lines) + "\n"
+
+
+def offset_cell():
+    """The bench-only copy bandgap_offset, as tapsor.netlist renders it for the benches."""
+    table = netlist.read_design(DESIGN_PATH)
+    bias = netlist.read_circuit(DESIGN_PATH, table)["bias"]
+    return netlist.render_bandgap(table["n"], netlist.read_resistors(DESIGN_PATH, table), bias, offset=True)
 
 
 def loop_deck():
@@ -128,13 +131,13 @@ def loop_deck():
     return "\n".join(lines) + "\n"
 
 
-def vref_deck(title, body, seed=1, mismatch=False):
+def vref_deck(title, body, seed=1, mismatch=False, cell="bandgap"):
     lines = [
         f"* {title}",
         simulate.header(TT, SPEC.pdk, seed=seed, mismatch=mismatch),
         *body,
         "vdd vdd 0 {vdd}",
-        "xbg vdd 0 vref vref bg_ready bandgap",
+        f"xbg vdd 0 vref vref bg_ready {cell}",
         f"cl vref 0 {opamp.LOAD:g}",
         ".nodeset v(vref)=1.23",
         ".control",
@@ -145,7 +148,8 @@ def vref_deck(title, body, seed=1, mismatch=False):
 
 
 def offset_deck(vos):
-    lines = vref_deck(f"VREF with {vos * 1e3:+g} mV in series with inp", [f".param vos={vos:g}", bench_cells(True)])
+    lines = vref_deck(f"VREF with {vos * 1e3:+g} mV in series with inp",
+                      [f".param vos={vos:g}", cell_text(), offset_cell()], cell="bandgap_offset")
     return "\n".join(lines + [".endc", ".end"]) + "\n"
 
 

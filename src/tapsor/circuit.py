@@ -4,7 +4,7 @@
 
 import math
 
-from .devices import junctions
+from .devices import FETS, junctions
 
 # ------------------------------------------------------------------------------
 # Sizes
@@ -65,11 +65,12 @@ STARTUP = {
 
 SECTIONS = {"opamp": OPAMP, "bias": BIAS, "startup": STARTUP}
 
-ZERO_RESISTOR   = "sky130_fd_pr__res_high_po_0p35"
+# The zero resistor is built from the bias resistor's segment, so one
+# measured segment serves both in tapsor.opamp.
 BIAS_RESISTOR   = "sky130_fd_pr__res_high_po_0p35"
+ZERO_RESISTOR   = BIAS_RESISTOR
 PULLUP_RESISTOR = "sky130_fd_pr__res_xhigh_po_0p35"
 MIM             = "sky130_fd_pr__cap_mim_m3_1"
-FETS            = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8"}
 
 # The kit bins stop at L = 20.2 um, and some narrow long bins fail the
 # model's parameter check at ss, so longer devices are series stacks.
@@ -88,20 +89,28 @@ class CircuitError(ValueError):
 def read(design):
     """The op-amp, bias and start-up sections of a design, checked."""
     sections = {}
-    for name, defaults in SECTIONS.items():
+    for name in SECTIONS:
         table = design.get(name)
         if not isinstance(table, dict):
             raise CircuitError(f"the design has no [{name}] section")
-        unknown = sorted(set(table) - set(defaults))
-        if unknown:
-            raise CircuitError(f"[{name}] has unknown keys: {', '.join(unknown)}")
-        values = {}
-        for key, default in defaults.items():
-            if key not in table:
-                raise CircuitError(f"[{name}] has no {key}")
-            values[key] = _value(name, key, table[key], type(default))
-        sections[name] = values
+        sections[name] = read_section(name, table)
     return sections
+
+
+def read_section(name, table):
+    """One section's values, each present, known and of the type of its default."""
+    defaults = SECTIONS[name]
+    if not isinstance(table, dict):
+        raise CircuitError(f"[{name}] is not a table")
+    unknown = sorted(set(table) - set(defaults))
+    if unknown:
+        raise CircuitError(f"[{name}] has unknown keys: {', '.join(unknown)}")
+    values = {}
+    for key, default in defaults.items():
+        if key not in table:
+            raise CircuitError(f"[{name}] has no {key}")
+        values[key] = _value(name, key, table[key], type(default))
+    return values
 
 
 def _value(section, key, value, kind):
@@ -123,12 +132,11 @@ def _value(section, key, value, kind):
     return value
 
 
-def toml_text(sections=None):
+def toml_text():
     """The three sections as design file text, values aligned."""
-    sections = sections or SECTIONS
     titles = {"opamp": "Op-amp", "bias": "Bias branch", "startup": "Start-up"}
     blocks = []
-    for name, values in sections.items():
+    for name, values in SECTIONS.items():
         width = max(len(key) for key in values)
         lines = [
             "# " + "-" * 78,

@@ -282,9 +282,8 @@ def gmid_deck(corner, pdk, kind, lengths, temps=GMID_TEMPS, width_um=10.0, vds=0
     return "\n".join(lines) + "\n"
 
 
-def read_gmid(path, temp, count):
-    """Columns |VGS|, temper, then id, gm, gds of each length, checked."""
-    columns = 2 + len(QUANTITIES) * count
+def read_sweep(path, columns):
+    """Rows of a wrdata table over the |VGS| sweep, checked for shape and grid."""
     try:
         lines = Path(path).read_text().splitlines()
         if len(lines) != GMID_POINTS + 1 or len(lines[0].split()) != columns:
@@ -296,10 +295,18 @@ def read_gmid(path, temp, count):
         raise simulate.SimulationError(f"{path}: table of shape {data.shape}, expected ({GMID_POINTS}, {columns})")
     if not numpy.all(numpy.isfinite(data)):
         raise simulate.SimulationError(f"{path}: table holds a value that is not finite")
-
-    vgs = numpy.linspace(0, GMID_TOP, GMID_POINTS)
-    if numpy.max(numpy.abs(data[:, 0] - vgs)) > 1e-9:
+    if numpy.max(numpy.abs(data[:, 0] - sweep_vgs())) > 1e-9:
         raise simulate.SimulationError(f"{path}: the sweep is not 0 to {GMID_TOP:g} V in {GMID_STEP:g} V steps")
+    return data
+
+
+def sweep_vgs():
+    return numpy.linspace(0, GMID_TOP, GMID_POINTS)
+
+
+def read_gmid(path, temp, count):
+    """Columns |VGS|, temper, then id, gm, gds of each length, checked."""
+    data = read_sweep(path, 2 + len(QUANTITIES) * count)
     if numpy.max(numpy.abs(data[:, 1] - temp)) > 1e-9:
         raise simulate.SimulationError(f"{path}: ran at {data[0, 1]:g} C instead of {temp:g} C")
     drain, gm, gds = (data[:, 2 + offset::len(QUANTITIES)].T for offset in range(len(QUANTITIES)))
@@ -328,7 +335,7 @@ def gmid_collect(job, figures, corner, kind, lengths, temps, width_um, vds):
     arrays = {
         "temps":   numpy.array(temps, dtype=float),
         "lengths": numpy.array(lengths, dtype=float),
-        "vgs":     numpy.linspace(0, GMID_TOP, GMID_POINTS),
+        "vgs":     sweep_vgs(),
         "gm_id":   gm / drain,
         "id_w":    drain / width_um,
         "gds_id":  gds / drain,
@@ -354,10 +361,5 @@ def gmid_tables(corners, pdk, folder, kind, lengths, temps=GMID_TEMPS, width_um=
 
 
 def gmid_table(corner, pdk, folder, kind, lengths, temps=GMID_TEMPS, width_um=10.0, vds=0.6):
-    """gm/ID table of one corner, run in folder."""
-    fet_device(kind)
-    lengths = gmid_values(lengths, "lengths", positive=True)
-    temps = gmid_values(temps, "temperatures")
-    job = gmid_job(corner, pdk, folder, kind, lengths, temps, width_um, vds)
-    figures = simulate.run(*job)
-    return gmid_collect(job, figures, corner, kind, lengths, temps, width_um, vds)
+    """gm/ID table of one corner, run in folder/<kind>_<corner>."""
+    return gmid_tables((corner,), pdk, folder, kind, lengths, temps, width_um, vds)[corner.name]

@@ -26,7 +26,7 @@ _templates.globals.update(
 )
 
 
-class DesignError(Exception):
+class DesignError(ValueError):
     pass
 
 

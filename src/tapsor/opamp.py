@@ -7,14 +7,13 @@ import math
 import re
 import sys
 import tempfile
-import tomllib
 from dataclasses import dataclass, field, fields
 from pathlib import Path
 
 import numpy
 from scipy.optimize import brentq
 
-from . import devices, simulate, spec as specification, theory
+from . import circuit, devices, netlist, simulate, spec as specification, theory
 
 LOAD        = 2e-12
 NOMINAL_C   = 27.0
@@ -28,8 +27,6 @@ BODY_STEP   = 0.01
 # The kit's poly resistor model places its substrate capacitance over the
 # body and both heads, 2.08 um longer than drawn.
 POLY_HEAD_UM = 2.08
-
-SEGMENT_WIDTH_UM = 0.35
 
 
 # ------------------------------------------------------------------------------
@@ -75,7 +72,6 @@ class Bias:
 
 
 SIZE_KEYS = {item.name: item.type for item in fields(Sizes)}
-BIAS_KEYS = {item.name: item.type for item in fields(Bias)}
 
 
 @dataclass(frozen=True)
@@ -124,11 +120,11 @@ def positive_values(table, keys, where):
 
 
 def read_sizes(table):
-    return Sizes(**positive_values(table, SIZE_KEYS, "[opamp]"))
+    return Sizes(**circuit.read_section("opamp", table))
 
 
 def read_bias(table):
-    return Bias(**positive_values(table, BIAS_KEYS, "[bias]"))
+    return Bias(**circuit.read_section("bias", table))
 
 
 def read_core(design):
@@ -215,9 +211,9 @@ def nfet_mismatch_scale(width_um, length_um):
 
 
 def segment_ohms(corner, pdk, folder, lengths_um, temp):
-    """res_high_po_0p35 segment resistance by length, from one operating point."""
+    """Resistance of the bias and zero resistor segments by length, from one operating point."""
     lengths = sorted(set(lengths_um))
-    device = devices.resistor_device(SEGMENT_WIDTH_UM)
+    device = circuit.BIAS_RESISTOR
     lines = [f"* {device} segments at {temp:g} C", simulate.header(corner, pdk)]
     for index, length in enumerate(lengths):
         lines += [f"xr{index} r{index} 0 0 {device} l={length:g}", f"ir{index} 0 r{index} 1e-6"]
@@ -348,19 +344,8 @@ def bench_deck(corner, pdk, benches, temp, name):
 
 
 def read_benches(path, benches):
-    columns = 1 + len(COPIES) * len(benches)
-    try:
-        lines = Path(path).read_text().splitlines()
-        if len(lines) != devices.GMID_POINTS + 1 or len(lines[0].split()) != columns:
-            raise ValueError(f"{len(lines)} lines, expected a header and {devices.GMID_POINTS} rows of {columns}")
-        data = numpy.loadtxt(lines[1:], ndmin=2)
-    except (OSError, UnicodeDecodeError, ValueError) as error:
-        raise simulate.SimulationError(f"{path}: no readable table ({error})")
-    if data.shape != (devices.GMID_POINTS, columns) or not numpy.all(numpy.isfinite(data)):
-        raise simulate.SimulationError(f"{path}: table of shape {data.shape} or with a value that is not finite")
-    vgs = numpy.linspace(0, devices.GMID_TOP, devices.GMID_POINTS)
-    if numpy.max(numpy.abs(data[:, 0] - vgs)) > 1e-9:
-        raise simulate.SimulationError(f"{path}: the sweep is not 0 to {devices.GMID_TOP:g} V")
+    data = devices.read_sweep(path, 1 + len(COPIES) * len(benches))
+    vgs = devices.sweep_vgs()
 
     curves = {}
     for index, bench in enumerate(benches):
@@ -964,13 +949,7 @@ def propose(spec, core, bias, keep, folder, targets=Targets(), workers=2):
 # ------------------------------------------------------------------------------
 
 def load_design(path):
-    try:
-        with open(path, "rb") as handle:
-            return tomllib.load(handle)
-    except FileNotFoundError:
-        raise ValueError(f"{path}: no such design")
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise ValueError(f"{path}: not a valid TOML design ({error})")
+    return netlist.read_design(path)
 
 
 def design_spec(design, path):
