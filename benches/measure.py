@@ -21,6 +21,17 @@ TEMP_TOL      = 1e-6
 ROOM_C        = 27.0
 CURRENT_TEMPS = (-40, 27, 125)
 GUARD_TC_PPM  = 1e6
+OP_MATCH_V    = 1e-3
+PSRR_HZ       = 10e3
+GUARD_PSRR_DB = 0.0
+LINE_REF_V    = 1.8
+PLATEAU_TOL_V = 1e-6
+GUARD_DEV_PCT = 1e6
+GUARD_PM_DEG  = 0.0
+NOISE_HZ      = 1e3
+RAMP_REF_V    = 1.8
+HOLD_RATIO    = 0.805
+HOLD_BELOW_V  = 1.45
 
 
 class MeasureError(Exception):
@@ -203,7 +214,251 @@ def dc(folder, options):
     return [("vref", started_value("dc.dat", *read_table(folder, "dc.dat", ["v(vref)"])), 6)]
 
 
-BENCHES = {"startup": startup, "tc": tc, "dc": dc}
+# ------------------------------------------------------------------------------
+# Small-signal benches
+# ------------------------------------------------------------------------------
+
+class Guard(Exception):
+    """A circuit state that the figure must not be taken from."""
+
+
+def started_point(folder, op_vref):
+    """VREF of the small-signal run's operating point, held against the started transient."""
+    first = op_vref[0]
+    if any(value != first for value in op_vref):
+        raise MeasureError("the op_vref column is not one value")
+    times, started = read_table(folder, "started.dat", ["v(vref)"])
+    try:
+        last = started_value("started.dat", times, started)
+    except MeasureError as error:
+        raise Guard(str(error))
+    if abs(first - last) > OP_MATCH_V:
+        raise Guard(f"the operating point has VREF at {first:.6f} V and the started transient "
+                    f"{last:.6f} V, more than {OP_MATCH_V * 1e3:g} mV apart")
+    return first
+
+
+def at_frequency(frequencies, values, frequency, name):
+    """Value at frequency, linear in log frequency between the two samples around it."""
+    if not frequencies[0] <= frequency <= frequencies[-1]:
+        raise MeasureError(f"{name} runs from {frequencies[0]:g} Hz to {frequencies[-1]:g} Hz "
+                           f"and misses {frequency:g} Hz")
+    for index in range(1, len(frequencies)):
+        if frequencies[index] >= frequency:
+            f0, f1 = math.log10(frequencies[index - 1]), math.log10(frequencies[index])
+            v0, v1 = values[index - 1], values[index]
+            return v0 + (v1 - v0) * (math.log10(frequency) - f0) / (f1 - f0)
+    return values[-1]
+
+
+def positive_scale(frequencies, name):
+    if frequencies[0] <= 0:
+        raise MeasureError(f"{name} starts at {frequencies[0]:g} Hz, not above 0")
+
+
+def guarded(bench, figure, value, error):
+    print(f"{bench}: {error}, so {figure} is printed as {value:g}", file=sys.stderr)
+    return [(figure, value, 4)]
+
+
+def psrr(folder, options):
+    frequencies, real, imag, op_vref = read_table(folder, "psrr.dat", ["gain_re", "gain_im", "op_vref"])
+    positive_scale(frequencies, "psrr.dat")
+    try:
+        vref = started_point(folder, op_vref)
+    except Guard as error:
+        return guarded("psrr", "psrr_10k_db", GUARD_PSRR_DB, error)
+
+    gains = [math.hypot(re, im) for re, im in zip(real, imag)]
+    if min(gains) <= 0:
+        raise MeasureError("psrr.dat holds a gain of 0")
+    decibels = [-20 * math.log10(gain) for gain in gains]
+    # The figure of the row is named for 10 kHz, so another frequency gets a plain name
+    name = "psrr_10k_db" if options.frequency == PSRR_HZ else "psrr_db"
+    return [(name, at_frequency(frequencies, decibels, options.frequency, "psrr.dat"), 3),
+            ("psrr_low_db", decibels[0], 3), ("vref_op", vref, 6)]
+
+
+def return_ratio(v1, i1, v2, i2):
+    """Tian's return ratio from the voltage run (1) and the current run (2)."""
+    # -1 / (1 - 1 / x) is written as x / (1 - x), so that a sample far past the
+    # crossover whose return ratio rounds to 0 gives 0 and not a division by zero.
+    x = 2 * (i1 * v2 - v1 * i2) + v1 + i2
+    return x / (1 - x)
+
+
+def loop(folder, options):
+    columns = ["v1_re", "v1_im", "i1_re", "i1_im", "v2_re", "v2_im", "i2_re", "i2_im", "op_vref"]
+    frequencies, *parts, op_vref = read_table(folder, "loop.dat", columns)
+    positive_scale(frequencies, "loop.dat")
+    try:
+        vref = started_point(folder, op_vref)
+    except Guard as error:
+        return guarded("loop", "pm_deg", GUARD_PM_DEG, error)
+
+    ratios = []
+    for frequency, row in zip(frequencies, zip(*parts)):
+        v1, i1, v2, i2 = (complex(row[k], row[k + 1]) for k in range(0, 8, 2))
+        try:
+            ratios.append(return_ratio(v1, i1, v2, i2))
+        except ZeroDivisionError:
+            raise MeasureError(f"loop.dat gives an unbounded return ratio at {frequency:g} Hz")
+    if ratios[0] == 0:
+        raise MeasureError(f"loop.dat gives a loop gain of 0 at {frequencies[0]:g} Hz")
+    decibels = [20 * math.log10(abs(ratio)) if ratio else -math.inf for ratio in ratios]
+    figures = [("loop_gain_db", decibels[0], 3)]
+
+    # Negative feedback gives a return ratio within 90 deg of the positive axis
+    if ratios[0].real <= 0:
+        phase = math.degrees(math.atan2(ratios[0].imag, ratios[0].real))
+        return figures + guarded("loop", "pm_deg", GUARD_PM_DEG,
+                                 f"the loop gain has a phase of {phase:.1f} deg at {frequencies[0]:g} Hz, "
+                                 "so the loop is not negative feedback there")
+    phases = [math.atan2(ratio.imag, ratio.real) for ratio in ratios]
+    unwrapped = [phases[0]]
+    for value in phases[1:]:
+        step = value - unwrapped[-1]
+        step -= 2 * math.pi * round(step / (2 * math.pi))
+        unwrapped.append(unwrapped[-1] + step)
+
+    if decibels[0] <= 0:
+        return figures + guarded("loop", "pm_deg", GUARD_PM_DEG,
+                                 f"the loop gain is {decibels[0]:.3f} dB at {frequencies[0]:g} Hz")
+    # Every crossing of 0 dB counts, and the least margin is printed with its frequency
+    crossings = []
+    for index in range(1, len(decibels)):
+        if (decibels[index - 1] > 0) == (decibels[index] > 0):
+            continue
+        if ratios[index] == 0 or ratios[index - 1] == 0:
+            raise MeasureError(f"loop.dat gives a loop gain of 0 at {frequencies[index]:g} Hz, "
+                               "next to a crossover")
+        f0, f1 = math.log10(frequencies[index - 1]), math.log10(frequencies[index])
+        d0, d1 = decibels[index - 1], decibels[index]
+        share = d0 / (d0 - d1)
+        crossover = 10 ** (f0 + share * (f1 - f0))
+        phase = math.degrees(unwrapped[index - 1] + share * (unwrapped[index] - unwrapped[index - 1]))
+
+        # A lead at the crossover is measured to +180 deg, the nearer side of the negative axis
+        margin = 180 - phase if phase > 0 else 180 + phase
+        crossings.append((margin, crossover))
+    if not crossings:
+        return figures + guarded("loop", "pm_deg", GUARD_PM_DEG,
+                                 f"the loop gain stays above 0 dB up to {frequencies[-1]:g} Hz, no crossover")
+    margin, crossover = min(crossings)
+    return figures + [("crossover_hz", crossover, 1), ("pm_deg", margin, 3), ("vref_op", vref, 6)]
+
+
+def noise(folder, options):
+    frequencies, density, op_vref = read_table(folder, "noise.dat", ["density", "op_vref"])
+    positive_scale(frequencies, "noise.dat")
+    try:
+        vref = started_point(folder, op_vref)
+    except Guard as error:
+        raise MeasureError(f"{error}, and the noise row has no limit to fail")
+    if min(density) <= 0:
+        raise MeasureError("noise.dat holds a density that is not above 0")
+    logs = [math.log10(value) for value in density]
+    value = 10 ** at_frequency(frequencies, logs, options.frequency, "noise.dat")
+    name = "vn_1k_nv" if options.frequency == NOISE_HZ else "vn_nv"
+    return [(name, value * 1e9, 2), ("vref_op", vref, 6)]
+
+
+# ------------------------------------------------------------------------------
+# Supply benches
+# ------------------------------------------------------------------------------
+
+def plateau(times, vdd, vref, level, last):
+    """Samples of the run where VDD holds level, at its start or at its end."""
+    indices = range(len(times) - 1, -1, -1) if last else range(len(times))
+    held = []
+    for index in indices:
+        if abs(vdd[index] - level) > PLATEAU_TOL_V:
+            break
+        held.append(index)
+    held.sort()
+    if len(held) < 2:
+        raise MeasureError(f"VDD does not hold {level:g} V at the {'end' if last else 'start'} of the run")
+    return [times[index] for index in held], [vref[index] for index in held]
+
+
+def line(folder, options):
+    times, vdd, vref = read_table(folder, "line.dat", ["v(vdd)", "v(vref)"])
+    if abs(vdd[0] - options.reference_v) > PLATEAU_TOL_V:
+        raise MeasureError(f"line.dat starts at VDD = {vdd[0]:.6f} V, not {options.reference_v:g} V")
+    plateaus = [(f"VDD = {level:g} V", plateau(times, vdd, vref, level, last))
+                for level, last in ((vdd[0], False), (vdd[-1], True))]
+
+    # A plateau that is not a started reference fails the row on its figure
+    try:
+        reference, low = (started_value(name, *held) for name, held in plateaus)
+    except MeasureError as error:
+        return guarded("line", "vref_dev_pct", GUARD_DEV_PCT, error)
+    return [("vref_dev_pct", abs(low - reference) / reference * 100, 4),
+            ("vref_ref", reference, 6), ("vref_row", low, 6)]
+
+
+def rising_part(vdd, name):
+    """Samples from the end of a hold at the start of the run to the top of the ramp.
+
+    VDD must rise at every step in between.
+    """
+    first = 0
+    while first + 1 < len(vdd) and vdd[first + 1] == vdd[0]:
+        first += 1
+    top = vdd.index(max(vdd))
+    if top <= first:
+        raise MeasureError(f"VDD does not rise from {vdd[0]:g} V at the start of {name}")
+    for index in range(first + 1, top + 1):
+        if vdd[index] <= vdd[index - 1]:
+            raise MeasureError(f"VDD does not rise between two samples of {name} below its top")
+    return first, top + 1
+
+
+def ramp(folder, options):
+    """Where VREF holds on a rising supply, for the POR's low-supply hold."""
+    times, vdd, vref = read_table(folder, "ramp.dat", ["v(vdd)", "v(vref)"])
+    first, end = rising_part(vdd, "ramp.dat")
+    vdd, vref = vdd[first:end], vref[first:end]
+    if not vdd[0] < options.hold_below_v < options.reference_v <= vdd[-1]:
+        raise MeasureError(f"ramp.dat runs VDD from {vdd[0]:g} V to {vdd[-1]:g} V, which does not span "
+                           f"{options.hold_below_v:g} V to {options.reference_v:g} V")
+
+    # A dead reference would be within its own 1 % band from the first sample
+    reference = value_at(vdd, vref, options.reference_v)
+    if not VALID_V[0] <= reference <= VALID_V[1]:
+        raise MeasureError(f"VREF is {reference:.6f} V at VDD = {options.reference_v:g} V, "
+                           f"outside {VALID_V[0]} V to {VALID_V[1]} V")
+    band = reference * options.band_pct / 100
+
+    # Last entry into the band, up to the top of the ramp
+    points = [(v, r) for v, r in zip(vdd, vref) if v < options.reference_v] + [(options.reference_v, reference)]
+    points += [(v, r) for v, r in zip(vdd, vref) if v > options.reference_v]
+    outside = [abs(r - reference) > band for _, r in points]
+    if outside[-1]:
+        raise MeasureError(f"VREF is {points[-1][1]:.6f} V at the top of the ramp ({points[-1][0]:g} V), "
+                           f"more than {options.band_pct:g} % from {reference:.6f} V")
+    if any(outside):
+        last = max(index for index, out in enumerate(outside) if out)
+        (v0, r0), (v1, r1) = points[last], points[last + 1]
+        edge = reference + band if r0 > reference else reference - band
+        entry = v0 + (v1 - v0) * (edge - r0) / (r1 - r0)
+    else:
+        entry = vdd[0]
+
+    # Highest supply below hold_below_v with VREF under hold_ratio VDD
+    margins = [r - options.hold_ratio * v for v, r in zip(vdd, vref)]
+    under = [index for index, margin in enumerate(margins) if margin < 0 and vdd[index] < options.hold_below_v]
+    if not under:
+        raise MeasureError(f"VREF is never below {options.hold_ratio:g} VDD under {options.hold_below_v:g} V")
+    last = under[-1]
+    (v0, m0), (v1, m1) = (vdd[last], margins[last]), (vdd[last + 1], margins[last + 1])
+    hold = v1 if m1 < 0 else v0 + (v1 - v0) * m0 / (m0 - m1)
+    hold = min(hold, options.hold_below_v)
+    return [("vdd_within_1pct_v", entry, 4), ("vdd_hold_v", hold, 4), ("vref_ramp_ref", reference, 6)]
+
+
+BENCHES = {"startup": startup, "tc": tc, "dc": dc, "psrr": psrr, "line": line, "loop": loop, "noise": noise,
+           "ramp": ramp}
 
 
 # ------------------------------------------------------------------------------
@@ -236,6 +491,18 @@ def main(argv=None):
     start.add_argument("--reach-v", type=positive, default=REACH_V)
     start.add_argument("--band-pct", type=positive, default=BAND_PCT)
     start.add_argument("--min-span-us", type=positive, default=MIN_SPAN_US)
+    rejection = benches.add_parser("psrr", parents=[common])
+    rejection.add_argument("--frequency", type=positive, default=PSRR_HZ)
+    supply = benches.add_parser("line", parents=[common])
+    supply.add_argument("--reference-v", type=positive, default=LINE_REF_V)
+    benches.add_parser("loop", parents=[common])
+    density = benches.add_parser("noise", parents=[common])
+    density.add_argument("--frequency", type=positive, default=NOISE_HZ)
+    rising = benches.add_parser("ramp", parents=[common])
+    rising.add_argument("--reference-v", type=positive, default=RAMP_REF_V)
+    rising.add_argument("--band-pct", type=positive, default=BAND_PCT)
+    rising.add_argument("--hold-ratio", type=positive, default=HOLD_RATIO)
+    rising.add_argument("--hold-below-v", type=positive, default=HOLD_BELOW_V)
     options = parser.parse_args(argv)
 
     folder = options.dir or os.environ.get("SIGNOFF_DIR")

@@ -11,6 +11,10 @@ save all @m.xdut.xamp.xpd.msky130_fd_pr__pfet_01v8[id] @m.xdut.xamp.xnb0.msky130
 + @m.xdut.xamp.xn1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xamp.xn2.msky130_fd_pr__nfet_01v8[id]
 + @m.xdut.xamp.xp3.msky130_fd_pr__pfet_01v8[id] @m.xdut.xamp.xn4.msky130_fd_pr__nfet_01v8[id]
 + @m.xdut.xamp.xnbc.msky130_fd_pr__nfet_01v8[id] @m.xdut.xamp.xpb1.msky130_fd_pr__pfet_01v8[id]
++ @m.xdut.xamp.xnb1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xamp.xnb2.msky130_fd_pr__nfet_01v8[id]
++ @m.xdut.xamp.xp1_1_2.msky130_fd_pr__pfet_01v8[id] @m.xdut.xamp.xp1_2_2.msky130_fd_pr__pfet_01v8[id]
++ @m.xdut.xstart.xnd_8.msky130_fd_pr__nfet_01v8[id]
++ @q.xdut.xpnp.xq1.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ie]
 op
 
 * node voltages
@@ -46,5 +50,17 @@ echo "i_tail_ua = $&tail"
 echo "i_pair_ua = $&pair"
 echo "i_fold_ua = $&fold"
 echo "i_mirror_ua = $&mirror"
+let q1 = 1e6 * @q.xdut.xpnp.xq1.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ie]
+let pbias = 1e6 * @m.xdut.xamp.xnb1.msky130_fd_pr__nfet_01v8[id]
+let bpc = 1e6 * @m.xdut.xamp.xnb2.msky130_fd_pr__nfet_01v8[id]
+let bnc = 1e6 * @m.xdut.xamp.xnbc.msky130_fd_pr__nfet_01v8[id]
+let source = 1e6 * (@m.xdut.xamp.xp1_1_2.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xamp.xp1_2_2.msky130_fd_pr__pfet_01v8[id])
+let detector = 1e6 * @m.xdut.xstart.xnd_8.msky130_fd_pr__nfet_01v8[id]
+echo "i_q1_ua = $&q1"
+echo "i_pbias_ua = $&pbias"
+echo "i_bpc_ua = $&bpc"
+echo "i_bnc_ua = $&bnc"
+echo "i_source_ua = $&source"
+echo "i_detector_ua = $&detector"
 .endc
 .end

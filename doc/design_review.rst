@@ -32,7 +32,7 @@ The findings of the design review of the TAPSOR architecture are tracked below. 
      - sf, -40 C, VDD = 1.45 V: a simple NMOS pair leaves saturation below 1.44 V to 1.51 V.
      - high
      - Folded-cascode first stage whose output reaches within 0.3 V of ground.
-     - Not built yet. Step 3 adds the line bench for the row ``vref_line``.
+     - The row ``vref_line`` holds on the schematic in ``signoff run`` at every corner and temperature (greatest 0.0126 % at sf and -40 C, the bandgap datasheet, section 4). The line bench lowers VDD from a started reference at 1.8 V, and its guard prints a failing figure for a plateau outside 1.0 V to 1.4 V or one that still moves (``tests/test_measure.py::test_line_plateau_without_a_started_reference_fails_on_its_figure``). Its run on the extracted ``bandgap`` comes with step 5.
    * - R3
      - A start-up that feeds the bias branch leaves a cold start to the offset.
      - -40 C: a start signal of 0.08 mV to 0.41 mV, so a part with an opposing offset of 1 to 2 sigma rests at 0.60 V.
@@ -80,7 +80,7 @@ The findings of the design review of the TAPSOR architecture are tracked below. 
      - ``loop`` on the extracted ``bandgap``: the driver drain and ``vref`` are one net.
      - medium
      - ``bandgap`` has the pins ``vdrv`` and ``vref``, joined in ``bg_por``.
-     - ``bandgap`` has the pins ``vdrv`` and ``vref``, and the tc, dc, startup and offset benches join them by node name. The loop bench comes with the remaining benches of step 3, and its run on the extracted ``bandgap`` with step 5.
+     - ``bandgap`` has the pins ``vdrv`` and ``vref``, and every bench but loop joins them by node name. The loop bench places Tian's probe between them. ``tests/test_loop.py::test_probe_gives_the_hand_margin`` holds it against a two-pole macro model within 2° of the hand figure, ``test_reversed_probe_is_refused`` shows that the probe turned round fails, and ``test_core_margin_within_10_degrees_of_prediction`` holds the core's 68.1° at tt and 27 C against the 76.7° of ``tapsor.opamp``. The row ``phase_margin`` is printed on the schematic (least 60.4° at ff and -40 C). The run on the extracted ``bandgap`` comes with step 5.
    * - R11
      - The start-up figure goes negative on the slow ramp.
      - 100 us ramp: VREF settles before VDD reaches 1.62 V, so the figure is -5 us to -10 us.
@@ -92,7 +92,7 @@ The findings of the design review of the TAPSOR architecture are tracked below. 
      - The ideal-amplifier core converges to about 0.52 V at -40 C from node sets alone.
      - medium
      - Every DC bench starts from a started reference and fails outside 1.0 V to 1.4 V.
-     - The ideal-amplifier test core (``tests/cases/ideal_core.py``) refuses VREF outside 1.0 V to 1.4 V (``tests/test_prediction.py::test_core_started_low_is_refused``). The tc guard prints a failing figure for a sweep that leaves the window (``tests/test_measure.py::test_tc_dead_operating_point_fails`` with 0.5 V at -40 C, and ``test_tc_flat_dead_sweep_fails`` with 0.52 V at every temperature), and the dc guard prints no figure for a dead or moving sample (``test_dc_valid_window``, ``test_dc_must_be_still``). The fault ``pnp_ratio_one`` leaves VREF near 0.89 V at -40 C and fails ``vref_tc/schematic`` through that guard. The line and current guards come with their benches.
+     - The ideal-amplifier test core (``tests/cases/ideal_core.py``) refuses VREF outside 1.0 V to 1.4 V (``tests/test_prediction.py::test_core_started_low_is_refused``). The tc guard prints a failing figure for a sweep that leaves the window (``tests/test_measure.py::test_tc_dead_operating_point_fails`` with 0.5 V at -40 C, and ``test_tc_flat_dead_sweep_fails`` with 0.52 V at every temperature), and the dc guard prints no figure for a dead or moving sample (``test_dc_valid_window``, ``test_dc_must_be_still``). The fault ``pnp_ratio_one`` leaves VREF near 0.89 V at -40 C and fails ``vref_tc/schematic`` through that guard. The line guard prints a failing figure for a plateau outside 1.0 V to 1.4 V (``tests/test_measure.py::test_line_plateau_without_a_started_reference_fails_on_its_figure``), and the psrr and loop guards do the same for an operating point more than 1 mV from the started transient (``test_psrr_without_a_started_reference_fails_on_its_figure``, ``test_loop_operating_point_off_the_started_value_fails``). The current guard comes with its bench.
 
 2. Cases of the second review
 -----------------------------

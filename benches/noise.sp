@@ -1,0 +1,22 @@
+* noise  VREF output noise density
+
+* The noise run takes the operating point of a started reference, as psrr does.
+Vdd vdd 0 dc {vdd} ac 1
+Xdut vdd 0 vref vref bg_ready bandgap
+.nodeset v(vref)=1.23
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 50n 20u
+wrdata started.dat v(vref)
+
+op
+let vref_op = v(vref)
+noise v(vref) vdd dec 20 10 1meg
+setplot noise1
+let density = onoise_spectrum
+let op_vref = density * 0 + op1.vref_op
+wrdata noise.dat density op_vref
+.endc
+.end

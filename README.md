@@ -77,13 +77,15 @@ The cells that exist are listed below. The state of every other part is kept in 
 
 ## 6. Benches
 
-The benches `tc`, `dc` and `startup` are judged by `signoff run` on the rows `vref_tc`, `vref_spread`, `startup` and `mismatch_startup`. Until the bandgap layout is drawn, only the schematic items of those rows are held. The benches below are run by hand with `signoff sim` for the datasheet and are judged by no row.
+The benches `tc`, `dc`, `startup`, `psrr` and `line` are judged by `signoff run` on the rows `vref_tc`, `vref_spread`, `startup`, `mismatch_startup`, `psrr` and `vref_line`, and `loop` and `noise` print the stretch rows `phase_margin` and `noise_1k`. Until the bandgap layout is drawn, only the schematic items of those rows are held. The benches below are run by hand with `signoff sim` for the datasheet and are judged by no row.
 
 | bench | run |
 |---|---|
 | `op` | `signoff sim signoff/bg_por.toml op --schematic --corner tt` |
 | `leakage` | `signoff sim signoff/bg_por.toml leakage --schematic --corner ff --at temp=125` |
 | `startup_offset` | `make build`, then `signoff sim signoff/bg_por.toml startup_offset --schematic --corner ss --at temp=-40 --at ramp=100u,1u --at cload=2p --at vos=-0.96m,0.96m` |
+| `noise` at three temperatures | `signoff sim signoff/bg_por.toml noise --schematic --at temp=-40,27,125` |
+| `ramp` | `signoff sim signoff/bg_por.toml ramp --schematic --at temp=-40,27,125 --at vdd=1.98` |
 
 ## 7. Repository
 
@@ -93,7 +95,7 @@ The benches `tc`, `dc` and `startup` are judged by `signoff run` on the rows `vr
 | `specs/bg_por.toml` | the specification as the user writes it |
 | `designs/bg_por.toml` | the sized design, written by `tapsor.size_bandgap` |
 | `cells/` | schematics rendered from the design |
-| `benches/` | ngspice decks for `signoff`, and `measure.py`, which prints the figures of the tc, dc and startup benches |
+| `benches/` | ngspice decks for `signoff`, and `measure.py`, which prints the figures of the benches from their data files |
 | `layout/` | Magic Tcl, the matching check, the emitter resistance extraction and their shared design file reader |
 | `signoff/` | sign-off configuration, the copy of the locked specification table, the pending list |
 | `tests/` | pytest, with case builders, fixed waveforms and the ideal-amplifier test core in `tests/cases/` and fault patches in `tests/faults/` |
