@@ -199,9 +199,9 @@ The devices of ``opamp``, ``startup`` and the bias branch are listed below, from
 3. Operating point
 ------------------
 
-The operating point at tt, 27 C and 1.8 V is given below. It was printed by ``signoff sim signoff/bg_por.toml op --schematic --corner tt`` at commit ce8d8f2.
+The operating point at tt, 27 C and 1.8 V is given below. It was printed by ``signoff sim signoff/bg_por.toml op --schematic --corner tt`` at commit ce8d8f2 for the node voltages and at commit 50fb5f5 for the branch currents.
 
-Node voltages and branch currents are listed in the two tables below.
+The node voltages are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -239,30 +239,59 @@ Node voltages and branch currents are listed in the two tables below.
    * - ``bg_ready``
      - 1.8000
 
+The branch currents are listed below at tt, 27 C and 1.8 V, and at ff, 125 C and 1.98 V, where the cell draws the most. The second column was printed by ``signoff sim signoff/bg_por.toml op --schematic --corner ff --at temp=125`` at commit 50fb5f5, and both columns add up to the supply current within 0.01 uA.
+
 .. list-table::
    :header-rows: 1
 
    * - branch
-     - current (uA)
+     - tt, 27 C (uA)
+     - ff, 125 C (uA)
    * - supply of the cell
      - 8.00
-   * - driver (core branches and bias branch)
+     - 10.56
+   * - driver, all of it
      - 4.46
+     - 6.40
+   * - Q1 branch (R1)
+     - 2.00
+     - 2.94
    * - bias branch, ``ibias``
      - 0.46
+     - 0.53
+   * - PMOS source bias, ``pbias``
+     - 0.46
+     - 0.54
+   * - PMOS cascode bias, ``bpc``
+     - 0.46
+     - 0.53
+   * - NMOS cascode bias, ``bnc``
+     - 0.46
+     - 0.54
+   * - PMOS sources, each side
+     - 0.91
+     - 1.06
    * - tail
      - 1.36
+     - 1.55
    * - each input device
      - 0.68
+     - 0.77
    * - each folded branch and the mirror
      - 0.23
+     - 0.29
+   * - detector pull-up
+     - 0.35
+     - 0.42
+
+The Q2 branch carries the rest of the driver current, 2.00 uA at tt and 2.94 uA at ff, 125 C. The op-amp draws the three bias branches from ``vdd`` (``pbias``, ``bpc`` and ``bnc``) and both PMOS sources, 3.19 uA at tt.
 
 The design equations of ``tapsor.opamp`` (``python -m tapsor.opamp designs/bg_por.toml``) predict a loop DC gain of 89.0 dB, a loop crossover of 113 kHz (135 kHz from the loop model, which adds the tap divider, the mirror doublet and the bias path from VREF), a phase margin of 77° and an input-referred offset sigma of 0.293 mV at tt and 27 C. The runs of ``tests/test_opamp.py`` at commit ce8d8f2 give a loop gain of 88.9 dB, a crossover of 123 kHz and a phase margin of 68° from a double-injection probe between ``vdrv`` and ``vref``, an offset gain of 14.42 against the predicted 14.38 with 1 mV in series with the input, and an input sigma of 0.285 mV from 40 mismatch samples.
 
 4. Figures over corners
 -----------------------
 
-The tables of this section come from the ``signoff run signoff/bg_por.toml`` of ``.ci/run`` on a clean clone of commit ce8d8f2, which ended in 756 s with SIGNOFF OPEN (run folders under ``build/signoff/bg_por/spec``). Every figure is on the schematic, because the layout is not drawn yet. Each corner keeps its own supply (tt 1.8 V, ss, sf and fs 1.62 V, ff 1.98 V).
+The tables of this section come from the ``signoff run signoff/bg_por.toml`` of ``.ci/run`` on a clean clone of commit ce8d8f2, which ended in 756 s with SIGNOFF OPEN (run folders under ``build/signoff/bg_por/spec``). The PSRR, line and loop tables come from the same run on a clean clone of commit 50fb5f5, which gave the same tc, dc and startup figures. Every figure is on the schematic, because the layout is not drawn yet. Each corner keeps its own supply (tt 1.8 V, ss, sf and fs 1.62 V, ff 1.98 V).
 
 VREF, its box TC from the tc bench and its 3 sigma spread from the 40 mismatch samples of the dc bench are listed below.
 
@@ -386,10 +415,158 @@ The start-up time of the startup bench, from all nodes at 0 V to VREF within 1 %
 
 The 20 mismatch samples of the row ``mismatch_startup`` (ss, -40 C, 100 us ramp) all print 0 us, because each settles before VDD reaches 1.62 V.
 
+The rejection from VDD to VREF at 10 kHz, from an AC run of the psrr bench with 2 pF on VREF, is listed below. The least is 45.9 dB at ss and 125 C against the 40 dB required. At every corner the rejection falls as the temperature rises.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - -40 C (dB)
+     - 27 C (dB)
+     - 125 C (dB)
+   * - tt
+     - 62.1
+     - 57.5
+     - 51.7
+   * - ss
+     - 56.9
+     - 51.9
+     - 45.9
+   * - ff
+     - 66.7
+     - 62.1
+     - 56.3
+   * - sf
+     - 58.5
+     - 52.9
+     - 46.7
+   * - fs
+     - 60.1
+     - 55.1
+     - 48.6
+
+The change of VREF when VDD falls from 1.8 V to 1.45 V, from the line bench, is listed below. The greatest is 0.0126 % at sf and -40 C against the 1 % allowed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - -40 C (%)
+     - 27 C (%)
+     - 125 C (%)
+   * - tt
+     - 0.0113
+     - 0.0105
+     - 0.0113
+   * - ss
+     - 0.0114
+     - 0.0103
+     - 0.0111
+   * - ff
+     - 0.0114
+     - 0.0107
+     - 0.0116
+   * - sf
+     - 0.0126
+     - 0.0110
+     - 0.0114
+   * - fs
+     - 0.0104
+     - 0.0101
+     - 0.0115
+
+The loop gain, crossover and phase margin, from the loop bench with Tian's probe between ``vdrv`` and ``vref`` and 2 pF on VREF, are listed below. The least phase margin is 60.4° at ff and -40 C, where the crossover is highest. The row ``phase_margin`` is a stretch row with 55° as its goal, and the design aims at 60° or more.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - temperature (C)
+     - loop gain (dB)
+     - crossover (kHz)
+     - phase margin (deg)
+   * - tt
+     - -40
+     - 89.5
+     - 145
+     - 64.8
+   * - 
+     - 27
+     - 88.9
+     - 123
+     - 68.1
+   * - 
+     - 125
+     - 86.9
+     - 95
+     - 71.7
+   * - ss
+     - -40
+     - 88.9
+     - 118
+     - 68.8
+   * - 
+     - 27
+     - 88.5
+     - 99
+     - 72.2
+   * - 
+     - 125
+     - 86.6
+     - 76
+     - 75.7
+   * - ff
+     - -40
+     - 89.4
+     - 182
+     - 60.4
+   * - 
+     - 27
+     - 88.8
+     - 154
+     - 63.7
+   * - 
+     - 125
+     - 86.7
+     - 121
+     - 67.3
+   * - sf
+     - -40
+     - 88.2
+     - 126
+     - 68.3
+   * - 
+     - 27
+     - 88.1
+     - 105
+     - 71.9
+   * - 
+     - 125
+     - 86.6
+     - 81
+     - 75.3
+   * - fs
+     - -40
+     - 88.7
+     - 169
+     - 60.5
+   * - 
+     - 27
+     - 88.1
+     - 144
+     - 64.0
+   * - 
+     - 125
+     - 85.7
+     - 110
+     - 69.0
+
+The output noise density at 1 kHz at 27 C is given in section 5 with the other temperatures. The row ``noise_1k`` is a stretch row with no limit, run at 27 C only, and prints 1985 nV/rtHz at tt, from 1687 at fs to 2656 at sf.
+
 5. Runs outside sign-off
 ------------------------
 
-The runs below were made with ``signoff sim`` on the schematic at commit ce8d8f2, after ``make build`` had rendered the bench-only copy ``bandgap_offset``.
+The runs below were made with ``signoff sim`` on the schematic after ``make build``, which renders the bench-only copy ``bandgap_offset``. The offset, leakage, tail and supply-end runs were made at commit ce8d8f2, and the noise and ramp runs at commit 50fb5f5.
 
 The start-up with an offset in series with the op-amp input is listed below. The offset of 0.96 mV is 3 sigma if the whole VREF sigma of the dc bench at ss (4.6 mV) is taken as op-amp offset through the offset gain of 14.38, which is more than the 0.88 mV of 3 times the predicted input sigma. The command was ``signoff sim signoff/bg_por.toml startup_offset --schematic --corner ss --at temp=-40 --at ramp=100u,1u --at cload=2p --at vos=-0.96m,0.96m``.
 
@@ -451,9 +628,99 @@ The startup bench was also run at the other end of the supply range, with ``sign
      - 8.25
      - 1 us ramp, -40 C
 
+The noise bench was run at three temperatures with ``signoff sim signoff/bg_por.toml noise --schematic --at temp=-40,27,125`` at commit 50fb5f5. The output noise density at 1 kHz is listed below. The bench has no load on VREF, because the row names none. A run of the deck with 2 pF added, outside the repository, gave 1985.26 nV/rtHz against 1985.23 nV/rtHz at tt and 27 C. The hand calculation of ``tests/test_noise.py`` at tt and 27 C gives 1981 nV/rtHz against the bench's 1985 nV/rtHz. It takes the device noise from the operating point, the PNP flicker parameters of the kit and single-branch noise runs of the op-amp devices, and refers each source to VREF with a gain derived from the taps (14.38 for the op-amp input, 11.33 below the Q1 tap, 10.33 below the Q2 tap). Its parts of the noise power are Q1 30.5 % (nearly all of it 1/f noise), the input pair 29.8 %, the eight Q2 units 14.6 %, the NMOS mirror 10.9 %, the PMOS sources 6.0 % and the five sections of R1, R2 and R3 8.2 % together. The input pair alone would give 1081 nV/rtHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - -40 C (nV/rtHz)
+     - 27 C (nV/rtHz)
+     - 125 C (nV/rtHz)
+   * - tt
+     - 1928
+     - 1985
+     - 2215
+   * - ss
+     - 1874
+     - 1958
+     - 2229
+   * - ff
+     - 1958
+     - 1993
+     - 2185
+   * - sf
+     - 2681
+     - 2656
+     - 2746
+   * - fs
+     - 1571
+     - 1687
+     - 2004
+
+VREF against VDD on a slow rising supply sets the low-supply hold of the POR. The ramp bench raises VDD from 0 V at 78 mV/ms, so that it takes 10 ms from 1.2 V to 1.98 V, with no load on VREF. The command was ``signoff sim signoff/bg_por.toml ramp --schematic --at temp=-40,27,125 --at vdd=1.98`` at commit 50fb5f5. The table below gives, at the three cases that bound the hold, the lowest VDD above which VREF stays within 1 % of its value at 1.8 V, and the highest VDD below 1.45 V at which VREF is still below 0.805 VDD.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - temperature (C)
+     - VREF at 1.8 V (V)
+     - VREF within 1 % from (V)
+     - VREF below 0.805 VDD up to (V)
+   * - sf
+     - -40
+     - 1.2279
+     - 1.367
+     - 1.340
+   * - ss
+     - -40
+     - 1.2311
+     - 1.332
+     - 1.301
+   * - fs
+     - 125
+     - 1.2313
+     - 1.239
+     - 0.796
+
+The same two supplies at every corner and temperature are listed below, as "within 1 % from / below 0.805 VDD up to". At 125 C the second figure lies below 1.2 V. It is read from the same ramp, which starts at 0 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - -40 C (V)
+     - 27 C (V)
+     - 125 C (V)
+   * - tt
+     - 1.337 / 1.302
+     - 1.260 / 1.199
+     - 1.237 / 0.834
+   * - ss
+     - 1.332 / 1.301
+     - 1.258 / 1.200
+     - 1.237 / 0.836
+   * - ff
+     - 1.341 / 1.304
+     - 1.265 / 1.211
+     - 1.239 / 0.833
+   * - sf
+     - 1.367 / 1.340
+     - 1.288 / 1.243
+     - 1.236 / 0.873
+   * - fs
+     - 1.305 / 1.259
+     - 1.238 / 1.162
+     - 1.239 / 0.796
+
+At sf and -40 C VREF rests near 0.84 V between VDD = 1.13 V and 1.29 V and reaches its value only near 1.36 V. The POR's hold must therefore last until VDD is above 1.34 V at that corner, which is below the 1.45 V at which the reset may first be released.
+
 6. Limits
 ---------
 
 The tc bench sweeps temperature in one DC analysis from an operating point with VREF set near 1.23 V, not from a power-up transient. Its guard prints a failing figure when VREF leaves 1.0 V to 1.4 V at any temperature, so a sweep that lands in another state fails. The dc and startup benches reach their started reference by a transient from such an operating point and refuse one that is not still.
 
-The PSRR, line, loop and noise benches are not written yet. The phase margin is known only from the run of ``tests/test_opamp.py`` at tt and 27 C, and the rejection at 10 kHz, VREF at 1.45 V and the noise are not measured by any committed bench. The layout is not drawn, so nothing here is checked after extraction. On the 1 us ramp VREF overshoots nearly to VDD for a few microseconds before it settles, which the POR must allow for.
+The psrr, loop and noise benches take the operating point of the AC or noise analysis from the node set and hold it against a 20 us transient from the same point. The measure refuses an operating point more than 1 mV from the transient's last value, or a transient that is not still or leaves 1.0 V to 1.4 V, and then prints a failing figure (0 dB, 0°) where the row has a limit. The line bench lowers VDD from a started reference at 1.8 V and prints a failing figure when either plateau is outside 1.0 V to 1.4 V or still moves.
+
+The PSRR is an AC figure at one load of 2 pF with the driver gate as drawn on the schematic. The layout adds capacitance from the driver gate and from ``cz`` to ``vss``, which lowers it (finding L5 of the design review of the plan gives 48.3 dB falling to 42.0 dB at ss, 125 C with 50 fF from the gate to ``vss``), so the margin of 5.9 dB at that corner must be checked on the extracted netlist. The layout is not drawn, so nothing here is checked after extraction. On the 1 us ramp VREF overshoots nearly to VDD for a few microseconds before it settles, which the POR must allow for.

@@ -187,7 +187,7 @@ def test_ripple_at_20k_fails_the_comparison(ac, tmp_path):
     assert not agrees(faster.rejection_db, figures["psrr_10k_db"]), (faster.rejection_db, figures["psrr_10k_db"])
 
     # The same run agrees with the AC figure read at its own frequency
-    assert agrees(faster.rejection_db, measure_at(folder, 2 * FREQUENCY_HZ)["psrr_10k_db"])
+    assert agrees(faster.rejection_db, measure_at(folder, 2 * FREQUENCY_HZ)["psrr_db"])
 
 
 # ------------------------------------------------------------------------------
