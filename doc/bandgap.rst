@@ -723,7 +723,7 @@ The tc bench sweeps temperature in one DC analysis from an operating point with 
 
 The psrr, loop and noise benches take the operating point of the AC or noise analysis from the node set and hold it against a 20 us transient from the same point. The measure refuses an operating point more than 1 mV from the transient's last value, or a transient that is not still or leaves 1.0 V to 1.4 V, and then prints a failing figure (0 dB, 0°) where the row has a limit. The line bench lowers VDD from a started reference at 1.8 V and prints a failing figure when either plateau is outside 1.0 V to 1.4 V or still moves.
 
-The PSRR is an AC figure at one load of 2 pF with the driver gate as drawn on the schematic. The layout adds capacitance from the driver gate and from ``cz`` to ``vss``, which lowers it. Copies of the psrr run at ss and 125 C with a capacitor added inside the bandgap cell (run with ngspice outside the repository, in the compatibility mode that ``signoff`` sets) are listed below. The layout must keep the gate well under 50 fF to ``vss`` and ``cz`` well under 1 pF, and the margin of 5.9 dB at that corner must be checked on the extracted netlist.
+The PSRR is an AC figure at one load of 2 pF with the driver gate as drawn on the schematic. The layout adds capacitance from the driver gate and from ``cz`` to ``vss``, which lowers it. Copies of the psrr run at ss and 125 C with a capacitor added inside the bandgap cell (run with ngspice outside the repository, in the compatibility mode that ``signoff`` sets) are listed below. The budget of the layout plan (30 fF from the gate to ``vss`` and 1 pF from ``cz``) leaves 1.3 dB, so the layout must keep both well under it, and the row must be checked on the extracted netlist.
 
 .. list-table::
    :header-rows: 1
@@ -732,12 +732,16 @@ The PSRR is an AC figure at one load of 2 pF with the driver gate as drawn on th
      - PSRR at 10 kHz (dB)
    * - none
      - 45.9
+   * - 30 fF, gate to ``vss``
+     - 42.4
    * - 50 fF, gate to ``vss``
      - 40.7
    * - 100 fF, gate to ``vss``
      - 37.5
    * - 1 pF, ``cz`` to ``vss``
      - 43.8
+   * - 30 fF and 1 pF
+     - 41.3
    * - 50 fF and 1 pF
      - 39.9
    * - 100 fF and 1 pF
