@@ -2,8 +2,9 @@
 
 * Tian's probe: a voltage source from vdrv to vref and a current source into
 * vref, one injecting in each of two AC runs. measure.py forms the return
-* ratio from v(vref) and the probe current of both runs.
-Vdd vdd 0 {vdd}
+* ratio from v(vref) and the probe current of both runs. The operating point
+* is held against a power-up transient, as in psrr.
+Vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd})
 Xdut vdd 0 vref vdrv bg_ready bandgap
 Vprobe vref vdrv dc 0 ac 0
 Iprobe 0 vref dc 0 ac 0
@@ -13,7 +14,7 @@ Cload vref 0 {cload}
 .control
 set wr_singlescale
 set wr_vecnames
-tran 50n 20u
+tran 50n 60u uic
 wrdata started.dat v(vref)
 
 op

@@ -368,25 +368,24 @@ def noise(folder, options):
 # ------------------------------------------------------------------------------
 
 def plateau(times, vdd, vref, level, last):
-    """Samples of the run where VDD holds level, at its start or at its end."""
+    """Samples of the first or the last stretch of the run where VDD holds level."""
     indices = range(len(times) - 1, -1, -1) if last else range(len(times))
     held = []
     for index in indices:
-        if abs(vdd[index] - level) > PLATEAU_TOL_V:
+        if abs(vdd[index] - level) <= PLATEAU_TOL_V:
+            held.append(index)
+        elif held:
             break
-        held.append(index)
     held.sort()
     if len(held) < 2:
-        raise MeasureError(f"VDD does not hold {level:g} V at the {'end' if last else 'start'} of the run")
+        raise MeasureError(f"VDD never holds {level:g} V for two samples")
     return [times[index] for index in held], [vref[index] for index in held]
 
 
 def line(folder, options):
     times, vdd, vref = read_table(folder, "line.dat", ["v(vdd)", "v(vref)"])
-    if abs(vdd[0] - options.reference_v) > PLATEAU_TOL_V:
-        raise MeasureError(f"line.dat starts at VDD = {vdd[0]:.6f} V, not {options.reference_v:g} V")
     plateaus = [(f"VDD = {level:g} V", plateau(times, vdd, vref, level, last))
-                for level, last in ((vdd[0], False), (vdd[-1], True))]
+                for level, last in ((options.reference_v, False), (vdd[-1], True))]
 
     # A plateau that is not a started reference fails the row on its figure
     try:

@@ -1,14 +1,14 @@
 * noise  VREF output noise density
 
-* The noise run takes the operating point of a started reference, as psrr does.
-Vdd vdd 0 dc {vdd} ac 1
+* The noise run is held against a power-up transient, as psrr is.
+Vdd vdd 0 dc {vdd} ac 1 pwl(0 0 1u {vdd})
 Xdut vdd 0 vref vref bg_ready bandgap
 .nodeset v(vref)=1.23
 
 .control
 set wr_singlescale
 set wr_vecnames
-tran 50n 20u
+tran 50n 60u uic
 wrdata started.dat v(vref)
 
 op

@@ -1,8 +1,8 @@
 * psrr  Supply rejection from VDD to VREF
 
-* A short transient from the node set proves the started reference, and the
-* operating point of the AC run must agree with its last value.
-Vdd vdd 0 dc {vdd} ac 1
+* VDD powers up from 0 V in 1 us and VREF settles. The operating point of the
+* AC run, found from the node set, must agree with its last value.
+Vdd vdd 0 dc {vdd} ac 1 pwl(0 0 1u {vdd})
 Xdut vdd 0 vref vref bg_ready bandgap
 Cload vref 0 {cload}
 .nodeset v(vref)=1.23
@@ -10,7 +10,7 @@ Cload vref 0 {cload}
 .control
 set wr_singlescale
 set wr_vecnames
-tran 50n 20u
+tran 50n 60u uic
 wrdata started.dat v(vref)
 
 op

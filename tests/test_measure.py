@@ -529,12 +529,18 @@ def test_line_plateau_without_a_started_reference_fails_on_its_figure(capsys, ca
 
 def test_line_start_within_1uv_of_1p8v(capsys):
     assert figures_of(capsys, "line", "line_start_0p9uv")["vref_dev_pct"] == 0.0
-    assert "starts at VDD = 1.800001 V, not 1.8 V" in failure_of(capsys, "line", "line_start_1p1uv")
+    assert "VDD never holds 1.8 V for two samples" in failure_of(capsys, "line", "line_start_1p1uv")
+
+
+def test_line_reference_after_a_power_up(capsys):
+    # VDD rises from 0 V and VREF overshoots to 1.7 V before the 1.8 V plateau settles
+    figures = figures_of(capsys, "line", "line_powered_up")
+    assert figures == {"vref_dev_pct": pytest.approx(0.5, abs=1e-4), "vref_ref": FINAL, "vref_row": 1.224347}
 
 
 @pytest.mark.parametrize("case, says", [
-    ("line_start_1p62v", "starts at VDD = 1.620000 V, not 1.8 V"),
-    ("line_no_low_plateau", "VDD does not hold 1.4675 V at the end of the run"),
+    ("line_start_1p62v", "VDD never holds 1.8 V for two samples"),
+    ("line_no_low_plateau", "VDD never holds 1.4675 V for two samples"),
     (CASES / "ramp_base", "cannot read"),
     ("line_text", "line 72 holds a field that is no finite number"),
     ("line_cut_row", "line 72 has 2 fields, the header 3"),
@@ -683,17 +689,20 @@ DECKS = {
                 ["tran 50n 208u", "wrdata ramp.dat v(vdd) v(vref)"]),
 }
 
-# Linear models in place of the bandgap in the bench decks themselves
+# Linear models in place of the bandgap in the bench decks themselves. The
+# benches power up from all nodes at 0 V, so the slow capacitors of the models
+# start at their operating point (ic) to be still within the 60 us transient.
 T0 = math.sqrt((1 + 1e8) * (1 + 1 / 3))
 LINEAR = {
     "psrr":  (["Vbg ref 0 1.23", "R1 ref vref 1k", "R2 vdd vref 99k",
-               f"Cf vref 0 {1 / (2 * math.pi * 990 * 10e3) - 2e-12:.9e}"], {"vdd": 1.8, "cload": "2p"}),
+               f"Cf vref 0 {1 / (2 * math.pi * 990 * 10e3) - 2e-12:.9e} ic=1.2357"], {"vdd": 1.8, "cload": "2p"}),
     "loop":  (["Vbg ref 0 1.23", f"Eamp a 0 ref vref {T0 / 0.9:.9e}", "Rp a b 1k",
-               f"Cp b 0 {1 / (2 * math.pi * 1e3 * 10):.9e}", "Ebuf x 0 b 0 1", "Ro x vdrv 10k", "Ri vref 0 90k",
-               f"Ci vref 0 {100e3 / (2 * math.pi * 90e3 * 10e3 * math.sqrt(3) * 1e5) - 2e-12:.9e}"],
+               f"Cp b 0 {1 / (2 * math.pi * 1e3 * 10):.9e} ic={1.229893 / 0.9:.6f}", "Ebuf x 0 b 0 1",
+               "Ro x vdrv 10k", "Ri vref 0 90k",
+               f"Ci vref 0 {100e3 / (2 * math.pi * 90e3 * 10e3 * math.sqrt(3) * 1e5) - 2e-12:.9e} ic=1.229893"],
               {"vdd": 1.8, "cload": "2p"}),
     "noise": (["Vbg ref 0 1.23", "R1 ref vref 1meg", "R2 vdd vref 99meg",
-               f"Cf vref 0 {1 / (2 * math.pi * 990e3 * 1e3):.9e}"], {"vdd": 1.8}),
+               f"Cf vref 0 {1 / (2 * math.pi * 990e3 * 1e3):.9e} ic=1.2357"], {"vdd": 1.8}),
     "line":  (["Vbg ref 0 1.23", "R1 ref vref 1k", "R2 vdd vref 99k"], {"vdd": 1.45}),
     "ramp":  (["Vbg ref 0 1.0", "R1 ref vref 1k", "R2 vdd vref 99k"], {"vdd": 1.98}),
 }

@@ -118,8 +118,8 @@ def ripple_deck(frequency=FREQUENCY_HZ, steps=STEPS, reltol=RELTOL, abstol=ABSTO
     ])
 
     # Fail on a changed bench rather than run a deck without the sine
-    deck, found = re.subn(r"^Vdd vdd 0 dc \{vdd\} ac 1$", lambda _: source, deck, flags=re.M)
-    assert found == 1, "the psrr bench has no 'Vdd vdd 0 dc {vdd} ac 1' line"
+    deck, found = re.subn(r"^Vdd vdd 0 dc \{vdd\} ac 1 pwl\(0 0 1u \{vdd\}\)$", lambda _: source, deck, flags=re.M)
+    assert found == 1, "the psrr bench has no 'Vdd vdd 0 dc {vdd} ac 1 pwl(0 0 1u {vdd})' line"
     deck, found = re.subn(r"^\.control$.*?^\.endc$", lambda _: control, deck, flags=re.M | re.S)
     assert found == 1, "the psrr bench has no single .control block"
     return deck

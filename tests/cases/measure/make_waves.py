@@ -151,10 +151,17 @@ def small_signal(case, name, columns, frequencies, values, wave=None, op_offset=
 # ------------------------------------------------------------------------------
 
 def line_run(case, low, reference=FINAL, level=LOW_V, start_v=1.8, drift_reference=0.0, drift_low=0.0,
-             stop=120.0, damage=None):
-    """VDD holds start_v to 40 us and falls to level at 60 us, VREF settles onto low by 60 us."""
+             stop=120.0, damage=None, powered=False):
+    """VDD holds start_v to 40 us and falls to level at 60 us, VREF settles onto low by 60 us.
+
+    A powered run starts from 0 V instead, VDD reaching start_v at 1 us and VREF
+    overshooting before it settles onto reference at 12 us.
+    """
     vdd = [(0.0, start_v), (40.0, start_v), (60.0, level), (1e3, level)]
     vref = [(0.0, reference), (40.0, reference), (50.0, (reference + low) / 2 - 5e-3), (60.0, low), (1e3, low)]
+    if powered:
+        vdd = [(0.0, 0.0), (1.0, start_v)] + vdd[1:]
+        vref = [(0.0, 0.0), (3.0, 1.7), (12.0, reference)] + vref[1:]
     times = sample_times([vdd, vref], stop)
     rows = []
     for time in times:
@@ -422,6 +429,7 @@ def line_cases():
     line_run("line_reference_moving", FINAL, drift_reference=1e-3)
 
     # supply
+    line_run("line_powered_up", FINAL * (1 - 0.005), powered=True)
     line_run("line_start_0p9uv", FINAL, start_v=1.8 + 0.9e-6)
     line_run("line_start_1p1uv", FINAL, start_v=1.8 + 1.1e-6)
     line_run("line_start_1p62v", FINAL, start_v=1.62)
