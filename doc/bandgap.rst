@@ -291,7 +291,7 @@ The design equations of ``tapsor.opamp`` (``python -m tapsor.opamp designs/bg_po
 4. Figures over corners
 -----------------------
 
-The tables of this section come from the ``signoff run signoff/bg_por.toml`` of ``.ci/run`` on a clean clone of commit ce8d8f2, which ended in 756 s with SIGNOFF OPEN (run folders under ``build/signoff/bg_por/spec``). The PSRR, line and loop tables come from the same run on a clean clone of commit 50fb5f5, which gave the same tc, dc and startup figures. Every figure is on the schematic, because the layout is not drawn yet. Each corner keeps its own supply (tt 1.8 V, ss, sf and fs 1.62 V, ff 1.98 V).
+The tables of this section come from the ``signoff run signoff/bg_por.toml`` of ``.ci/run`` on a clean clone of commit ce8d8f2, which ended in 756 s with SIGNOFF OPEN (run folders under ``build/signoff/bg_por/spec``). The PSRR and loop tables come from the same run on a clean clone of commit 50fb5f5, and the line table from the same run on a clean clone of commit e5f29b7, where the benches start from a power-up. Both gave the same tc, dc and startup figures as commit ce8d8f2. Every figure is on the schematic, because the layout is not drawn yet. Each corner keeps its own supply (tt 1.8 V, ss, sf and fs 1.62 V, ff 1.98 V).
 
 VREF, its box TC from the tc bench and its 3 sigma spread from the 40 mismatch samples of the dc bench are listed below.
 
@@ -445,7 +445,7 @@ The rejection from VDD to VREF at 10 kHz, from an AC run of the psrr bench with 
      - 55.1
      - 48.6
 
-The change of VREF when VDD falls from 1.8 V to 1.45 V, from the line bench, is listed below. The greatest is 0.0126 % at sf and -40 C against the 1 % allowed.
+The change of VREF when VDD falls from 1.8 V to 1.45 V, from the line bench, is listed below. The greatest is 0.0133 % at sf and -40 C against the 1 % allowed.
 
 .. list-table::
    :header-rows: 1
@@ -455,25 +455,25 @@ The change of VREF when VDD falls from 1.8 V to 1.45 V, from the line bench, is 
      - 27 C (%)
      - 125 C (%)
    * - tt
-     - 0.0113
-     - 0.0105
-     - 0.0113
-   * - ss
-     - 0.0114
-     - 0.0103
-     - 0.0111
-   * - ff
-     - 0.0114
-     - 0.0107
+     - 0.0121
      - 0.0116
+     - 0.0115
+   * - ss
+     - 0.0125
+     - 0.0093
+     - 0.0112
+   * - ff
+     - 0.0103
+     - 0.0119
+     - 0.0109
    * - sf
-     - 0.0126
-     - 0.0110
-     - 0.0114
+     - 0.0133
+     - 0.0109
+     - 0.0115
    * - fs
      - 0.0104
-     - 0.0101
-     - 0.0115
+     - 0.0111
+     - 0.0111
 
 The loop gain, crossover and phase margin, from the loop bench with Tian's probe between ``vdrv`` and ``vref`` and 2 pF on VREF, are listed below. The least phase margin is 60.4° at ff and -40 C, where the crossover is highest. The row ``phase_margin`` is a stretch row with 55° as its goal, and the design aims at 60° or more.
 
@@ -721,7 +721,7 @@ At sf and -40 C VREF rests near 0.84 V between VDD = 1.13 V and 1.29 V and reach
 
 The tc bench sweeps temperature in one DC analysis from an operating point with VREF set near 1.23 V, not from a power-up transient. Its guard prints a failing figure when VREF leaves 1.0 V to 1.4 V at any temperature, so a sweep that lands in another state fails. The dc and startup benches reach their started reference by a transient from such an operating point and refuse one that is not still.
 
-The psrr, loop and noise benches take the operating point of the AC or noise analysis from the node set and hold it against a 20 us transient from the same point. The measure refuses an operating point more than 1 mV from the transient's last value, or a transient that is not still or leaves 1.0 V to 1.4 V, and then prints a failing figure (0 dB, 0°) where the row has a limit. The line bench lowers VDD from a started reference at 1.8 V and prints a failing figure when either plateau is outside 1.0 V to 1.4 V or still moves.
+The psrr, loop and noise benches power the cell up from all nodes at 0 V (VDD rises in 1 us, 60 us in all) and take the operating point of the AC or noise analysis from the node set. The measure refuses an operating point more than 1 mV from the last VREF of the power-up, or a power-up that does not end still within 1.0 V to 1.4 V, and then prints a failing figure (0 dB, 0°) where the row has a limit. The noise analysis solves its own operating point from the same node set, so the point held against the power-up is that of a separate ``op`` run in the same deck. The line bench powers up to 1.8 V, lowers VDD to the row's supply, and prints a failing figure when either plateau is outside 1.0 V to 1.4 V or still moves.
 
 The PSRR is an AC figure at one load of 2 pF with the driver gate as drawn on the schematic. The layout adds capacitance from the driver gate and from ``cz`` to ``vss``, which lowers it. Copies of the psrr run at ss and 125 C with a capacitor added inside the bandgap cell (run with ngspice outside the repository, in the compatibility mode that ``signoff`` sets) are listed below. The budget of the layout plan (30 fF from the gate to ``vss`` and 1 pF from ``cz``) leaves 1.3 dB, so the layout must keep both well under it, and the row must be checked on the extracted netlist.
 

@@ -32,7 +32,7 @@ The findings of the design review of the TAPSOR architecture are tracked below. 
      - sf, -40 C, VDD = 1.45 V: a simple NMOS pair leaves saturation below 1.44 V to 1.51 V.
      - high
      - Folded-cascode first stage whose output reaches within 0.3 V of ground.
-     - The row ``vref_line`` holds on the schematic in ``signoff run`` at every corner and temperature (greatest 0.0126 % at sf and -40 C, the bandgap datasheet, section 4). The line bench lowers VDD from a started reference at 1.8 V, and its guard prints a failing figure for a plateau outside 1.0 V to 1.4 V or one that still moves (``tests/test_measure.py::test_line_plateau_without_a_started_reference_fails_on_its_figure``). Its run on the extracted ``bandgap`` comes with step 5.
+     - The row ``vref_line`` holds on the schematic in ``signoff run`` at every corner and temperature (greatest 0.0133 % at sf and -40 C, the bandgap datasheet, section 4). The line bench powers up to 1.8 V and then lowers VDD to 1.45 V, and its guard prints a failing figure for a plateau outside 1.0 V to 1.4 V or one that still moves (``tests/test_measure.py::test_line_plateau_without_a_started_reference_fails_on_its_figure``). Its run on the extracted ``bandgap`` comes with step 5.
    * - R3
      - A start-up that feeds the bias branch leaves a cold start to the offset.
      - -40 C: a start signal of 0.08 mV to 0.41 mV, so a part with an opposing offset of 1 to 2 sigma rests at 0.60 V.
