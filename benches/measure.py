@@ -358,9 +358,8 @@ def noise(folder, options):
     if min(density) <= 0:
         raise MeasureError("noise.dat holds a density that is not above 0")
     logs = [math.log10(value) for value in density]
-    value = 10 ** at_frequency(frequencies, logs, options.frequency, "noise.dat")
-    name = "vn_1k_nv" if options.frequency == NOISE_HZ else "vn_nv"
-    return [(name, value * 1e9, 2), ("vref_op", vref, 6)]
+    value = 10 ** at_frequency(frequencies, logs, NOISE_HZ, "noise.dat")
+    return [("vn_1k_nv", value * 1e9, 2), ("vref_op", vref, 6)]
 
 
 # ------------------------------------------------------------------------------
@@ -495,8 +494,7 @@ def main(argv=None):
     supply = benches.add_parser("line", parents=[common])
     supply.add_argument("--reference-v", type=positive, default=LINE_REF_V)
     benches.add_parser("loop", parents=[common])
-    density = benches.add_parser("noise", parents=[common])
-    density.add_argument("--frequency", type=positive, default=NOISE_HZ)
+    benches.add_parser("noise", parents=[common])
     rising = benches.add_parser("ramp", parents=[common])
     rising.add_argument("--reference-v", type=positive, default=RAMP_REF_V)
     rising.add_argument("--band-pct", type=positive, default=BAND_PCT)

@@ -38,15 +38,19 @@ def deck_text(bench, corner="tt", temp=27, params=None, cells=None, seed=1):
     return "\n".join(lines) + "\n"
 
 
-def run_bench(folder, bench, deck=None, **options):
-    """Run a bench deck and its measure; the exit status, figures and message."""
-    folder = Path(folder)
-    simulate.run(deck if deck is not None else deck_text(bench, **options), folder, name=bench)
+def measure_figures(folder, bench, *options):
+    """The exit status, figures and message of one measure on a run folder."""
     out, err = io.StringIO(), io.StringIO()
     with redirect_stdout(out), redirect_stderr(err):
-        code = measure.main([bench, "--dir", str(folder)])
+        code = measure.main([bench, "--dir", str(folder), *options])
     figures = {}
     for line in out.getvalue().splitlines():
         name, value = line.split(" = ")
         figures[name] = float(value)
     return code, figures, err.getvalue()
+
+
+def run_bench(folder, bench, deck=None, **options):
+    """Run a bench deck and its measure; the exit status, figures and message."""
+    simulate.run(deck if deck is not None else deck_text(bench, **options), folder, name=bench)
+    return measure_figures(folder, bench)

@@ -2,7 +2,6 @@
 # test_measure.py  Tests of the bench measure on fixed waveforms
 # ==============================================================================
 
-import importlib.util
 import math
 import os
 import shutil
@@ -11,15 +10,14 @@ from pathlib import Path
 
 import pytest
 
+import bench_runs
 from tapsor import simulate, theory
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "measure.py"
 CASES = ROOT / "tests" / "cases" / "measure"
 
-spec = importlib.util.spec_from_file_location("measure", SCRIPT)
-measure = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(measure)
+measure = bench_runs.measure
 
 # VDD of the start-up cases rises at 20 mV/us, so it is 1.62 V - 1 mV at 80.95 us.
 T_REACH_US = 80.95
@@ -430,6 +428,17 @@ def test_loop_without_a_crossover_fails_on_its_figure(capsys, case, says):
     assert says in err
 
 
+def test_loop_gain_at_the_0db_bound_at_the_start(capsys):
+    # +0.01 dB falling 20 dB/dec crosses at 10^0.0005 = 1.00115 Hz (printed to 0.1 Hz), where the
+    # phase is -0.005 deg
+    figures = figures_of(capsys, "loop", "loop_start_0p01db")
+    assert figures["crossover_hz"] == pytest.approx(1.0, abs=0.05)
+    assert figures["pm_deg"] == pytest.approx(179.995, abs=5e-4)
+    figures, err = guard_of(capsys, "loop", "loop_start_minus_0p01db", "pm_deg", measure.GUARD_PM_DEG)
+    assert figures["loop_gain_db"] == -0.01
+    assert "the loop gain is -0.010 dB at 1 Hz" in err
+
+
 def test_loop_gain_is_printed_with_a_failed_margin(capsys):
     # 0.5 / |1 + j 0.1| is -6.0206 - 0.0432 dB; the positive loop keeps the hand loop's magnitude
     assert guard_of(capsys, "loop", "loop_below_0db", "pm_deg", 0.0)[0]["loop_gain_db"] == -6.064
@@ -470,10 +479,6 @@ def test_noise_between_samples_by_hand(capsys):
     # log10 vn = log10 3000 - 0.569323 x log10 3 = 3.477121 - 0.271636 = 3.205485, so 1605.04 nV.
     # The density taken linearly would give 1861.35 nV.
     assert figures_of(capsys, "noise", "noise_between") == {"vn_1k_nv": 1605.04, "vref_op": FINAL}
-
-
-def test_noise_at_another_frequency_has_a_plain_name(capsys):
-    assert figures_of(capsys, "noise", "noise_between", "--frequency", "400") == {"vn_nv": 3000.0, "vref_op": FINAL}
 
 
 @pytest.mark.parametrize("case", ["noise_zero", "noise_negative"])

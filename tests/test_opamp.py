@@ -10,13 +10,13 @@ import numpy
 import pytest
 from scipy.stats import chi2
 
+import bench_runs
 from tapsor import devices, netlist, opamp, simulate, spec, theory
 
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = spec.load(ROOT / "specs" / "bg_por.toml")
 TT = SPEC.corner("tt")
 DESIGN_PATH = ROOT / "designs" / "bg_por.toml"
-CELLS = ("pnp_array", "res_array", "opamp", "startup", "bandgap")
 OPAMP_PORTS = ("vdd", "vss", "inp", "inn", "ibias", "gate", "pbias", "out")
 
 SAMPLES = 40
@@ -30,10 +30,6 @@ CONFIDENCE = 0.99
 
 def design():
     return opamp.load_design(DESIGN_PATH)
-
-
-def cell_text():
-    return "".join((ROOT / "cells" / f"{name}.spice").read_text() for name in CELLS)
 
 
 def amp_instance(text):
@@ -65,7 +61,7 @@ def opamp_device(text, kind, drain, gate):
 
 def bench_cells():
     """Cells with the op-amp supply through vamp."""
-    lines, index, _, ports = amp_instance(cell_text())
+    lines, index, _, ports = amp_instance(bench_runs.cell_text())
     tokens = lines[index].split()
     tokens[1] = f"{ports['vdd']}_amp"
     lines[index: index + 1] = [" ".join(tokens), f"vamp {ports['vdd']} {ports['vdd']}_amp 0"]
@@ -80,7 +76,7 @@ def offset_cell():
 
 
 def loop_deck():
-    text = cell_text()
+    text = bench_runs.cell_text()
     _, _, amp, ports = amp_instance(text)
     driver = opamp_device(text, "pfet", "out", "gate")
     diode = opamp_device(text, "nfet", "ibias", "ibias")
@@ -149,13 +145,13 @@ def vref_deck(title, body, seed=1, mismatch=False, cell="bandgap"):
 
 def offset_deck(vos):
     lines = vref_deck(f"VREF with {vos * 1e3:+g} mV in series with inp",
-                      [f".param vos={vos:g}", cell_text(), offset_cell()], cell="bandgap_offset")
+                      [f".param vos={vos:g}", bench_runs.cell_text(), offset_cell()], cell="bandgap_offset")
     return "\n".join(lines + [".endc", ".end"]) + "\n"
 
 
 def monte_carlo_deck(seed):
-    _, _, _, ports = amp_instance(cell_text())
-    lines = vref_deck(f"Mismatch sample {seed} of VREF", [cell_text()], seed=seed, mismatch=True)
+    _, _, _, ports = amp_instance(bench_runs.cell_text())
+    lines = vref_deck(f"Mismatch sample {seed} of VREF", [bench_runs.cell_text()], seed=seed, mismatch=True)
     lines += [f"let input = v(xbg.{ports['inp']}) - v(xbg.{ports['inn']})", 'echo "input = $&input"', ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

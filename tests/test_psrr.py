@@ -2,11 +2,9 @@
 # test_psrr.py  Supply rejection of the AC bench against a transient
 # ==============================================================================
 
-import io
 import math
 import re
 from collections import namedtuple
-from contextlib import redirect_stderr, redirect_stdout
 from pathlib import Path
 
 import numpy as np
@@ -131,11 +129,9 @@ def transient(folder, **options):
 
 
 def measure_at(folder, frequency):
-    out, err = io.StringIO(), io.StringIO()
-    with redirect_stdout(out), redirect_stderr(err):
-        code = measure.main(["psrr", "--dir", str(folder), "--frequency", f"{frequency:g}"])
-    assert code == 0, err.getvalue()
-    return dict((name, float(value)) for name, value in (line.split(" = ") for line in out.getvalue().splitlines()))
+    code, figures, err = bench_runs.measure_figures(folder, "psrr", "--frequency", f"{frequency:g}")
+    assert code == 0, err
+    return figures
 
 
 # ------------------------------------------------------------------------------

@@ -378,6 +378,9 @@ def loop_cases():
     bode_case("loop_lead_91deg", falling, [(0.0, 91.0), (9.0, 1.0)])
 
     bode_case("loop_no_crossover", [(0.0, 100.0), (9.0, 10.0)], [(0.0, 0.0), (2.0, -90.0), (9.0, -120.0)])
+    # gain at 1 Hz against the 0 dB bound, falling 20 dB/dec
+    for label, start in (("0p01db", 0.01), ("minus_0p01db", -0.01)):
+        bode_case(f"loop_start_{label}", [(0.0, start), (9.0, start - 180.0)], [(0.0, 0.0), (9.0, -90.0)])
     loop_case("loop_below_0db", lambda f: 0.5 / ((1 + 1j * f / 10.0) * (1 + 1j * f / 1e5)))
     loop_case("loop_positive", two_pole(1e5, 10.0, math.sqrt(3) * 1e5, sign=-1.0))
     loop_case("loop_op_1p1mv", hand, op_offset=1.1e-3)
