@@ -20,7 +20,7 @@ RENDER     := PYTHONPATH=$(CURDIR)/src $(VENV_PY) -m tapsor.netlist
 
 export PDK_ROOT
 
-.PHONY: setup build check design signoff run test lock clean
+.PHONY: setup build check design size mc-full bench-size signoff run test lock clean
 
 # ------------------------------------------------------------------------------
 # Set-up
@@ -39,6 +39,7 @@ $(VENV)/installed: pyproject.toml
 
 build: setup
 	$(RENDER) $(DESIGN) $(BUILD)
+	mkdir -p $(BUILD)/designs && cp $(DESIGN) $(BUILD)/designs/bg_por.toml
 	rm -f $(BUILD)/gds/pnp_array.gds $(BUILD)/gds/res_array.gds
 	PNP_ARRAY_PARAMS=$(BUILD)/layout/pnp_array.params.tcl \
 	    $(MAGIC) layout/pnp_array.tcl < /dev/null > $(BUILD)/layout/pnp_array.log 2>&1
@@ -65,6 +66,21 @@ check:
 
 design: setup
 	PYTHONPATH=$(CURDIR)/src $(VENV_PY) -m tapsor.design --spec $(SPEC) -o $(DESIGN)
+
+# ------------------------------------------------------------------------------
+# Study and characterisation of a run folder
+# ------------------------------------------------------------------------------
+
+TAPSOR := PYTHONPATH=$(CURDIR)/src $(VENV_PY) -m tapsor.cli
+
+size: setup
+	$(TAPSOR) size $(SPEC) --corners tt,ss,ff,sf,fs --temps -40,27,125 -o $(BUILD)/bg
+
+mc-full: build
+	$(TAPSOR) check $(BUILD) --mc 500 --seed 7
+
+bench-size: build
+	PYTHONPATH=$(CURDIR)/src $(VENV_PY) benches/bench_size.py --spec $(SPEC) --build $(BUILD) --out $(BUILD)/bench_size
 
 # ------------------------------------------------------------------------------
 # Sign-off

@@ -9,8 +9,6 @@ import pytest
 
 
 @pytest.mark.parametrize("arguments", [
-    ["size", "specs/bg_por.toml", "--corners", "tt,ss,ff,sf,fs", "--temps", "-40,27,125", "-o", "build/bg"],
-    ["check", "build/bg", "--mc", "40", "--seed", "7"],
     ["layout", "build/bg"],
     ["views", "build/bg"],
 ])

@@ -132,11 +132,11 @@ def _value(section, key, value, kind):
     return value
 
 
-def toml_text():
+def toml_text(sections=SECTIONS):
     """The three sections as design file text, values aligned."""
     titles = {"opamp": "Op-amp", "bias": "Bias branch", "startup": "Start-up"}
     blocks = []
-    for name, values in SECTIONS.items():
+    for name, values in sections.items():
         width = max(len(key) for key in values)
         lines = [
             "# " + "-" * 78,

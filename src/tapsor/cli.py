@@ -6,6 +6,7 @@ import argparse
 import sys
 
 NOT_BUILT = 2
+BAD_INPUT = 2
 
 
 def not_built(name):
@@ -13,6 +14,48 @@ def not_built(name):
         print(f"tapsor {name}: not built yet (see signoff/pending)", file=sys.stderr)
         return NOT_BUILT
     return run
+
+
+def run_size(args):
+    import shutil
+
+    from . import spec as specification
+
+    def refuse(message):
+        print(f"tapsor size: {message}", file=sys.stderr)
+        return BAD_INPUT
+
+    # Every input is checked before the run folder is touched
+    try:
+        spec = specification.load(args.spec)
+        corners = spec.select(args.corners)
+        temps = specification.temperatures(args.temps)
+    except specification.SpecError as error:
+        return refuse(error)
+    trials = spec.trials if args.trials is None else args.trials
+    seed = spec.seed if args.seed is None else args.seed
+    if trials < 1:
+        return refuse(f"--trials {trials} must be at least 1")
+    if args.jobs is not None and args.jobs < 1:
+        return refuse(f"--jobs {args.jobs} must be at least 1")
+    if shutil.which("ngspice") is None:
+        return refuse("ngspice is not on PATH")
+
+    from . import optimise
+    from .simulate import SimulationError
+    if args.start is not None:
+        try:
+            optimise.file_start(args.start)
+        except (optimise.StudyError, ValueError) as error:
+            return refuse(error)
+
+    try:
+        optimise.size(spec, corners, temps, args.out, trials, seed, jobs=args.jobs, storage=args.storage,
+                      start=args.start)
+    except (optimise.StudyError, SimulationError, specification.SpecError, ValueError) as error:
+        print(f"tapsor size: {error}", file=sys.stderr)
+        return 1
+    return 0
 
 
 def parser():
@@ -24,13 +67,26 @@ def parser():
     size.add_argument("--corners", default="tt,ss,ff,sf,fs")
     size.add_argument("--temps", default="-40,27,125")
     size.add_argument("-o", "--out", default="build/bg")
-    size.set_defaults(run=not_built("size"))
+    size.add_argument("--trials", type=int, default=None, help="trials of the study (default: the spec's)")
+    size.add_argument("--seed", type=int, default=None, help="seed of the sampler (default: the spec's)")
+    size.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: the cores given)")
+    size.add_argument("--storage", default=None, help="optuna storage URL (default: SQLite in the run folder)")
+    size.add_argument("--start", default=None, help="design file to start from (default: the analysis)")
+    size.set_defaults(run=run_size)
 
     check = commands.add_parser("check", help="characterise a sized design")
     check.add_argument("run_dir")
-    check.add_argument("--mc", type=int, default=40)
-    check.add_argument("--seed", type=int, default=7)
-    check.set_defaults(run=not_built("check"))
+    check.add_argument("--mc", type=int, default=40, help="mismatch samples of each row, corner and condition")
+    check.add_argument("--seed", type=int, default=7, help="ngspice seed of the first sample")
+    check.add_argument("--corners", default=None, help="corners, comma separated (default: the table's)")
+    check.add_argument("--temps", default="-40,27,125")
+    check.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: the cores given)")
+
+    def run_check(args):
+        from .check import command
+        return command(args)
+
+    check.set_defaults(run=run_check)
 
     layout = commands.add_parser("layout", help="draw a sized design and call sign-off")
     layout.add_argument("run_dir")

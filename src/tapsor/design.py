@@ -184,64 +184,97 @@ def size_bandgap(n=8, vdd=1.8, spec=None, workdir=None, write=None):
 # Design file
 # ------------------------------------------------------------------------------
 
-def write_design(design, path):
-    values = asdict(design)
-    spec_path = Path(values["spec"])
+CORE_KEYS = {
+    "r_ratio": 6, "a": None, "b": None, "quantised_ratio": 6, "quantisation_pct": 3, "tap_units": None,
+    "tap_fraction": 4, "tap_fraction_need": 4, "branch_current": 6, "current_27c": 4, "vref_pred": 6,
+    "tc_pred_ppm": 4, "tc_least_ppm": 4, "offset_gain": 4,
+}
+RESISTOR_KEYS = {"device": None, "width_um": 6, "length_um": 6, "unit_ohm": 5, "r3_ohm": 5, "r1_ohm": 5}
+RULE = "# " + "-" * 78
+
+
+def spec_name(path):
+    """A spec path as the design file holds it, from the project root where it can."""
+    path = Path(path)
     try:
-        spec_path = spec_path.resolve().relative_to(PACKAGE_ROOT)
+        return str(path.resolve().relative_to(PACKAGE_ROOT))
     except ValueError:
-        pass
+        return str(path.resolve())
 
-    def number(value, digits=6):
-        return f"{value:.{digits}g}"
 
-    text = f"""\
-# ==============================================================================
-# bg_por.toml  Sized design of the SKY130 bandgap and POR
-# ==============================================================================
-# Written by tapsor.size_bandgap from {spec_path}; do not edit by hand.
+def tables_of(design):
+    """The design file tables of a solved core, with the default circuit sections."""
+    values = asdict(design)
+    return {
+        "spec": spec_name(values["spec"]), "n": design.n, "vdd": design.vdd, "pnp": design.pnp,
+        "corner": design.corner,
+        "core": {key: values[key] for key in CORE_KEYS},
+        "resistor": {"device": design.device, "width_um": design.width_um, "length_um": design.length_um,
+                     "unit_ohm": design.unit_ohm, "r3_ohm": design.r3_ohm, "r1_ohm": design.r1_ohm},
+        **{name: dict(values) for name, values in circuit.SECTIONS.items()},
+    }
 
-spec = "{spec_path}"
-n    = {design.n}
-vdd  = {number(design.vdd)}
-pnp  = "{design.pnp}"
 
-# ------------------------------------------------------------------------------
-# Core, solved at the {design.corner} corner
-# ------------------------------------------------------------------------------
+def _field(key, value, digits, width):
+    if isinstance(value, str):
+        text = f'"{value}"'
+    elif isinstance(value, float) and digits is not None:
+        text = f"{value:.{digits}g}"
+    else:
+        text = f"{value}"
+    return f"{key:<{width}} = {text}"
 
-[core]
-r_ratio           = {number(design.r_ratio)}
-a                 = {design.a}
-b                 = {design.b}
-quantised_ratio   = {number(design.quantised_ratio)}
-quantisation_pct  = {number(design.quantisation_pct, 3)}
-tap_units         = {design.tap_units}
-tap_fraction      = {number(design.tap_fraction, 4)}
-tap_fraction_need = {number(design.tap_fraction_need, 4)}
-branch_current    = {number(design.branch_current)}
-current_27c       = {number(design.current_27c, 4)}
-vref_pred         = {number(design.vref_pred)}
-tc_pred_ppm       = {number(design.tc_pred_ppm, 4)}
-tc_least_ppm      = {number(design.tc_least_ppm, 4)}
-offset_gain       = {number(design.offset_gain, 4)}
 
-# ------------------------------------------------------------------------------
-# Resistor unit segment
-# ------------------------------------------------------------------------------
+def _table(name, values, digits):
+    width = max(len(key) for key in values)
+    return "\n".join([f"[{name}]"] + [_field(key, values[key], digits.get(key), width) for key in values])
 
-[resistor]
-device    = "{design.device}"
-width_um  = {number(design.width_um)}
-length_um = {number(design.length_um)}
-unit_ohm  = {number(design.unit_ohm, 5)}
-r3_ohm    = {number(design.r3_ohm, 5)}
-r1_ohm    = {number(design.r1_ohm, 5)}
 
-""" + circuit.toml_text()
-    Path(path).parent.mkdir(parents=True, exist_ok=True)
-    Path(path).write_text(text)
-    return Path(path)
+def design_text(tables, written_by, notes=()):
+    """Design file text; notes are comment lines under the banner."""
+    lines = [
+        "# " + "=" * 78,
+        "# bg_por.toml  Sized design of the SKY130 bandgap and POR",
+        "# " + "=" * 78,
+        f"# Written by {written_by} from {tables['spec']}; do not edit by hand.",
+        *(f"# {note}" for note in notes),
+        "",
+        f'spec = "{tables["spec"]}"',
+        f"n    = {tables['n']}",
+        f"vdd  = {tables['vdd']:.6g}",
+        f'pnp  = "{tables["pnp"]}"',
+        "",
+        RULE,
+        f"# Core, solved at the {tables['corner']} corner",
+        RULE,
+        "",
+        _table("core", tables["core"], CORE_KEYS),
+        "",
+        RULE,
+        "# Resistor unit segment",
+        RULE,
+        "",
+        _table("resistor", tables["resistor"], RESISTOR_KEYS),
+        "",
+    ]
+    text = "\n".join(lines) + "\n" + circuit.toml_text({name: tables[name] for name in circuit.SECTIONS})
+    if "study" in tables:
+        text += "\n" + "\n".join([RULE, "# Study", RULE, "", _table("study", tables["study"], {}), ""])
+    return text
+
+
+def write_text(text, path):
+    """Write through a temporary file beside path, so that no half-written design is left."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    partial = path.with_name(path.name + ".partial")
+    partial.write_text(text)
+    partial.replace(path)
+    return path
+
+
+def write_design(design, path):
+    return write_text(design_text(tables_of(design), "tapsor.size_bandgap"), path)
 
 
 # ------------------------------------------------------------------------------

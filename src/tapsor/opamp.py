@@ -956,10 +956,7 @@ def design_spec(design, path):
     name = design.get("spec")
     if not isinstance(name, str):
         raise ValueError(f"{path}: the design names no spec")
-    spec_path = Path(name)
-    if not spec_path.is_absolute():
-        spec_path = Path(path).resolve().parent.parent / spec_path
-    return specification.load(spec_path)
+    return specification.load(specification.design_spec_path(name))
 
 
 def predict(design, spec, folder, corner="tt", load=LOAD, workers=2):

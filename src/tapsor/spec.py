@@ -47,6 +47,41 @@ class Corner:
 
 
 @dataclass(frozen=True)
+class Row:
+    name:      str
+    bench:     str
+    figure:    str
+    min:       float
+    max:       float
+    unit:      str
+    cell:      str
+    stretch:   bool
+    samples:   int
+    statistic: str
+    corners:   tuple
+    at:        dict
+
+    def margin(self, value):
+        """Normalised margin of a figure against the row's limits, least of both."""
+        margins = []
+        if self.min is not None:
+            margins.append((value - self.min) / abs(self.min))
+        if self.max is not None:
+            margins.append((self.max - value) / abs(self.max))
+        if not margins:
+            raise SpecError(f"row {self.name} has no limit")
+        return min(margins)
+
+    def limit_text(self):
+        parts = []
+        if self.min is not None:
+            parts.append(f">= {self.min:g}")
+        if self.max is not None:
+            parts.append(f"<= {self.max:g}")
+        return " and ".join(parts) or "none"
+
+
+@dataclass(frozen=True)
 class Spec:
     path:           Path
     limits_path:    Path
@@ -60,6 +95,7 @@ class Spec:
     trials:         int
     seed:           int
     corners:        tuple
+    rows:           tuple
 
     def corner(self, name):
         for corner in self.corners:
@@ -155,6 +191,48 @@ def read_corners(table, limits_path):
     return tuple(corners)
 
 
+def read_rows(table, limits_path, corner_names):
+    rows = []
+    entries = table.get("spec", [])
+    if not isinstance(entries, list):
+        raise SpecError(f"{limits_path}: [[spec]] must be a list of rows")
+    for number, entry in enumerate(entries, 1):
+        where = f"{limits_path}: row {number}"
+        if not isinstance(entry, dict) or not isinstance(entry.get("name"), str):
+            raise SpecError(f"{where} has no name")
+        name = entry["name"]
+        figure = entry.get("figure")
+        if not isinstance(figure, str) or figure.count(".") != 1 or not all(figure.split(".")):
+            raise SpecError(f"{where} ({name}): figure must read BENCH.NAME, not {figure!r}")
+        limits = {}
+        for key in ("min", "max"):
+            value = entry.get(key)
+            if value is not None and (isinstance(value, bool) or not isinstance(value, (int, float))
+                                      or not math.isfinite(value)):
+                raise SpecError(f"{where} ({name}): {key} must be a number, not {value!r}")
+            limits[key] = None if value is None else float(value)
+        samples = entry.get("samples", 0)
+        if isinstance(samples, bool) or not isinstance(samples, int) or samples < 0:
+            raise SpecError(f"{where} ({name}): samples must be a whole number, not {samples!r}")
+        corners = entry.get("corners", list(corner_names))
+        if not isinstance(corners, list) or any(corner not in corner_names for corner in corners):
+            raise SpecError(f"{where} ({name}): corners {corners!r} are not all in the specification table")
+        at = entry.get("at", {})
+        if not isinstance(at, dict):
+            raise SpecError(f"{where} ({name}): at must be a table")
+        bench, figure_name = figure.split(".")
+        rows.append(Row(
+            name=name, bench=bench, figure=figure_name, min=limits["min"], max=limits["max"],
+            unit=str(entry.get("unit", "")), cell=str(entry.get("cell", "")),
+            stretch=entry.get("stretch") is True, samples=samples,
+            statistic=str(entry.get("statistic", "")), corners=tuple(corners), at=dict(at),
+        ))
+    names = [row.name for row in rows]
+    if len(set(names)) != len(names):
+        raise SpecError(f"{limits_path}: a row name is used twice")
+    return tuple(rows)
+
+
 def load(path, pdk_root=None):
     path = Path(path)
     data = read_toml(path, "specification")
@@ -182,6 +260,7 @@ def load(path, pdk_root=None):
     if not (pdk / "libs.tech" / "combined" / "continuous").is_dir():
         raise SpecError(f"kit {kit}: {pdk} holds no continuous models (set PDK_ROOT)")
     corners = read_corners(table, limits_path)
+    rows = read_rows(table, limits_path, [corner.name for corner in corners])
     if "tt" not in [corner.name for corner in corners]:
         raise SpecError(f"{limits_path}: the specification table has no tt corner")
 
@@ -204,8 +283,32 @@ def load(path, pdk_root=None):
     return Spec(
         path=path, limits_path=limits_path, kit=kit, pdk=str(pdk),
         n=n, vdd=vdd, pnp=data["pnp"], resistor=data["resistor"], branch_current=current,
-        trials=data["trials"], seed=data["seed"], corners=corners,
+        trials=data["trials"], seed=data["seed"], corners=corners, rows=rows,
     )
+
+
+def temperatures(text):
+    """A comma-separated list of temperatures in C."""
+    values = []
+    for word in str(text).split(","):
+        try:
+            value = float(word)
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            raise SpecError(f"temperature {word.strip()!r} is not a number")
+        values.append(value)
+    if len(set(values)) != len(values):
+        raise SpecError("a temperature is named twice")
+    return values
+
+
+def design_spec_path(name):
+    """A design's spec path; a relative one is taken from the project root."""
+    path = Path(name)
+    if path.is_absolute():
+        return path
+    return Path(__file__).resolve().parents[2] / path
 
 
 # ------------------------------------------------------------------------------

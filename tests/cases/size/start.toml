@@ -1,0 +1,101 @@
+# ==============================================================================
+# bg_por.toml  Sized design of the SKY130 bandgap and POR
+# ==============================================================================
+# Written by tapsor.size_bandgap from specs/bg_por.toml; do not edit by hand.
+# Copied into tests/cases/size as the start design of the study tests.
+
+spec = "specs/bg_por.toml"
+n    = 8
+vdd  = 1.8
+pnp  = "sky130_fd_pr__pnp_05v5_W3p40L3p40"
+
+# ------------------------------------------------------------------------------
+# Core, solved at the tt corner
+# ------------------------------------------------------------------------------
+
+[core]
+r_ratio           = 9.86675
+a                 = 14
+b                 = 138
+quantised_ratio   = 9.85714
+quantisation_pct  = -0.0973
+tap_units         = 24
+tap_fraction      = 0.1739
+tap_fraction_need = 0.1639
+branch_current    = 2e-06
+current_27c       = 2.001e-06
+vref_pred         = 1.23444
+tc_pred_ppm       = 23.1
+tc_least_ppm      = 22.36
+offset_gain       = 14.38
+
+# ------------------------------------------------------------------------------
+# Resistor unit segment
+# ------------------------------------------------------------------------------
+
+[resistor]
+device    = "sky130_fd_pr__res_high_po_2p85"
+width_um  = 2.85
+length_um = 15.81
+unit_ohm  = 1944
+r3_ohm    = 27216
+r1_ohm    = 2.6827e+05
+
+# ------------------------------------------------------------------------------
+# Op-amp, lengths and widths in um
+# ------------------------------------------------------------------------------
+
+[opamp]
+pair_w_um           = 80
+pair_l_um           = 9
+pair_fingers        = 16
+tail_units          = 3
+bias_w_um           = 2
+bias_l_um           = 8
+source_w_um         = 10
+source_l_um         = 12
+source_series       = 2
+source_units        = 2
+cascode_p_w_um      = 4
+cascode_p_l_um      = 1
+cascode_n_w_um      = 4
+cascode_n_l_um      = 1
+mirror_w_um         = 8
+mirror_l_um         = 16
+bias_cascode_n_w_um = 0.5
+bias_cascode_n_l_um = 8
+bias_cascode_p_w_um = 0.5
+bias_cascode_p_l_um = 8
+driver_w_um         = 40
+driver_l_um         = 2
+driver_fingers      = 8
+cap_units           = 8
+cap_w_um            = 30
+cap_l_um            = 30
+zero_units          = 2
+zero_l_um           = 20
+
+# ------------------------------------------------------------------------------
+# Bias branch, lengths and widths in um
+# ------------------------------------------------------------------------------
+
+[bias]
+resistor_units = 60
+resistor_l_um  = 20
+
+# ------------------------------------------------------------------------------
+# Start-up, lengths and widths in um
+# ------------------------------------------------------------------------------
+
+[startup]
+pullup_units    = 8
+pullup_l_um     = 80
+detector_w_um   = 1
+detector_l_um   = 8
+detector_series = 8
+inverter_w_um   = 0.42
+inverter_l_um   = 1
+start_w_um      = 1
+start_l_um      = 20
+kick_w_um       = 1
+kick_l_um       = 20

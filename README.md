@@ -13,7 +13,7 @@ The two commands below do all the set-up on a fresh machine. Each makes a Python
 
 `.ci/run` calls `make test` and prints the time of each stage.
 
-The package imports numpy, scipy, jinja2 and spicelib at run time, and the tests import pytest and klayout. All of them, and setuptools to build the package, come from PyPI.
+The package imports numpy, scipy, jinja2, spicelib and optuna at run time, and the tests import pytest and klayout. All of them, and setuptools to build the package, come from PyPI.
 
 ## 2. Tools
 
@@ -45,19 +45,24 @@ The `tapsor` command has the four subcommands below. A subcommand that is not bu
 
 | command | work | state |
 |---|---|---|
-| `tapsor size specs/bg_por.toml --corners tt,ss,ff,sf,fs --temps -40,27,125 -o build/bg` | analysis, then the study over all corners and temperatures | not built yet |
-| `tapsor check build/bg --mc 40 --seed 7` | characterisation of the sized schematic with mismatch | not built yet |
+| `tapsor size specs/bg_por.toml --corners tt,ss,ff,sf,fs --temps -40,27,125 -o build/bg` | analysis, then the optuna study over all corners and temperatures, which writes `build/bg/designs/bg_por.toml` and its netlists (`doc/study.rst`) | built |
+| `tapsor check build/bg --mc 40 --seed 7` | characterisation of the sized schematic over the corners with 40 mismatch samples, a table of figures and margins per row and corner | built |
 | `tapsor layout build/bg` | layouts of the sized design, matching check, sign-off | not built yet |
 | `tapsor views build/bg` | symbol, LEF, Verilog-A model, datasheet | not built yet |
+
+`tapsor size` takes `--trials` and `--seed` (by default the specification's 200 and 7), `--jobs` (ngspice runs at once, by default the cores the process may use), `--start` (a design file to start from in place of the analysis) and `--storage` (an optuna storage URL in place of the SQLite file `study.db` in the run folder). A stopped run resumes from its storage when it is given the same arguments. `tapsor check` takes `--corners`, `--temps` and `--jobs`, exits 0 when every row it characterises is met, 1 when a row is unmet or a run failed, and 2 for bad input. Neither command signs a design off.
 
 ## 4. Make targets
 
 | target | work |
 |---|---|
 | `setup` | the virtual environment |
-| `build` | renders every netlist and layout from the design into `build/` and judges nothing |
+| `build` | renders every netlist and layout from the design into `build/`, with a copy of the design in `build/designs/` for `tapsor check`, and judges nothing |
 | `check` | `layout/check_matching.py` on both arrays and `layout/emitter_resistance.py` on the PNP array, each holding the unit counts to the design |
 | `design` | rewrites `designs/bg_por.toml` from `specs/bg_por.toml` with `tapsor.size_bandgap` |
+| `size` | `tapsor size` over every corner and temperature into `$(BUILD)/bg` |
+| `mc-full` | `tapsor check` of the built design with 500 mismatch samples |
+| `bench-size` | times one study trial against the same simulations run one ngspice process per condition with the PDK's combined library file, and prints the ratio |
 | `signoff` | `signoff run signoff/bg_por.toml -D build=$(BUILD)` |
 | `lock` | copies the locked specification into the project (never called by CI) |
 
