@@ -95,9 +95,9 @@ def split(plan):
     return found
 
 
-def condition_control(condition, mismatch_deck=None):
+def condition_control(condition, circuits=None):
     """Control lines of one condition and the files it writes."""
-    lines, _ = characterise.control(condition.plan, mismatch_deck)
+    lines, _ = characterise.control(condition.plan, circuits)
 
     # control() runs both sides of an offset in one deck, so the other side's
     # block is cut out here, up to the blank line that starts each block.
@@ -127,13 +127,9 @@ def condition_deck(spec, condition, cload, cells_dir, folder):
     folder.mkdir(parents=True, exist_ok=True)
     paths = characterise.cell_paths(cells_dir)
     corner = condition.plan.corner
-    mismatch = None
-    if condition.plan.spread:
-        mismatch = folder / "mismatch.cir"
-        mismatch.write_text(characterise._templates.get_template("mismatch.sp.j2").render(
-            corner=corner, copies=characterise.STUDY_SAMPLES, cells=paths[:-1],
-            header=combined_header(corner, spec.pdk, seed=characterise.STUDY_SEED, mismatch=True)))
-    lines, written, printed = condition_control(condition, mismatch)
+    circuits = characterise.side_circuits(condition.plan, cload, paths, folder,
+                                          lambda seed, mismatch: combined_header(corner, spec.pdk, seed, mismatch))
+    lines, written, printed = condition_control(condition, circuits)
     for name in written:
         (folder / name).parent.mkdir(parents=True, exist_ok=True)
     deck = characterise._templates.get_template("study.sp.j2").render(

@@ -62,13 +62,13 @@ The findings of the design review of the TAPSOR architecture are tracked below. 
      - ``--corners ss`` with the PDK's ``.lib ss`` gives res_high_po 325 ohm/sq, sign-off's ss gives 370 ohm/sq.
      - medium
      - Corners come from the specification table, headers from the continuous parameter files.
-     - ``tests/test_simulate.py::test_header_sheet_value_is_the_kit_one`` (the tool's ss header gives res_high_po 370 ohm/sq and its ff header 277 ohm/sq, the values of the kit's res-high and res-low parameter files) and ``tests/test_spec.py`` (corners read from the specification table, a specification that redefines a corner refused, ``ss2`` and ``nokit`` refused with exit status 1).
+     - ``tests/test_simulate.py::test_header_sheet_value_is_the_kit_one`` (the tool's ss header gives res_high_po 370 ohm/sq and its ff header 277 ohm/sq, the values of the kit's res-high and res-low parameter files) and ``tests/test_spec.py`` (corners read from the specification table, a specification that redefines a corner refused, ``ss2`` and ``nokit`` refused with exit status 1), and ``tests/test_size.py`` (``tapsor size --corners tt,nokit`` refused with exit status 2 before the run folder is made).
    * - R8
      - The offset reaches VREF with a gain of 14 to 15, not 10.
      - ``vref_spread`` with 0.5 mV offset sigma: 3 sigma over mean of 1.97 % to 2.05 %.
      - high
      - Gain 1/((1 - f) β) in the budget, offset sigma of 0.36 mV or less.
-     - ``tests/test_prediction.py::test_offset_gain_against_ngspice`` (ideal-amplifier core, 14.40 against a predicted 14.38 at f = 0.174), ``tests/test_opamp.py::test_offset_gain_within_10_percent`` (the transistor-level op-amp, plus and minus 1 mV in series with its input, 14.42 against 14.38) and ``tests/test_opamp.py::test_offset_sigma_against_monte_carlo`` (predicted input sigma 0.293 mV against 0.285 mV from 40 samples). The row ``vref_spread`` holds on the schematic in ``signoff run`` (the bandgap datasheet, section 4). ``tapsor check --mc 40`` comes with step 4.
+     - ``tests/test_prediction.py::test_offset_gain_against_ngspice`` (ideal-amplifier core, 14.40 against a predicted 14.38 at f = 0.174), ``tests/test_opamp.py::test_offset_gain_within_10_percent`` (the transistor-level op-amp, plus and minus 1 mV in series with its input, 14.42 against 14.38) and ``tests/test_opamp.py::test_offset_sigma_against_monte_carlo`` (predicted input sigma 0.293 mV against 0.285 mV from 40 samples). The row ``vref_spread`` holds on the schematic in ``signoff run`` (the bandgap datasheet, section 4). ``tapsor check --mc 40 --seed 7`` over every corner gives a worst 3 sigma spread of 1.22 % (sf) for the committed design (the sizing study report, section 4), and ``tests/test_check.py`` holds its tt figure within 15 % of the one of ``signoff sim``.
    * - R9
      - R2/R3 solved with the slope of VBE2 is 9 % low.
      - R2/R3 = 9.0 gives 129 to 132 ppm/K, against 21 to 23 ppm/K near 9.875.

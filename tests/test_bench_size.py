@@ -12,6 +12,7 @@ import pytest
 from tapsor import characterise, netlist, spec
 
 ROOT = Path(__file__).resolve().parents[1]
+CIRCUITS = {"mismatch": "mismatch.cir", "loop": "loop.cir"}
 SPEC = spec.load(ROOT / "specs" / "bg_por.toml")
 LIBRARY = Path(SPEC.pdk) / "libs.tech" / "combined" / "sky130.lib.spice"
 TEMPS = [-40.0, 125.0]
@@ -60,10 +61,10 @@ def test_two_corner_plan_holds_every_kind():
 @pytest.mark.parametrize("name", ["tt", "ss"])
 def test_split_writes_every_file_and_figure_once(name):
     plan = corner_plans()[0][name]
-    whole, _ = characterise.control(plan, "mismatch.cir")
+    whole, _ = characterise.control(plan, CIRCUITS)
     parts = Counter()
     for condition in bench_size.split(plan):
-        lines, written, printed = bench_size.condition_control(condition, "mismatch.cir")
+        lines, written, printed = bench_size.condition_control(condition, CIRCUITS)
         assert Counter(written) + Counter(printed) == products(lines)
         parts += products(lines)
     assert parts == products(whole)

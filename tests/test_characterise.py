@@ -109,13 +109,13 @@ def test_offset_start_up_only_at_the_rows_corner():
 def test_control_writes_every_folder_once_and_restores_the_supply():
     rows, _ = characterise.scored_rows(SPEC)
     found, _ = characterise.plans(SPEC, SPEC.select("ss"), [-40.0, 125.0], rows)
-    lines, folders = characterise.control(found["ss"], "mismatch.cir")
+    lines, folders = characterise.control(found["ss"], {"mismatch": "mismatch.cir", "loop": "loop.cir"})
     expected = {"tc"}
     for temp in ("m40", "125"):
         expected |= {f"startup_{temp}_1u", f"startup_{temp}_100u", f"psrr_{temp}", f"loop_{temp}", f"line_{temp}"}
     expected |= {"offset_plus_m40_100u", "offset_minus_m40_100u"}
     assert set(folders) == expected
-    assert lines.count("option temp=-40") == 3
+    assert lines.count("option temp=-40") == 4
     assert lines[-1] == f'echo "mc_vref_{characterise.STUDY_SAMPLES - 1} = $&v(vref{characterise.STUDY_SAMPLES - 1})"'
     assert "alter @v.xdut.vos[dc] = 0" in lines
     restore = [line for line in lines if line.startswith("alter @vdd[dc]")]
@@ -279,7 +279,46 @@ def test_check_start_up_steps_as_the_bench(ss_runs):
     assert ss_runs["bench"][("startup", "27 C, ramp 1u")] == pytest.approx(ss_runs["startup bench"], abs=0.1)
 
 
-@pytest.mark.xfail(strict=True, reason="the study's 100 ns step gives 13.7 us at ss, 27 C and the 1 us ramp, "
-                                       "against 10.9 us from the startup bench at 20 ns")
 def test_study_start_up_at_ss_against_the_bench(ss_runs):
-    assert ss_runs["study"][("startup", "27 C, ramp 1u")] == pytest.approx(ss_runs["startup bench"], abs=0.5)
+    # A 100 ns step gave 13.7 us here against 10.9 us of the bench at 20 ns
+    assert ss_runs["study"][("startup", "27 C, ramp 1u")] == pytest.approx(ss_runs["startup bench"], abs=0.1)
+
+
+# ------------------------------------------------------------------------------
+# The line run of the design of the study over every corner
+# ------------------------------------------------------------------------------
+
+STUDY_DESIGN = ROOT / "tests" / "cases" / "size" / "study_all.toml"
+
+
+@pytest.fixture(scope="module")
+def study_design(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("study_design")
+    characterise.render(STUDY_DESIGN, folder / "netlists")
+    return folder
+
+
+def test_line_bench_refuses_the_study_design_at_ff(study_design):
+    cells = "".join((study_design / "netlists" / "cells" / f"{name}.spice").read_text()
+                    for name in characterise.CELLS)
+    code, figures, message = run_bench(study_design / "bench", "line", corner="ff", temp=-40,
+                                       params={"vdd": 1.45}, cells=cells)
+    assert code == 0
+    assert figures["vref_dev_pct"] == 1e6
+    assert "VREF moves by" in message
+
+
+@pytest.mark.xfail(strict=True, reason="the study's line run gives 0.0125 % for the design of the study at ff, "
+                                       "-40 C, where the line bench refuses its 1.8 V plateau because VREF still "
+                                       "moves by 0.12 mV (0.1 mV allowed); the study circuit cut to the line run "
+                                       "alone with the bench's cell, supply and a 1e-18 F load gives 0.0104 %, and "
+                                       "the bench with a 2 pF load 0.0124 %, so the cause is not found")
+def test_study_line_run_refuses_the_study_design_at_ff(study_design):
+    rows = [row("vref_line")]
+    plan = characterise.Plan(SPEC.corner("ff"))
+    plan.line = [-40.0]
+    deck = characterise.corner_decks(SPEC, plan, "2p", study_design / "netlists", study_design / "run")
+    printed = simulate.run(deck, study_design / "run", name="study")
+    result = characterise.Result()
+    characterise.read_corner(plan, rows, study_design / "run", printed, result)
+    assert result.failures

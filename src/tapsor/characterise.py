@@ -39,9 +39,11 @@ OFFSET_SIGMAS   = 3
 # comparator (1 uA) and ring (2 uA) added.
 POR_BUDGET_UA = 5.0
 
-# Time steps of the start-up, power-up and line runs. The study steps
-# coarser than the benches to save time, and tapsor check steps as they do.
-STUDY_STEPS = {"start": "100n", "powerup": "50n", "line": "200n"}
+# Time steps of the start-up, power-up and line runs. The start-up time
+# moves by up to 1.5 us at 50 ns and 100 ns steps, so every start-up run steps
+# as its bench does. Only the line run, whose figure is taken from still
+# plateaus, steps coarser in the study.
+STUDY_STEPS = {"start": "20n", "powerup": "50n", "line": "200n"}
 BENCH_STEPS = {"start": "20n", "powerup": "50n", "line": "50n"}
 SETTLE_SPAN  = 80e-6
 
@@ -148,7 +150,8 @@ class Plan:
     current_vdd: float = 1.8
 
     def temps(self):
-        wanted = set(self.psrr) | set(self.loop) | set(self.line) | set(self.current)
+        """Temperatures of the runs of the main circuit."""
+        wanted = set(self.psrr) | set(self.line) | set(self.current)
         wanted |= {temp for temp, _ in self.startup}
         return sorted(wanted)
 
@@ -221,8 +224,16 @@ def folder_name(kind, temp=None, ramp=None):
     return "_".join(parts)
 
 
-def control(plan, mismatch_deck=None, steps=STUDY_STEPS):
-    """The control lines of one corner's run, and the folders its files go to."""
+def control(plan, circuits=None, steps=STUDY_STEPS):
+    """The control lines of one corner's run, and the folders its files go to.
+
+    circuits holds the paths of the loop and mismatch circuits that the run
+    sources after the transient runs of the main circuit.
+    """
+    circuits = circuits or {}
+    for kind, wanted in (("loop", plan.loop), ("mismatch", plan.spread)):
+        if wanted and kind not in circuits:
+            raise CharacteriseError(f"corner {plan.corner.name}: the plan holds {kind} runs and no {kind} circuit")
     vdd = plan.corner.vdd
     lines, folders = [], []
 
@@ -253,34 +264,18 @@ def control(plan, mismatch_deck=None, steps=STUDY_STEPS):
                 lines.append(f"tran {steps['start']} {(seconds(ramp) + SETTLE_SPAN) * 1e6:g}u uic")
                 write(folder_name("startup", temp, ramp), "startup.dat", "v(vdd) v(vref)")
 
-        # Power-up, then the small-signal runs from its operating point
-        if temp in plan.psrr or temp in plan.loop:
+        # Power-up, then the AC run from its operating point
+        if temp in plan.psrr:
             supply("0", "0", "1u", f"{vdd:g}")
             lines.append(f"tran {steps['powerup']} 60u uic")
-            for kind in ("psrr", "loop"):
-                if temp in getattr(plan, kind):
-                    write(folder_name(kind, temp), "started.dat", "v(vref)")
+            write(folder_name("psrr", temp), "started.dat", "v(vref)")
             lines += ["op", "let vref_op = v(vref)", 'set opplot = "$curplot"']
-        if temp in plan.psrr:
             lines.append("alter @vdd[acmag] = 1")
             lines.append("ac dec 20 10 100meg")
             lines.append("alter @vdd[acmag] = 0")
             lines += ["let gain_re = real(v(vref))", "let gain_im = imag(v(vref))",
                       "let op_vref = gain_re * 0 + {$opplot}.vref_op"]
             write(folder_name("psrr", temp), "psrr.dat", "gain_re gain_im op_vref")
-        if temp in plan.loop:
-            lines.append("alter @vprobe[acmag] = 1")
-            lines += ["ac dec 20 0.01 1g", 'set loopplot = "$curplot"',
-                      "alter @vprobe[acmag] = 0", "alter @iprobe[acmag] = 1", "ac dec 20 0.01 1g"]
-            lines.append("alter @iprobe[acmag] = 0")
-            lines += ["let v1_re = real({$loopplot}.v(vref))", "let v1_im = imag({$loopplot}.v(vref))",
-                      "let i1_re = real({$loopplot}.i(vprobe))", "let i1_im = imag({$loopplot}.i(vprobe))",
-                      "let v2_re = real(v(vref))", "let v2_im = imag(v(vref))",
-                      "let i2_re = real(i(vprobe))", "let i2_im = imag(i(vprobe))",
-                      "let op_vref = v1_re * 0 + {$opplot}.vref_op"]
-            write(folder_name("loop", temp), "loop.dat",
-                  "v1_re v1_im i1_re i1_im v2_re v2_im i2_re i2_im op_vref")
-
         # Line: 1.8 V, then the row's supply
         if temp in plan.line:
             supply("0", "0", "1u", "1.8", "60u", "1.8", "80u", f"{plan.line_vdd:g}",
@@ -309,9 +304,27 @@ def control(plan, mismatch_deck=None, steps=STUDY_STEPS):
             write(folder, "startup.dat", "v(vdd) v(vref)")
         lines.append("alter @v.xdut.vos[dc] = 0")
 
+    # Loop gain: power-up, then both injections from its operating point
+    if plan.loop:
+        lines += ["", "* loop circuit", f"source {circuits['loop']}"]
+    for temp in plan.loop:
+        lines += ["", f"* loop, {temp:g} C", f"option temp={temp:g}", f"tran {steps['powerup']} 60u uic"]
+        write(folder_name("loop", temp), "started.dat", "v(vref)")
+        lines += ["op", "let vref_op = v(vref)", 'set opplot = "$curplot"', "alter @vprobe[acmag] = 1"]
+        lines += ["ac dec 20 0.01 1g", 'set loopplot = "$curplot"',
+                  "alter @vprobe[acmag] = 0", "alter @iprobe[acmag] = 1", "ac dec 20 0.01 1g"]
+        lines.append("alter @iprobe[acmag] = 0")
+        lines += ["let v1_re = real({$loopplot}.v(vref))", "let v1_im = imag({$loopplot}.v(vref))",
+                  "let i1_re = real({$loopplot}.i(vprobe))", "let i1_im = imag({$loopplot}.i(vprobe))",
+                  "let v2_re = real(v(vref))", "let v2_im = imag(v(vref))",
+                  "let i2_re = real(i(vprobe))", "let i2_im = imag(i(vprobe))",
+                  "let op_vref = v1_re * 0 + {$opplot}.vref_op"]
+        write(folder_name("loop", temp), "loop.dat",
+              "v1_re v1_im i1_re i1_im v2_re v2_im i2_re i2_im op_vref")
+
     # Spread: the mismatch copies at room temperature
-    if plan.spread and mismatch_deck is not None:
-        lines += ["", "* mismatch copies", f"source {mismatch_deck}", f"option temp={ROOM_C:g}"]
+    if plan.spread:
+        lines += ["", "* mismatch copies", f"source {circuits['mismatch']}", f"option temp={ROOM_C:g}"]
         lines.append("op")
         lines += [f'echo "mc_vref_{index} = $&v(vref{index})"' for index in range(STUDY_SAMPLES)]
     return lines, folders
@@ -327,18 +340,31 @@ def cell_paths(cells_dir):
     return paths
 
 
+def side_circuits(plan, cload, paths, folder, header):
+    """The loop and mismatch circuits a plan needs, written into folder.
+
+    header(seed, mismatch) gives the model lines of the corner.
+    """
+    circuits = {}
+    if plan.loop:
+        circuits["loop"] = folder / "loop.cir"
+        circuits["loop"].write_text(_templates.get_template("loop.sp.j2").render(
+            corner=plan.corner, cells=paths, cload=cload, header=header(1, False)))
+    if plan.spread:
+        circuits["mismatch"] = folder / "mismatch.cir"
+        circuits["mismatch"].write_text(_templates.get_template("mismatch.sp.j2").render(
+            corner=plan.corner, copies=STUDY_SAMPLES, cells=paths[:-1], header=header(STUDY_SEED, True)))
+    return circuits
+
+
 def corner_decks(spec, plan, cload, cells_dir, folder, steps=STUDY_STEPS):
-    """The study deck of one corner and its mismatch circuit, written into folder."""
+    """The study deck of one corner and its side circuits, written into folder."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     paths = cell_paths(cells_dir)
-    mismatch = None
-    if plan.spread:
-        mismatch = folder / "mismatch.cir"
-        mismatch.write_text(_templates.get_template("mismatch.sp.j2").render(
-            corner=plan.corner, copies=STUDY_SAMPLES, cells=paths[:-1],
-            header=simulate.header(plan.corner, spec.pdk, seed=STUDY_SEED, mismatch=True)))
-    lines, folders = control(plan, mismatch, steps)
+    circuits = side_circuits(plan, cload, paths, folder,
+                             lambda seed, mismatch: simulate.header(plan.corner, spec.pdk, seed, mismatch))
+    lines, folders = control(plan, circuits, steps)
     for name in folders:
         (folder / name).mkdir(parents=True, exist_ok=True)
     deck = _templates.get_template("study.sp.j2").render(

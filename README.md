@@ -98,10 +98,10 @@ The benches `tc`, `dc`, `startup`, `psrr` and `line` are judged by `signoff run`
 |---|---|
 | `src/tapsor/` | the package and its templates |
 | `specs/bg_por.toml` | the specification as the user writes it |
-| `designs/bg_por.toml` | the sized design, written by `tapsor.size_bandgap` |
+| `designs/bg_por.toml` | the sized design, written by `tapsor.size_bandgap` with the circuit sizes of the bandgap datasheet (`doc/study.rst` gives why the design of the sizing study did not replace it) |
 | `cells/` | schematics rendered from the design |
 | `benches/` | ngspice decks for `signoff`, and `measure.py`, which prints the figures of the benches from their data files |
 | `layout/` | Magic Tcl, the matching check, the emitter resistance extraction and their shared design file reader |
 | `signoff/` | sign-off configuration, the copy of the locked specification table, the pending list |
 | `tests/` | pytest, with case builders, fixed waveforms and the ideal-amplifier test core in `tests/cases/` and fault patches in `tests/faults/` |
-| `doc/` | the core sizing report, cell reports, the bandgap datasheet and the design review table |
+| `doc/` | the core sizing report, the sizing study, cell reports, the bandgap datasheet and the design review table |
