@@ -232,14 +232,14 @@ The worst figure of each row over every corner and temperature is listed below f
      - 0.098 (``phase_margin``), 0.147 of the binding rows (``psrr``)
      - 0.182 (``psrr``)
 
-By ``tapsor check`` the design of the study has the larger worst margin. It trades the margins that were large (TC, spread and start-up) for the two that were the smallest (phase margin and PSRR at the slow hot corner), as its score asks, and its resistor array grows from 290 to 378 active units. It was not committed, because it fails the row ``vref_line`` in sign-off. The ``signoff run signoff/bg_por.toml`` of the working tree after commit a397ebd with that design in ``designs/bg_por.toml`` refused the 1.8 V plateau of the line bench at ff, -40 C and ff, 27 C, where VREF still moved by 0.121 mV and 0.119 mV over the last 12 us of the 59 us plateau (the bench allows 0.1 mV), so it printed the failing figure of 10^6 %. Every other item of that run passed (drc, lvs, pex and the other rows on the schematic). The study's own line run and ``tapsor check`` gave 0.016 % there. The same bench deck with the 2 pF load of the other rows passes (0.0124 %), and the study circuit cut down to the line run alone passes with a negligible load, so the difference is not explained yet. It stays as a listed miss (``tests/test_characterise.py::test_study_line_run_refuses_the_study_design_at_ff``), and ``tests/test_characterise.py::test_line_bench_refuses_the_study_design_at_ff`` holds the bench's refusal.
+By ``tapsor check`` the design of the study has the larger worst margin. It trades the margins that were large (TC, spread and start-up) for the two that were the smallest (phase margin and PSRR at the slow hot corner), as its score asks, and its resistor array grows from 290 to 378 active units. It was not committed, because it fails the row ``vref_line`` in sign-off. The ``signoff run signoff/bg_por.toml`` of the working tree after commit a397ebd with that design in ``designs/bg_por.toml`` refused the 1.8 V plateau of the line bench at ff, -40 C and ff, 27 C, where VREF still moved by 0.121 mV and 0.119 mV over the last 12 us of the 59 us plateau (the bench allows 0.1 mV), so it printed the failing figure of 10^6 %. Read from that run's data file, VREF at ff, -40 C alternates between 1.234670 V and 1.234778 V at every 50 ns step of the plateau, which is the point-to-point ringing of an unloaded node under the trapezoidal rule or an oscillation at half the step rate (the run does not tell the two apart). The other items that the run reached (lock, rebuilt, drc, lvs, pex and the other rows on the schematic) passed, and it was stopped during its faults stage. The study's own line run and ``tapsor check`` gave 0.016 % there. The same bench deck with the 2 pF load of the other rows passes (0.0124 %), and the study circuit cut down to the line run alone passes with a negligible load, so why the study's circuit does not show the alternation is not found yet. It stays as a listed miss (``tests/test_characterise.py::test_study_line_run_refuses_the_study_design_at_ff``), and ``tests/test_characterise.py::test_line_bench_refuses_the_study_design_at_ff`` holds the bench's refusal.
 
 A third study of 30 trials with seed 7 started from the committed design (``--start designs/bg_por.toml``, over every corner and temperature, at commit a397ebd) found no design with a larger score: its start trial scored 0.0985 (``phase_margin`` at ff, -40 C, 60.4 deg) and its best 0.139 (trial 29, ``phase_margin`` at ff, -40 C, 62.7 deg). ``designs/bg_por.toml`` therefore stays the design of the analysis with the circuit sizes of the bandgap datasheet.
 
 5. Cost of a trial
 ------------------
 
-``make bench-size`` times one trial of 5 corners at 3 temperatures, as the study runs it, against the same simulations run one ngspice process per condition with the kit's combined library file, both on one core in one run. One run (``PYTHONPATH=src python benches/bench_size.py --build build --out build/bench_size`` under ``taskset -c 6,7``, while the studies ran on the other cores, with a load average near 9) gave the figures below.
+``make bench-size`` times one trial of 5 corners at 3 temperatures, as the study runs it, against the same simulations run one ngspice process per condition with the kit's combined library file, both on one core in one run. One run of commit 0d03bf2 (``PYTHONPATH=src python benches/bench_size.py --build build --out build/bench_size`` under ``taskset -c 2,3``, while CI ran on two other cores) gave the figures below.
 
 .. list-table::
    :header-rows: 1
@@ -249,15 +249,15 @@ A third study of 30 trials with seed 7 started from the committed design (``--st
      - time (s)
    * - one trial of the study, continuous model header
      - 5
-     - 395.8
+     - 448.0
    * - one process per condition, combined library file
      - 102
-     - 1636.9
+     - 1542.6
    * - one header alone, continuous files (median of 5)
      - 1
-     - 0.24
+     - 0.087
    * - one header alone, combined library file (median of 5)
      - 1
-     - 13.9
+     - 5.64
 
-The ratio is 4.14. The combined file's corner sections hold the kit's own resistor and capacitor corners (its ss loads res and cap nominal, where the specification table holds ss at res and cap high), so only the times of the second side are used, never its figures. The load was uneven during the run (the combined header alone took 10.4 s to 17.9 s), so the ratio is known to about 20 %.
+The ratio is 3.44. The combined file's corner sections hold the kit's own resistor and capacitor corners (its ss loads res and cap nominal, where the specification table holds ss at res and cap high), so only the times of the second side are used, never its figures. An earlier run of the study code of commit a397ebd, with the start-up stepped at 100 ns and a load average near 9 on the machine, gave 395.8 s against 1636.9 s (4.14).

@@ -305,14 +305,15 @@ def test_line_bench_refuses_the_study_design_at_ff(study_design):
                                        params={"vdd": 1.45}, cells=cells)
     assert code == 0
     assert figures["vref_dev_pct"] == 1e6
-    assert "VREF moves by" in message
+    assert "VREF moves by 0.12" in message
 
 
-@pytest.mark.xfail(strict=True, reason="the study's line run gives 0.0125 % for the design of the study at ff, "
-                                       "-40 C, where the line bench refuses its 1.8 V plateau because VREF still "
-                                       "moves by 0.12 mV (0.1 mV allowed); the study circuit cut to the line run "
-                                       "alone with the bench's cell, supply and a 1e-18 F load gives 0.0104 %, and "
-                                       "the bench with a 2 pF load 0.0124 %, so the cause is not found")
+@pytest.mark.xfail(strict=True, reason="the study's line run passes the design of the study at ff, -40 C "
+                                       "(0.0125 % at the bench's 50 ns step), where the line bench refuses its 1.8 V plateau because VREF moves "
+                                       "by 0.121 mV (0.1 mV allowed), alternating at every 50 ns step; the study "
+                                       "circuit cut to the line run alone with the bench's cell, supply and a "
+                                       "1e-18 F load gives 0.0104 %, and the bench with a 2 pF load 0.0124 %, so "
+                                       "why the study circuit does not alternate is not found")
 def test_study_line_run_refuses_the_study_design_at_ff(study_design):
     rows = [row("vref_line")]
     plan = characterise.Plan(SPEC.corner("ff"))
