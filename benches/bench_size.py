@@ -81,7 +81,7 @@ def split(plan):
         found.append(Condition("tc", characterise.Plan(corner, tc=True)))
     for temp, ramp in plan.startup:
         found.append(Condition(characterise.folder_name("startup", temp, ramp),
-                               characterise.Plan(corner, startup=[(temp, ramp)], ramps=(ramp,))))
+                               characterise.Plan(corner, startup=[(temp, ramp)])))
     for kind in ("psrr", "loop", "line", "current"):
         for temp in getattr(plan, kind):
             found.append(Condition(characterise.folder_name(kind, temp),

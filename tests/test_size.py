@@ -127,9 +127,9 @@ def test_sizes_stay_inside_the_kit():
     tables = optimise.apply(start, wide)
     assert tables["startup"]["start_l_um"] == circuit.LENGTH_RANGE_UM[1]
     assert tables["opamp"]["pair_w_um"] == pytest.approx(160.0)
-    assert optimise.kit_limits("startup", "start_w_um", 0.3) == circuit.WIDTH_MIN_UM
-    assert optimise.kit_limits("opamp", "driver_l_um", 0.1) == circuit.LENGTH_RANGE_UM[0]
-    assert optimise.kit_limits("opamp", "zero_l_um", 40.0) == 40.0
+    assert optimise.kit_limits("start_w_um", 0.3) == circuit.WIDTH_MIN_UM
+    assert optimise.kit_limits("driver_l_um", 0.1) == circuit.LENGTH_RANGE_UM[0]
+    assert optimise.kit_limits("zero_l_um", 40.0) == 40.0
 
 
 # ------------------------------------------------------------------------------

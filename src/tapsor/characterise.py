@@ -15,6 +15,7 @@ from pathlib import Path
 import jinja2
 
 from . import netlist, simulate
+from .spec import quantity
 
 PACKAGE_ROOT = Path(__file__).resolve().parents[2]
 MEASURE      = PACKAGE_ROOT / "benches" / "measure.py"
@@ -120,6 +121,22 @@ def measure(bench, folder, *options):
     return code, figures, err.getvalue().strip()
 
 
+def bench_deck(bench, corner, pdk, temp, params, cells, seed=1, mismatch=False):
+    """A bench deck as sign-off runs it: the corner header, temperature,
+    parameters and cell text ahead of the bench's body."""
+    title, *body = Path(bench).read_text().splitlines()
+    values = {"vdd": f"{corner.vdd:g}", **dict(params)}
+    lines = [
+        title,
+        simulate.header(corner, pdk, seed=seed, mismatch=mismatch),
+        f".temp {temp:g}",
+        *(f".param {name}={value}" for name, value in values.items()),
+        cells,
+        *body,
+    ]
+    return "\n".join(lines) + "\n"
+
+
 # ------------------------------------------------------------------------------
 # Plan
 # ------------------------------------------------------------------------------
@@ -129,7 +146,6 @@ def temperature_label(temp):
 
 
 def seconds(text):
-    from .spec import quantity
     return quantity(text, "s", "ramp")
 
 
@@ -145,7 +161,6 @@ class Plan:
     loop:     list = field(default_factory=list)
     line:     list = field(default_factory=list)
     current:  list = field(default_factory=list)
-    ramps:    tuple = ()
     line_vdd: float = 1.45
     current_vdd: float = 1.8
 
@@ -194,9 +209,7 @@ def plans(spec, corners, temps, rows, stand_ins=True):
                     for ramp in row.at.get("ramp", []):
                         plan.offset.append((float(temp), ramp))
             elif row.bench == "startup":
-                ramps = tuple(row.at.get("ramp", []))
-                plan.ramps = ramps
-                plan.startup += [(temp, ramp) for temp in temps for ramp in ramps]
+                plan.startup += [(temp, ramp) for temp in temps for ramp in row.at.get("ramp", [])]
             elif row.bench == "psrr":
                 plan.psrr = list(temps)
             elif row.bench == "loop":
@@ -452,7 +465,7 @@ def read_corner(plan, rows, folder, printed, result):
 
 
 def spread_figure(row, corner, values, condition, result):
-    low, high = simulate_window()
+    low, high = measure_module().VALID_V
     dead = [value for value in values if not low <= value <= high]
     if dead:
         result.failures.append(f"{row.name} at {corner}: a sample has VREF at {dead[0]:.6f} V, "
@@ -461,10 +474,6 @@ def spread_figure(row, corner, values, condition, result):
     value = statistics.stdev(values) / statistics.fmean(values)
     result.figures.append(Figure(row.name, corner, condition, value, row.margin(value),
                                  f"3 sigma {3 * value * 100:.3f} %"))
-
-
-def simulate_window():
-    return measure_module().VALID_V
 
 
 # ------------------------------------------------------------------------------

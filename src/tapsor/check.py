@@ -132,17 +132,8 @@ def batches(rows, corners, count, seed, folder):
 
 def sample_deck(bench, corner, pdk, temp, params, cells, seed):
     """The bench as sign-off runs one mismatch sample of it."""
-    title, *body = Path(bench).read_text().splitlines()
-    values = [("vdd", f"{corner.vdd:g}"), *params]
-    lines = [
-        title,
-        simulate.header(corner, pdk, seed=seed, mismatch=True),
-        f".temp {temp:g}",
-        *(f".param {name}={value}" for name, value in values),
-        *(f".include {path}" for path in cells),
-        *body,
-    ]
-    return "\n".join(lines) + "\n"
+    includes = "\n".join(f".include {path}" for path in cells)
+    return characterise.bench_deck(bench, corner, pdk, temp, params, includes, seed=seed, mismatch=True)
 
 
 def sample_values(batch, samples, result):

@@ -123,13 +123,21 @@ def _value(section, key, value, kind):
     if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
         raise CircuitError(f"[{section}] {key} = {value!r} must be a positive number")
     value = float(value)
-    if key.endswith("_l_um") and not key.startswith(("cap", "zero", "resistor", "pullup")):
-        if not LENGTH_RANGE_UM[0] <= value <= LENGTH_RANGE_UM[1]:
-            raise CircuitError(f"[{section}] {key} = {value:g} um lies outside the kit's "
-                               f"{LENGTH_RANGE_UM[0]:g} um to {LENGTH_RANGE_UM[1]:g} um")
-    if key.endswith("_w_um") and not key.startswith("cap") and value < WIDTH_MIN_UM:
+    if mos_length(key) and not LENGTH_RANGE_UM[0] <= value <= LENGTH_RANGE_UM[1]:
+        raise CircuitError(f"[{section}] {key} = {value:g} um lies outside the kit's "
+                           f"{LENGTH_RANGE_UM[0]:g} um to {LENGTH_RANGE_UM[1]:g} um")
+    if mos_width(key) and value < WIDTH_MIN_UM:
         raise CircuitError(f"[{section}] {key} = {value:g} um is below the kit's {WIDTH_MIN_UM:g} um")
     return value
+
+
+def mos_length(key):
+    """A key that holds the length of a MOS device, not of a resistor or capacitor."""
+    return key.endswith("_l_um") and not key.startswith(("cap", "zero", "resistor", "pullup"))
+
+
+def mos_width(key):
+    return key.endswith("_w_um") and not key.startswith("cap")
 
 
 def toml_text(sections=SECTIONS):

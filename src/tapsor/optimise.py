@@ -94,10 +94,10 @@ def on_grid(value, grid):
     return round(round(value / grid) * grid, 6)
 
 
-def kit_limits(section, key, value):
-    if key.endswith("_l_um") and section in ("opamp", "startup") and key not in ("zero_l_um", "pullup_l_um"):
+def kit_limits(key, value):
+    if circuit.mos_length(key):
         return min(max(value, circuit.LENGTH_RANGE_UM[0]), circuit.LENGTH_RANGE_UM[1])
-    if key.endswith("_w_um"):
+    if circuit.mos_width(key):
         return max(value, circuit.WIDTH_MIN_UM)
     return value
 
@@ -132,7 +132,7 @@ def apply(start, parameters):
             fingers = section[item.key.replace("_w_um", "_fingers")]
             section[item.key] = on_grid(base * value / fingers, GRID_UM) * fingers
         else:
-            section[item.key] = kit_limits(item.section, item.key, on_grid(base * value, item.grid))
+            section[item.key] = kit_limits(item.key, on_grid(base * value, item.grid))
     for name in circuit.SECTIONS:
         circuit.read_section(name, tables[name])
     return tables
