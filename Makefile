@@ -40,7 +40,7 @@ $(VENV)/installed: pyproject.toml
 build: setup
 	$(RENDER) $(DESIGN) $(BUILD)
 	mkdir -p $(BUILD)/designs && cp $(DESIGN) $(BUILD)/designs/bg_por.toml
-	rm -f $(BUILD)/gds/pnp_array.gds $(BUILD)/gds/res_array.gds
+	rm -f $(BUILD)/gds/pnp_array.gds $(BUILD)/gds/res_array.gds $(BUILD)/gds/bias.gds $(BUILD)/gds/startup.gds
 	PNP_ARRAY_PARAMS=$(BUILD)/layout/pnp_array.params.tcl \
 	    $(MAGIC) layout/pnp_array.tcl < /dev/null > $(BUILD)/layout/pnp_array.log 2>&1
 	@test -s $(BUILD)/gds/pnp_array.gds || { tail -20 $(BUILD)/layout/pnp_array.log; \
@@ -49,6 +49,14 @@ build: setup
 	    $(MAGIC) layout/res_array.tcl < /dev/null > $(BUILD)/layout/res_array.log 2>&1
 	@test -s $(BUILD)/gds/res_array.gds || { tail -20 $(BUILD)/layout/res_array.log; \
 	    echo "make build: Magic wrote no res_array.gds"; exit 1; }
+	BIAS_PARAMS=$(BUILD)/layout/bias.params.tcl \
+	    $(MAGIC) layout/bias.tcl < /dev/null > $(BUILD)/layout/bias.log 2>&1
+	@test -s $(BUILD)/gds/bias.gds || { tail -20 $(BUILD)/layout/bias.log; \
+	    echo "make build: Magic wrote no bias.gds"; exit 1; }
+	STARTUP_PARAMS=$(BUILD)/layout/startup.params.tcl \
+	    $(MAGIC) layout/startup.tcl < /dev/null > $(BUILD)/layout/startup.log 2>&1
+	@test -s $(BUILD)/gds/startup.gds || { tail -20 $(BUILD)/layout/startup.log; \
+	    echo "make build: Magic wrote no startup.gds"; exit 1; }
 
 # ------------------------------------------------------------------------------
 # Own checks of the built layout

@@ -36,7 +36,7 @@ The pins are listed below.
 2. Devices
 ----------
 
-The devices of ``opamp``, ``startup`` and the bias branch are listed below, from the sized design. A unit in series is a stack of that many devices of the given L, because the kit's MOS bins stop at L = 20.2 um. Units in parallel are repeated instances. Every MOS carries its drain and source areas and perimeters.
+The devices of ``opamp``, ``startup`` and ``bias`` are listed below, from the sized design. A unit in series is a stack of that many devices of the given L, because the kit's MOS bins stop at L = 20.2 um. Units in parallel are repeated instances. Every MOS carries its drain and source areas and perimeters.
 
 .. list-table::
    :header-rows: 1
@@ -154,7 +154,7 @@ The devices of ``opamp``, ``startup`` and the bias branch are listed below, from
      -
      - 2 in series
    * - XRB
-     - bias resistor, VREF to ``ibias``
+     - bias string, VREF to ``ibias`` (cell ``bias``)
      - res_high_po_0p35
      - 0.35
      - 20
@@ -195,6 +195,32 @@ The devices of ``opamp``, ``startup`` and the bias branch are listed below, from
      - 20
      - 1
      - 1
+
+The start-up and the bias string are drawn by ``layout/startup.tcl`` and ``layout/bias.tcl`` with the PDK's device generators, from sizes that ``tapsor.netlist`` writes to ``build/layout/startup.params.tcl`` and ``build/layout/bias.params.tcl``. A resized design is redrawn by ``make build``. In ``startup`` the NMOS devices and the pull-up sit inside a p+ ring on ``vss``, and the inverters' PMOS devices sit in an n-well with an n+ ring on ``vdd``. The bias string is drawn in rows of equal length inside its own p+ ring, with a dummy unit at each row end. The four dummies are also in the schematic, with every terminal on ``vss``. The ports ``vref`` and ``ibias`` leave the ring on metal2.
+
+The figures below come from ``signoff run signoff/bg_por.toml --only drc,lvs,pex,rebuilt`` after ``make build`` of ``designs/bg_por.toml``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - ``startup``
+     - ``bias``
+   * - arrangement
+     - pull-up of 8 units lying along x, detector row, inverters, start device and kick
+     - 2 rows of 30 units and 2 dummies
+   * - drc (PDK KLayout deck and Magic full rules)
+     - no violation
+     - no violation
+   * - lvs
+     - 22 devices and 6 ports match
+     - 64 devices and 3 ports match
+   * - pex (``parasitics = "c"``)
+     - 62.3 fF of wiring
+     - 49.0 fF of wiring
+   * - area
+     - 1997 um2 (88.2 um x 22.6 um)
+     - 1709 um2 (30.1 um x 56.7 um, with the port stubs)
 
 3. Operating point
 ------------------

@@ -30,3 +30,240 @@ proc guard_ring {x0 y0 x1 y1 width} {
         rect mcon         [expr {$a0 + 0.17}] [expr {$b0 + 0.17}] [expr {$a1 - 0.17}] [expr {$b1 - 0.17}]
     }
 }
+
+# ==============================================================================
+# Devices, tap rings and resistor rows of the start-up and bias cells
+# ==============================================================================
+
+set scale_um [expr {[cif scale out]}]
+
+proc grid {value} {
+    return [expr {round($value * 200.0) / 200.0}]
+}
+
+proc selected_box {} {
+    global scale_um
+    lassign [select bbox] x0 y0 x1 y1
+    return [list [expr {$x0 * $scale_um}] [expr {$y0 * $scale_um}] \
+                 [expr {$x1 * $scale_um}] [expr {$y1 * $scale_um}]]
+}
+
+# Via to metal2 with metal1 and metal2 reaching 0.1 um past it along x or
+# y, for the kit's 0.085 um end enclosure
+proc via1_at {x y {along x}} {
+    set half_x [expr {$along eq "x" ? 0.25 : 0.15}]
+    set half_y [expr {$along eq "x" ? 0.15 : 0.25}]
+    foreach layer {metal1 metal2} {
+        rect $layer [expr {$x - $half_x}] [expr {$y - $half_y}] [expr {$x + $half_x}] [expr {$y + $half_y}]
+    }
+    rect via1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+}
+
+# ------------------------------------------------------------------------------
+# Tap rings
+# ------------------------------------------------------------------------------
+
+# n+ tap ring with li1 and metal1 around the box x0 y0 x1 y1, in an n-well
+# that reaches well_margin past its outer edge
+proc well_ring {x0 y0 x1 y1 width well_margin} {
+    set ox0 [expr {$x0 - $width}]
+    set oy0 [expr {$y0 - $width}]
+    set ox1 [expr {$x1 + $width}]
+    set oy1 [expr {$y1 + $width}]
+    rect nwell [expr {$ox0 - $well_margin}] [expr {$oy0 - $well_margin}] \
+               [expr {$ox1 + $well_margin}] [expr {$oy1 + $well_margin}]
+    foreach {a0 b0 a1 b1} [list $ox0 $oy0 $ox1 $y0  $ox0 $y1 $ox1 $oy1  $ox0 $oy0 $x0 $oy1  $x1 $oy0 $ox1 $oy1] {
+        rect nsubdiff $a0 $b0 $a1 $b1
+        rect locali   $a0 $b0 $a1 $b1
+        rect metal1   $a0 $b0 $a1 $b1
+        rect nsubdiffcont [expr {$a0 + 0.17}] [expr {$b0 + 0.17}] [expr {$a1 - 0.17}] [expr {$b1 - 0.17}]
+        rect mcon         [expr {$a0 + 0.17}] [expr {$b0 + 0.17}] [expr {$a1 - 0.17}] [expr {$b1 - 0.17}]
+    }
+}
+
+# ------------------------------------------------------------------------------
+# MOS devices
+# ------------------------------------------------------------------------------
+
+# Offsets of the terminals from the gate centre, as the kit generator draws
+# a single finger with both gate contacts: source and drain contacts sit
+# l/2 + 0.145 um either side, and the gate contact rows w/2 + 0.275 um (nfet)
+# or w/2 + 0.32 um (pfet) above and below.
+set gate_contact_offset [dict create nfet 0.275 pfet 0.32]
+
+# Site of a kit MOS of a single finger centred at cx cy, with the gate
+# running along x
+proc fet_site {kind w l cx cy} {
+    return [dict create kind $kind w $w l $l cx $cx cy $cy]
+}
+
+# The device at its site, from the generator without its own guard ring
+proc fet_draw {name device} {
+    dict with device {
+        box 0um 0um 0um 0um
+        magic::gencell sky130::sky130_fd_pr__${kind}_01v8 $name w $w l $l nf 1 guard 0
+        select cell $name
+        lassign [selected_box] x0 y0 x1 y1
+        move to [grid [expr {$cx - ($x1 - $x0) / 2.0}]]um [grid [expr {$cy - ($y1 - $y0) / 2.0}]]um
+        select clear
+    }
+}
+
+# x of the contact column on side -1 (left) or 1 (right)
+proc fet_side_x {device side} {
+    return [expr {[dict get $device cx] + $side * ([dict get $device l] / 2.0 + 0.145)}]
+}
+
+# y of the gate contact row on side -1 (below) or 1 (above)
+proc fet_gate_y {device side} {
+    global gate_contact_offset
+    set offset [dict get $gate_contact_offset [dict get $device kind]]
+    return [expr {[dict get $device cy] + $side * ([dict get $device w] / 2.0 + $offset)}]
+}
+
+# Via to metal2 on a source or drain contact, moved outward off the gate.
+proc fet_side_via {device side} {
+    set x [expr {[fet_side_x $device $side] + $side * 0.035}]
+    via1_at $x [dict get $device cy]
+    return $x
+}
+
+# Via to metal2 on a gate contact row, moved outward off the channel.
+proc fet_gate_via {device side x} {
+    set y [expr {[fet_gate_y $device $side] + $side * 0.035}]
+    via1_at $x $y
+    return $y
+}
+
+# Metal1 from a source or drain contact out past the gate contact row and
+# on along y to y_to, for a supply or a ring
+proc fet_side_strap {device side y_to} {
+    set inner [expr {[dict get $device cx] + $side * ([dict get $device l] / 2.0 + 0.03)}]
+    set outer [expr {[dict get $device cx] + $side * ([dict get $device l] / 2.0 + 0.50)}]
+    set bend  [expr {[dict get $device cx] + $side * ([dict get $device l] / 2.0 + 0.20)}]
+    set cy    [dict get $device cy]
+    set half  [expr {min([dict get $device w] / 2.0, 0.25)}]
+    rect metal1 [expr {min($inner, $outer)}] [expr {$cy - $half}] [expr {max($inner, $outer)}] [expr {$cy + $half}]
+    rect metal1 [expr {min($bend, $outer)}] [expr {min($cy, $y_to)}] [expr {max($bend, $outer)}] [expr {max($cy, $y_to)}]
+}
+
+# Metal1 joining the facing contacts of two devices side by side in a row
+proc fet_link {left right} {
+    set half [expr {min([dict get $left w], [dict get $right w]) / 2.0}]
+    set cy [dict get $left cy]
+    rect metal1 [expr {[fet_side_x $left 1] - 0.115}] [expr {$cy - $half}] \
+                [expr {[fet_side_x $right -1] + 0.115}] [expr {$cy + $half}]
+}
+
+# Metal1 along a gate contact row from x0 to x1
+proc fet_gate_bar {device side x0 x1} {
+    set y [fet_gate_y $device $side]
+    rect metal1 $x0 [expr {$y - 0.115}] $x1 [expr {$y + 0.115}]
+}
+
+# ------------------------------------------------------------------------------
+# Resistor rows
+# ------------------------------------------------------------------------------
+
+# A row of 0.35 um kit resistor units at pitch, standing along y ("up") or
+# lying along x ("across"). In the row's own frame u runs across the units and v
+# along them, from the unit's first head (v = 0) to its second.
+proc resistor_row {prefix device length count x y orient pitch} {
+    global unit_cells
+    set key $device/$length
+    set rotation [expr {$orient eq "up" ? 0 : 90}]
+    for {set k 0} {$k < $count} {incr k} {
+        set u [expr {$k * $pitch}]
+        if {$orient eq "up"} {
+            box [grid [expr {$x + $u}]]um ${y}um [grid [expr {$x + $u}]]um ${y}um
+        } else {
+            box ${x}um [grid [expr {$y + $u}]]um ${x}um [grid [expr {$y + $u}]]um
+        }
+        set name ${prefix}_[expr {$k + 1}]
+        if {![info exists unit_cells($key)]} {
+            set before [cellname list children $::top_cell]
+            magic::gencell sky130::$device $name w 0.35 l $length guard 0 nx 1
+            select cell $name
+            if {$rotation} {
+                rotate 90
+            }
+            foreach child [cellname list children $::top_cell] {
+                if {[lsearch -exact $before $child] < 0} {
+                    set unit_cells($key) $child
+                }
+            }
+        } else {
+            getcell $unit_cells($key) $rotation
+            identify $name
+        }
+        select cell $name
+        lassign [selected_box] x0 y0 x1 y1
+        set height [expr {$orient eq "up" ? $y1 - $y0 : $x1 - $x0}]
+        select clear
+    }
+    return [dict create x $x y $y orient $orient pitch $pitch count $count height $height]
+}
+
+proc row_rect {row layer u0 v0 u1 v1} {
+    set x [dict get $row x]
+    set y [dict get $row y]
+    if {[dict get $row orient] eq "up"} {
+        rect $layer [grid [expr {$x + min($u0, $u1)}]] [grid [expr {$y + min($v0, $v1)}]] \
+                    [grid [expr {$x + max($u0, $u1)}]] [grid [expr {$y + max($v0, $v1)}]]
+    } else {
+        rect $layer [grid [expr {$x + min($v0, $v1)}]] [grid [expr {$y + min($u0, $u1)}]] \
+                    [grid [expr {$x + max($v0, $v1)}]] [grid [expr {$y + max($u0, $u1)}]]
+    }
+}
+
+# Centre across the row of unit k (from 0), and the span along it of the
+# metal1 on its head at end 0 or 1, kept inside the 2.1 um head metal
+proc unit_u {row k} {
+    return [expr {$k * [dict get $row pitch] + 0.175}]
+}
+
+proc head_span {row end} {
+    if {$end == 0} {
+        return {0.35 1.85}
+    }
+    set height [dict get $row height]
+    return [list [expr {$height - 1.85}] [expr {$height - 0.35}]]
+}
+
+# Metal1 joining the heads of units k0 and k1 at one end
+proc head_link {row k0 k1 end} {
+    lassign [head_span $row $end] v0 v1
+    set u0 [unit_u $row [expr {min($k0, $k1)}]]
+    set u1 [unit_u $row [expr {max($k0, $k1)}]]
+    row_rect $row metal1 [expr {$u0 - 0.20}] $v0 [expr {$u1 + 0.20}] $v1
+}
+
+# Via to metal2 on a head, in its middle or at offset along it from the
+# unit's end, returning its centre along the row
+proc head_via {row k end {offset ""}} {
+    lassign [head_span $row $end] v0 v1
+    set u [unit_u $row $k]
+    if {$offset eq ""} {
+        set v [expr {($v0 + $v1) / 2.0}]
+    } elseif {$end == 0} {
+        set v $offset
+    } else {
+        set v [expr {[dict get $row height] - $offset}]
+    }
+    row_rect $row metal1 [expr {$u - 0.20}] $v0 [expr {$u + 0.20}] $v1
+    row_rect $row metal2 [expr {$u - 0.15}] [expr {$v - 0.25}] [expr {$u + 0.15}] [expr {$v + 0.25}]
+    row_rect $row via1 [expr {$u - 0.15}] [expr {$v - 0.15}] [expr {$u + 0.15}] [expr {$v + 0.15}]
+    return $v
+}
+
+# Metal1 from a head across the row to u_to, for a dummy to its ring
+proc head_strap {row k end u_to} {
+    lassign [head_span $row $end] v0 v1
+    set u [unit_u $row $k]
+    row_rect $row metal1 [expr {min($u - 0.20, $u_to)}] $v0 [expr {max($u + 0.20, $u_to)}] $v1
+}
+
+# Metal2 along the row's units at u from v0 to v1
+proc row_metal2 {row u v0 v1} {
+    row_rect $row metal2 [expr {$u - 0.15}] $v0 [expr {$u + 0.15}] $v1
+}

@@ -56,7 +56,7 @@ def test_build_calls_no_judge(tmp_path):
     result = make_build(project, "KLAYOUT_PY=" + str(stubs / "python_exe"), env=env)
     assert result.returncode == 0, result.stdout + result.stderr
     assert not log.exists(), log.read_text()
-    for cell in ("pnp_array", "res_array"):
+    for cell in ("pnp_array", "res_array", "bias", "startup"):
         assert (project / "build" / "gds" / f"{cell}.gds").stat().st_size > 0
         assert (project / "build" / "cells" / f"{cell}.spice").read_text() == (ROOT / "cells" / f"{cell}.spice").read_text()
 
@@ -104,13 +104,14 @@ def test_other_designs_draw_every_port(tmp_path, a, b, tap_units, width, length)
     assert instances == len(re.findall(r"\b(?:D|R1a|R1b|R2a|R2b|R3)\b", pattern))
 
 
-def test_build_fails_without_resistor_gds(tmp_path):
+@pytest.mark.parametrize("cell", ["res_array", "bias", "startup"])
+def test_build_fails_without_gds(tmp_path, cell):
     project = tmp_path / "project"
     copy_project(project)
-    (project / "layout" / "res_array.tcl").write_text("quit -noprompt\n")
+    (project / "layout" / f"{cell}.tcl").write_text("quit -noprompt\n")
     result = make_build(project)
     assert result.returncode != 0
-    assert "Magic wrote no res_array.gds" in result.stdout + result.stderr
+    assert f"Magic wrote no {cell}.gds" in result.stdout + result.stderr
 
 
 def test_build_fails_on_a_bad_design(tmp_path):
@@ -120,3 +121,63 @@ def test_build_fails_on_a_bad_design(tmp_path):
     result = make_build(project, f"DESIGN={design}")
     assert result.returncode != 0
     assert "odd" in result.stderr
+
+
+# ------------------------------------------------------------------------------
+# Start-up and bias layouts
+# ------------------------------------------------------------------------------
+
+STARTUP_PORTS = {"vdd", "vss", "vref", "gate", "pbias", "bg_ready"}
+BIAS_PORTS    = {"vref", "ibias", "vss"}
+MAGIC = ["magic", "-dnull", "-noconsole", "-rcfile",
+         str(Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc")]
+
+
+def resized_design(path, **changes):
+    text = (ROOT / "designs" / "bg_por.toml").read_text()
+    for key, value in changes.items():
+        text, count = re.subn(rf"^{key}\s*=.*$", f"{key} = {value}", text, flags=re.M)
+        assert count == 1, key
+    path.write_text(text)
+    return path
+
+
+# An odd pull-up count brings vdd in from the right end of the pull-up.
+@pytest.mark.parametrize("pullup_units, detector_series, bias_units, bias_rows", [
+    (7, 6, 62, 2),
+    (8, 8, 60, 2),
+])
+def test_startup_and_bias_draw_every_device_and_port(tmp_path, pullup_units, detector_series, bias_units, bias_rows):
+    project = tmp_path / "project"
+    copy_project(project)
+    design = resized_design(tmp_path / "design.toml", pullup_units=pullup_units, detector_series=detector_series,
+                            resistor_units=bias_units)
+    result = make_build(project, f"DESIGN={design}")
+    assert result.returncode == 0, result.stdout + result.stderr
+
+    labels, instances = gds_contents(project / "build" / "gds" / "startup.gds")
+    assert STARTUP_PORTS <= labels
+    assert instances == pullup_units + detector_series + 6
+    labels, instances = gds_contents(project / "build" / "gds" / "bias.gds")
+    assert BIAS_PORTS <= labels
+    assert instances == bias_units + 2 * bias_rows
+
+
+def run_magic(tmp_path, script, variable, case):
+    params = tmp_path / "params.tcl"
+    params.write_text((ROOT / "tests" / "cases" / "layout" / case).read_text() + f"set out_dir {tmp_path}\n")
+    env = dict(os.environ, **{variable: str(params)})
+    return subprocess.run([*MAGIC, str(ROOT / "layout" / script)], cwd=tmp_path, env=env, stdin=subprocess.DEVNULL,
+                          capture_output=True, text=True)
+
+
+def test_bias_refuses_rows_it_cannot_fill(tmp_path):
+    result = run_magic(tmp_path, "bias.tcl", "BIAS_PARAMS", "bias_uneven.params.tcl")
+    assert "61 units do not fill 2 rows" in result.stdout + result.stderr
+    assert not (tmp_path / "bias.gds").exists()
+
+
+def test_startup_without_a_size_writes_nothing(tmp_path):
+    result = run_magic(tmp_path, "startup.tcl", "STARTUP_PARAMS", "startup_no_kick.params.tcl")
+    assert "kick_l_um" in result.stdout + result.stderr
+    assert not (tmp_path / "startup.gds").exists()

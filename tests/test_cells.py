@@ -12,7 +12,7 @@ from tapsor import circuit, netlist, simulate, spec
 
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "designs" / "bg_por.toml"
-CELLS = ("pnp_array", "res_array", "opamp", "startup", "bandgap")
+CELLS = ("pnp_array", "res_array", "bias", "opamp", "startup", "bandgap")
 OWN = set(CELLS)
 KIT = re.compile(r"^sky130_fd_pr__(nfet_01v8|pfet_01v8|pnp_05v5_W3p40L3p40|res_high_po_\w+|res_xhigh_po_\w+|cap_mim_m3_1)$")
 SPEC = spec.load(ROOT / "specs" / "bg_por.toml")
@@ -45,7 +45,7 @@ def cells(tmp_path_factory):
 # Rendering
 # ------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("cell", ["opamp", "startup", "bandgap"])
+@pytest.mark.parametrize("cell", ["bias", "opamp", "startup", "bandgap"])
 def test_committed_schematic_is_the_rendered_one(cells, cell):
     assert (ROOT / "cells" / f"{cell}.spice").read_text() == cells[cell]
 
@@ -84,6 +84,8 @@ def test_bandgap_pins_and_taps(cells):
     text = cells["bandgap"]
     assert ".subckt bandgap vdd vss vref vdrv bg_ready" in text
     assert "Xres vref tap1 e1 tap2 y e2 vss res_array" in text
+    assert "Xbias vref ibias vss bias" in text
+    assert not re.search(r"^XRB", text, re.M)
     assert "Xamp vdd vss tap1 tap2 ibias gate pbias vdrv opamp" in text
     assert "Xstart vdd vss vref gate pbias bg_ready startup" in text
 
@@ -101,7 +103,7 @@ def test_repeated_units_follow_the_design(cells):
     text = cells["opamp"]
     assert len(re.findall(r"^XNT_\d+ ", text, re.M)) == sizes["opamp"]["tail_units"]
     assert len(re.findall(r"^XC_\d+ ", text, re.M)) == sizes["opamp"]["cap_units"]
-    assert len(re.findall(r"^XRB_\d+ ", cells["bandgap"], re.M)) == sizes["bias"]["resistor_units"]
+    assert len(re.findall(r"^XRB_\d+ ", cells["bias"], re.M)) == sizes["bias"]["resistor_units"]
     assert len(re.findall(r"^XND_\d+ ", cells["startup"], re.M)) == sizes["startup"]["detector_series"]
 
 
@@ -134,6 +136,8 @@ def with_value(text, key, value):
     ("inverter_w_um", "0.41", "below the kit"),
     ("kick_l_um", "20\nkick_fingers = 2", "unknown keys"),
     ("start_w_um", None, "has no start_w_um"),
+    ("resistor_units", "0", "whole number"),
+    ("resistor_units", '"sixty"', "whole number"),
 ])
 def test_bad_section_fails(tmp_path, key, value, message):
     with pytest.raises(netlist.DesignError, match=message):

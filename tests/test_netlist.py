@@ -151,9 +151,10 @@ def test_layout_parameters_carry_the_pattern(tmp_path):
 
 def test_render_writes_every_cell(tmp_path):
     assert netlist.main([str(write_design(tmp_path / "design.toml")), str(tmp_path / "out")]) == 0
-    for name in ("cells/pnp_array.spice", "cells/res_array.spice", "cells/opamp.spice",
+    for name in ("cells/pnp_array.spice", "cells/res_array.spice", "cells/bias.spice", "cells/opamp.spice",
                  "cells/startup.spice", "cells/bandgap.spice",
-                 "layout/pnp_array.params.tcl", "layout/res_array.params.tcl"):
+                 "layout/pnp_array.params.tcl", "layout/res_array.params.tcl",
+                 "layout/bias.params.tcl", "layout/startup.params.tcl"):
         assert (tmp_path / "out" / name).stat().st_size > 0
 
 
@@ -178,3 +179,104 @@ def test_design_without_resistor_tables_fails(tmp_path):
     path = tmp_path / "design.toml"
     path.write_text("n = 8\n")
     assert netlist.main([str(path), str(tmp_path / "out")]) == 1
+
+
+# ------------------------------------------------------------------------------
+# Bias string and start-up layout parameters
+# ------------------------------------------------------------------------------
+
+def sections(path=DESIGN):
+    return netlist.read_circuit(path, netlist.read_design(path))
+
+
+def tcl_values(text):
+    """The set commands of a parameter file, each value as written."""
+    values = {}
+    for line in text.splitlines():
+        if line.startswith("set "):
+            _, key, value = line.split(maxsplit=2)
+            values[key] = value
+    return values
+
+
+def resized(tmp_path, **changes):
+    text = DESIGN.read_text()
+    for key, value in changes.items():
+        text, count = re.subn(rf"^{key}\s*=.*$", f"{key} = {value}", text, flags=re.M)
+        assert count == 1, key
+    path = tmp_path / "design.toml"
+    path.write_text(text)
+    return path
+
+
+def test_startup_parameters_carry_every_size(tmp_path):
+    sizes = sections()["startup"]
+    values = tcl_values(netlist.render_startup_params(sizes, tmp_path / "gds"))
+    assert values["out_dir"] == str(tmp_path / "gds")
+    assert values["pullup_device"] == circuit.PULLUP_RESISTOR
+    assert set(sizes) <= set(values)
+    for key, value in sizes.items():
+        assert float(values[key]) == value, key
+    assert values["pullup_units"] == "8" and values["pullup_l_um"] == "80"
+
+
+def test_resized_startup_changes_the_parameters(tmp_path):
+    path = resized(tmp_path, pullup_units=7, detector_l_um=6, inverter_w_um=0.84)
+    assert netlist.main([str(path), str(tmp_path / "out")]) == 0
+    values = tcl_values((tmp_path / "out" / "layout" / "startup.params.tcl").read_text())
+    assert (values["pullup_units"], values["detector_l_um"], values["inverter_w_um"]) == ("7", "6", "0.84")
+    assert values["start_l_um"] == "20"
+
+
+def test_bias_schematic_has_the_design_count():
+    sizes = sections()["bias"]
+    text = netlist.render_bias(sizes)
+    rows = instances(text)
+    chain = [row for row in rows if re.fullmatch(r"XRB_\d+", row[0])]
+    dummies = [row for row in rows if re.fullmatch(r"XD_\d+", row[0])]
+    assert len(chain) == sizes["resistor_units"] == 60
+    assert len(dummies) == 2 * netlist.bias_rows(60, 20.0) == 4
+    assert all(row[3:] == ["vss", circuit.BIAS_RESISTOR, "l=20"] for row in rows)
+    assert all(row[1:3] == ["vss", "vss"] for row in dummies)
+    assert chain[0][1] == "vref" and chain[-1][2] == "ibias"
+    assert all(chain[k][2] == chain[k + 1][1] for k in range(len(chain) - 1))
+    assert ".subckt bias vref ibias vss" in text.splitlines()
+    assert "Written by tapsor.netlist" in text.splitlines()[1]
+    assert (ROOT / "cells" / "bias.spice").read_text() == text
+
+
+def test_resized_bias_redraws(tmp_path):
+    path = resized(tmp_path, resistor_units=62, resistor_l_um=15)
+    assert netlist.main([str(path), str(tmp_path / "out")]) == 0
+    text = (tmp_path / "out" / "cells" / "bias.spice").read_text()
+    assert len(re.findall(r"^XRB_\d+ ", text, re.M)) == 62
+    assert len(re.findall(r"^XD_\d+ vss vss vss ", text, re.M)) == 4
+    values = tcl_values((tmp_path / "out" / "layout" / "bias.params.tcl").read_text())
+    assert (values["units"], values["rows"], values["length"]) == ("62", "2", "15")
+    assert values["device"] == circuit.BIAS_RESISTOR
+
+
+# Rows are the divisor of the count whose block is nearest to square, so
+# the best may be the first divisor, a later one, or the only one.
+@pytest.mark.parametrize("units, length, rows", [
+    (4, 20.0, 1),
+    (60, 20.0, 2),
+    (60, 1.0, 3),
+    (61, 20.0, 1),
+    (2, 20.0, 1),
+])
+def test_bias_rows_nearest_square(units, length, rows):
+    assert netlist.bias_rows(units, length) == rows
+
+
+def test_bias_rows_keep_two_units_a_row():
+    for units in range(2, 40):
+        rows = netlist.bias_rows(units, 0.5)
+        assert units % rows == 0 and units // rows >= 2
+
+
+def test_missing_bias_section_fails(tmp_path):
+    path = tmp_path / "design.toml"
+    path.write_text(DESIGN.read_text().replace("[bias]", "[bias_string]", 1))
+    assert netlist.main([str(path), str(tmp_path / "out")]) == 1
+    assert not (tmp_path / "out" / "layout" / "bias.params.tcl").exists()

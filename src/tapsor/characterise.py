@@ -21,7 +21,7 @@ PACKAGE_ROOT = Path(__file__).resolve().parents[2]
 MEASURE      = PACKAGE_ROOT / "benches" / "measure.py"
 DC_BENCH     = PACKAGE_ROOT / "benches" / "dc.sp"
 STARTUP_OFFSET_BENCH = PACKAGE_ROOT / "benches" / "startup_offset.sp"
-CELLS        = ("pnp_array", "res_array", "opamp", "startup", "bandgap")
+CELLS        = ("pnp_array", "res_array", "bias", "opamp", "startup", "bandgap")
 ROOM_C       = 27.0
 
 # Mismatch copies of the study's spread estimate, drawn from one fixed seed

@@ -126,13 +126,74 @@ def render_startup(sizes):
         **sizes, pullup_resistor=circuit.PULLUP_RESISTOR)
 
 
+def _tcl_value(value):
+    return f"{value:g}" if isinstance(value, float) else str(value)
+
+
+def render_startup_params(sizes, gds_dir):
+    width = max(len(key) for key in sizes) + 1
+    lines = [
+        "# Written by tapsor.netlist from the design's [startup] section; do not edit.",
+        f"set {'out_dir':<{width}} {gds_dir}",
+        f"set {'pullup_device':<{width}} {circuit.PULLUP_RESISTOR}",
+    ]
+    lines += [f"set {key:<{width}} {_tcl_value(value)}" for key, value in sizes.items()]
+    return "\n".join(lines) + "\n"
+
+
+# ------------------------------------------------------------------------------
+# Bias string
+# ------------------------------------------------------------------------------
+
+# The 0.35 um units stand 0.48 um apart, as in the resistor array, and the
+# rows leave a channel for the links between them.
+BIAS_PITCH_UM   = round(0.35 + res_pattern.UNIT_SPACE_UM, 3)
+BIAS_CHANNEL_UM = 2.0
+
+
+def bias_rows(units, length_um):
+    """Rows of the bias string, the divisor of units with two units a row at
+    least whose block (a dummy at each row end) is nearest to square."""
+    best = None
+    for rows in range(1, units + 1):
+        if units % rows or (units // rows < 2 and rows > 1):
+            continue
+        width = (units // rows + 2) * BIAS_PITCH_UM
+        height = rows * (length_um + 2 * res_pattern.HEAD_UM) + (rows - 1) * BIAS_CHANNEL_UM
+        aspect = max(width / height, height / width)
+        if best is None or aspect < best[0] - 1e-9:
+            best = (aspect, rows)
+    return best[1]
+
+
+def render_bias(sizes):
+    units = sizes["resistor_units"]
+    rows = bias_rows(units, sizes["resistor_l_um"])
+    return _templates.get_template("bias.spice.j2").render(
+        units=units, rows=rows, per_row=units // rows, dummies=2 * rows,
+        device=circuit.BIAS_RESISTOR, length=sizes["resistor_l_um"])
+
+
+def render_bias_params(sizes, gds_dir):
+    units = sizes["resistor_units"]
+    return (
+        "# Written by tapsor.netlist from the design's [bias] section; do not edit.\n"
+        f"set out_dir  {gds_dir}\n"
+        f"set device   {circuit.BIAS_RESISTOR}\n"
+        f"set length   {sizes['resistor_l_um']:g}\n"
+        f"set units    {units}\n"
+        f"set rows     {bias_rows(units, sizes['resistor_l_um'])}\n"
+        f"set pitch    {BIAS_PITCH_UM:g}\n"
+        f"set channel  {BIAS_CHANNEL_UM:g}\n"
+    )
+
+
 def render_bandgap(q2_units, resistors, bias, offset=False):
     """The bandgap cell, or with offset its bench-only copy bandgap_offset,
     which holds a source of vos in series with the op-amp's inp input."""
     return _templates.get_template("bandgap.spice.j2").render(
         name="bandgap_offset" if offset else "bandgap", offset=offset, q2_units=q2_units, a=resistors.a, b=resistors.b, tap_units=resistors.tap_units,
-        bias_units=bias["resistor_units"], bias_l_um=bias["resistor_l_um"],
-        bias_resistor=circuit.BIAS_RESISTOR)
+        bias_units=bias["resistor_units"])
 
 
 def render(design_path, out_dir):
@@ -156,8 +217,12 @@ def render(design_path, out_dir):
     (out_dir / "layout" / "res_array.params.tcl").write_text(render_res_params(resistors, pattern, out_dir / "gds"))
 
     cells = out_dir / "cells"
+    layout = out_dir / "layout"
+    (cells / "bias.spice").write_text(render_bias(sections["bias"]))
+    (layout / "bias.params.tcl").write_text(render_bias_params(sections["bias"], out_dir / "gds"))
     (cells / "opamp.spice").write_text(render_opamp(sections["opamp"]))
     (cells / "startup.spice").write_text(render_startup(sections["startup"]))
+    (layout / "startup.params.tcl").write_text(render_startup_params(sections["startup"], out_dir / "gds"))
     (cells / "bandgap.spice").write_text(render_bandgap(design["n"], resistors, sections["bias"]))
     (out_dir / "benches").mkdir(parents=True, exist_ok=True)
     (out_dir / "benches" / "bandgap_offset.spice").write_text(

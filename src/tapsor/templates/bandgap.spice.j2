@@ -3,11 +3,11 @@
 
 * The op-amp inputs sit at the taps of R1 (Q1 side) and R2 (Q2 side), and
 * the driver drain vdrv is joined to vref by the level above. The bias
-* branch runs from VREF through {{ bias_units }} res_high_po segments.
+* string runs from VREF through {{ bias_units }} res_high_po segments.
 .subckt {{ name }} vdd vss vref vdrv bg_ready
 Xpnp e1 e2 vss pnp_array
 Xres vref tap1 e1 tap2 y e2 vss res_array
-{{ resistor_series("XRB", "vref", "ibias", "vss", bias_resistor, bias_l_um, bias_units) }}
+Xbias vref ibias vss bias
 {% if offset -%}
 Vos inp tap1 {vos}
 Xamp vdd vss inp tap2 ibias gate pbias vdrv opamp
