@@ -66,18 +66,22 @@ def flatten(gds, top, out_gds):
 
 
 def extract(gds, top, nets, work):
+    outputs = (f"{top}.spice", f"{top}.res.ext", f"{top}.ext")
+    return run_magic(HERE / "extract_emitters.tcl", gds, top, work, outputs, {"NETS": " ".join(nets)})
+
+
+def run_magic(script, gds, top, work, outputs, settings=None):
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
-    outputs = (f"{top}.spice", f"{top}.res.ext", f"{top}.ext")
     for stale in outputs:
         (work / stale).unlink(missing_ok=True)
     flatten(gds, top, work / f"{top}.gds")
 
-    env = dict(os.environ, CELL=top, NETS=" ".join(nets))
+    env = dict(os.environ, CELL=top, **(settings or {}))
     with open(work / "extract.log", "w") as log:
         try:
             result = subprocess.run(
-                ["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(HERE / "extract_emitters.tcl")],
+                ["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(script)],
                 cwd=work, env=env, stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT,
             )
         except OSError as error:

@@ -1,0 +1,3 @@
+%PDF-1.4 no netlist here
+}}}} 0x7f 0x45 0x4c 0x46
+C0 gate vss 1f
