@@ -40,7 +40,7 @@ $(VENV)/installed: pyproject.toml
 build: setup
 	$(RENDER) $(DESIGN) $(BUILD)
 	mkdir -p $(BUILD)/designs && cp $(DESIGN) $(BUILD)/designs/bg_por.toml
-	rm -f $(BUILD)/gds/pnp_array.gds $(BUILD)/gds/res_array.gds
+	rm -f $(BUILD)/gds/pnp_array.gds $(BUILD)/gds/res_array.gds $(BUILD)/gds/opamp.gds
 	PNP_ARRAY_PARAMS=$(BUILD)/layout/pnp_array.params.tcl \
 	    $(MAGIC) layout/pnp_array.tcl < /dev/null > $(BUILD)/layout/pnp_array.log 2>&1
 	@test -s $(BUILD)/gds/pnp_array.gds || { tail -20 $(BUILD)/layout/pnp_array.log; \
@@ -49,6 +49,10 @@ build: setup
 	    $(MAGIC) layout/res_array.tcl < /dev/null > $(BUILD)/layout/res_array.log 2>&1
 	@test -s $(BUILD)/gds/res_array.gds || { tail -20 $(BUILD)/layout/res_array.log; \
 	    echo "make build: Magic wrote no res_array.gds"; exit 1; }
+	OPAMP_PARAMS=$(BUILD)/layout/opamp.params.tcl \
+	    $(MAGIC) layout/opamp.tcl < /dev/null > $(BUILD)/layout/opamp.log 2>&1
+	@test -s $(BUILD)/gds/opamp.gds || { tail -20 $(BUILD)/layout/opamp.log; \
+	    echo "make build: Magic wrote no opamp.gds"; exit 1; }
 
 # ------------------------------------------------------------------------------
 # Own checks of the built layout

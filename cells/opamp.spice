@@ -52,4 +52,17 @@ XC_7 gate cz sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XC_8 gate cz sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XRZ_1 cz rz_1 vss sky130_fd_pr__res_high_po_0p35 l=20
 XRZ_2 rz_1 vdd vss sky130_fd_pr__res_high_po_0p35 l=20
+* dummies at the ends of the matched rows, gates off
+XDN_1 vss vss vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XDN_2 vss vss vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XDN_3 vss vss vss vss sky130_fd_pr__nfet_01v8 w=5 l=9 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XDN_4 vss vss vss vss sky130_fd_pr__nfet_01v8 w=5 l=9 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XDN_5 vss vss vss vss sky130_fd_pr__nfet_01v8 w=5 l=9 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XDN_6 vss vss vss vss sky130_fd_pr__nfet_01v8 w=5 l=9 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XDN_7 vss vss vss vss sky130_fd_pr__nfet_01v8 w=5 l=9 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XDN_8 vss vss vss vss sky130_fd_pr__nfet_01v8 w=5 l=9 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XDN_9 vss vss vss vss sky130_fd_pr__nfet_01v8 w=5 l=9 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XDN_10 vss vss vss vss sky130_fd_pr__nfet_01v8 w=5 l=9 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XDP_1 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=12 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XDP_2 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=12 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 .ends opamp

@@ -56,7 +56,7 @@ def test_build_calls_no_judge(tmp_path):
     result = make_build(project, "KLAYOUT_PY=" + str(stubs / "python_exe"), env=env)
     assert result.returncode == 0, result.stdout + result.stderr
     assert not log.exists(), log.read_text()
-    for cell in ("pnp_array", "res_array"):
+    for cell in ("pnp_array", "res_array", "opamp"):
         assert (project / "build" / "gds" / f"{cell}.gds").stat().st_size > 0
         assert (project / "build" / "cells" / f"{cell}.spice").read_text() == (ROOT / "cells" / f"{cell}.spice").read_text()
 
@@ -111,6 +111,50 @@ def test_build_fails_without_resistor_gds(tmp_path):
     result = make_build(project)
     assert result.returncode != 0
     assert "Magic wrote no res_array.gds" in result.stdout + result.stderr
+
+
+def test_build_fails_without_opamp_gds(tmp_path):
+    project = tmp_path / "project"
+    copy_project(project)
+    (project / "layout" / "opamp.tcl").write_text("quit -noprompt\n")
+    result = make_build(project)
+    assert result.returncode != 0
+    assert "Magic wrote no opamp.gds" in result.stdout + result.stderr
+
+
+# ------------------------------------------------------------------------------
+# Op-amp layout of a resized design
+# ------------------------------------------------------------------------------
+
+OPAMP_PORTS = {"vdd", "vss", "inp", "inn", "ibias", "gate", "pbias", "out"}
+
+
+def all_labels(path):
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+    return {shape.text.string for layer in layout.layer_indexes()
+            for shape in top.shapes(layer).each(db.Shapes.STexts)}, layout
+
+
+# An odd count of resistor segments ends the chain at the other head, and
+# three source units and six capacitors change both the rows and the array.
+def test_resized_opamp_redraws(tmp_path):
+    project = tmp_path / "project"
+    copy_project(project)
+    sizes = dict(circuit.OPAMP, pair_w_um=96.0, pair_fingers=12, source_units=3, cap_units=6, zero_units=3)
+    head = (ROOT / "designs" / "bg_por.toml").read_text().split("# " + "-" * 78 + "\n# Op-amp")[0]
+    design = tmp_path / "design.toml"
+    design.write_text(head + circuit.toml_text({"opamp": sizes, "bias": circuit.BIAS, "startup": circuit.STARTUP}))
+    result = make_build(project, f"DESIGN={design}")
+    assert result.returncode == 0, result.stdout + result.stderr
+
+    labels, layout = all_labels(project / "build" / "gds" / "opamp.gds")
+    assert OPAMP_PORTS <= labels
+    params = (project / "build" / "layout" / "opamp.params.tcl").read_text()
+    assert params.count("XN1 nfet 8 9 2") == 6
+    cells = {cell.name for cell in layout.each_cell()}
+    assert any(name.startswith("sky130_fd_pr__cap_mim_m3_1") for name in cells)
 
 
 def test_build_fails_on_a_bad_design(tmp_path):

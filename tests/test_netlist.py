@@ -178,3 +178,112 @@ def test_design_without_resistor_tables_fails(tmp_path):
     path = tmp_path / "design.toml"
     path.write_text("n = 8\n")
     assert netlist.main([str(path), str(tmp_path / "out")]) == 1
+
+
+# ------------------------------------------------------------------------------
+# Op-amp layout parameters
+# ------------------------------------------------------------------------------
+
+def opamp_sizes(**changes):
+    sizes = dict(circuit.OPAMP)
+    sizes.update(changes)
+    return sizes
+
+
+def slots(rows, name):
+    return [slot for region in rows.values() for row in region for slot in row if slot[0] == name]
+
+
+def centroid(rows, name):
+    """Mean row and slot index of a device's fingers over the matched rows."""
+    points = []
+    for region in rows.values():
+        for row_index, row in enumerate(region):
+            for slot_index, slot in enumerate(row):
+                if slot[0] == name:
+                    points += [(row_index, slot_index)] * slot[4]
+    return tuple(sum(axis) / len(points) for axis in zip(*points))
+
+
+def test_params_hold_the_design_sizes():
+    rows = netlist.opamp_rows(opamp_sizes())
+    pair = slots(rows, "XN1")
+    assert sum(slot[4] for slot in pair) == 16 and {slot[2:4] for slot in pair} == {(5.0, 9.0)}
+    assert sum(slot[2] for slot in slots(rows, "XN3")) == 8.0
+    assert [slot[5] for slot in slots(rows, "XP1")] == [("a1", "-", "vdd"), ("vdd", "-", "a1")]
+    driver = slots(rows, "XPD")
+    assert driver[0][2:5] == (5.0, 2.0, 8)
+
+    text = netlist.render_opamp_params(opamp_sizes(), "build/gds")
+    assert "Written by tapsor.netlist" in text.splitlines()[0]
+    assert "set mim          {sky130_fd_pr__cap_mim_m3_1 30 30 4 2}" in text
+    assert "set zero         {sky130_fd_pr__res_high_po_0p35 20 2}" in text
+    assert text.count("{XN1 nfet 5 9 2 {tail a1 tail} inp}") == 8
+
+
+def test_resized_design_changes_the_params():
+    before = netlist.render_opamp_params(opamp_sizes(), "gds")
+    after = netlist.render_opamp_params(
+        opamp_sizes(pair_w_um=96.0, pair_fingers=12, source_units=3, cap_units=6, zero_units=3), "gds")
+    assert after != before
+    assert after.count("{XN1 nfet 8 9 2 {tail a1 tail} inp}") == 6
+    assert "sky130_fd_pr__cap_mim_m3_1 30 30 3 2}" in after
+    assert "sky130_fd_pr__res_high_po_0p35 20 3}" in after
+    assert after.count("XP2 pfet 10 12 2") == 3
+
+
+@pytest.mark.parametrize("changes", [
+    {},
+    {"pair_fingers": 12},
+    pytest.param({"source_units": 3}, marks=pytest.mark.xfail(
+        strict=True, reason="three source units a side cannot share a centroid in one row")),
+])
+def test_matched_devices_share_a_centroid(changes):
+    rows = netlist.opamp_rows(opamp_sizes(**changes))
+    for first, second in (("XN1", "XN2"), ("XN3", "XN4")):
+        assert centroid(rows, first) == pytest.approx(centroid(rows, second))
+    assert centroid(rows, "XP1")[1] == pytest.approx(centroid(rows, "XP2")[1])
+
+
+def test_matched_devices_lie_between_dummies():
+    rows = netlist.opamp_rows(opamp_sizes())
+    matched_rows = 0
+    for row in rows["nmos"] + rows["pmos"]:
+        places = [k for k, slot in enumerate(row) if slot[0] in ("XN1", "XN2", "XN3", "XN4", "XP1", "XP2")]
+        if not places:
+            continue
+        matched_rows += 1
+        for end in (row[places[0] - 1], row[places[-1] + 1]):
+            rail = end[5][0]
+            assert end[0] == "D" and set(end[5]) | {end[6]} == {rail}
+    assert matched_rows == 6
+
+
+def test_schematic_dummies_follow_the_rows():
+    sizes = opamp_sizes()
+    text = netlist.render_opamp(sizes)
+    dummies = [row for row in instances(text) if re.fullmatch(r"XD[NP]_\d+", row[0])]
+    assert len(dummies) == len(slots(netlist.opamp_rows(sizes), "D")) == 12
+    for row in dummies:
+        rail = "vss" if row[0].startswith("XDN") else "vdd"
+        assert row[1:5] == [rail] * 4
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"pair_fingers": 15}, "must be even"),
+    ({"pair_w_um": 0.41 * 16}, "below the kit"),
+    ({"driver_w_um": 0.41 * 8}, "below the kit"),
+])
+def test_unbuildable_rows_fail(changes, message):
+    with pytest.raises(netlist.DesignError, match=message):
+        netlist.opamp_rows(opamp_sizes(**changes))
+
+
+def test_fingers_at_the_kit_width_pass():
+    rows = netlist.opamp_rows(opamp_sizes(pair_w_um=0.42 * 16, driver_w_um=0.42 * 8))
+    assert [slot[2] for slot in slots(rows, "XN1")] == pytest.approx([0.42] * 8)
+
+
+@pytest.mark.parametrize("units, grid", [(8, (4, 2)), (6, (3, 2)), (7, (1, 7)), (4, (4, 1))])
+def test_mim_grid(units, grid):
+    assert netlist.mim_grid(units) == grid

@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import argparse
+import math
 import sys
 import tomllib
 from pathlib import Path
@@ -118,7 +119,176 @@ def read_circuit(path, design):
 
 def render_opamp(sizes):
     return _templates.get_template("opamp.spice.j2").render(
-        **sizes, mim=circuit.MIM, zero_resistor=circuit.ZERO_RESISTOR)
+        **sizes, mim=circuit.MIM, zero_resistor=circuit.ZERO_RESISTOR,
+        dummies=opamp_dummies(opamp_rows(sizes)))
+
+
+# ------------------------------------------------------------------------------
+# Op-amp layout rows
+# ------------------------------------------------------------------------------
+
+# A row slot is one generated MOS cell: instance, kind, finger width, length,
+# fingers, the net of each diffusion column from the left, and the gate net.
+# INNER marks the unconnected diffusion between the gates of a series stack.
+INNER        = "-"
+RAILS        = {"nfet": "vss", "pfet": "vdd"}
+PAIR_PER_ROW = 4
+MIM_COLUMNS  = (4, 3, 2, 1)
+
+# Spines from the rings outwards. vss and vdd share the first, one in each
+# region, and gate is the outermost, so its wiring stays away from vss.
+SPINES = (("vss", "vdd"), ("tail",), ("inp",), ("inn",), ("ibias",), ("c2",), ("c1",), ("m2",),
+          ("bnc",), ("bpc",), ("pbias",), ("a1",), ("a2",), ("out",), ("gate",))
+
+
+def interdigitate(units):
+    """A and B units in ABBA order, units of each."""
+    return "".join("AB" if k % 2 == 0 else "BA" for k in range(units))
+
+
+def _dummy(kind, width, length):
+    rail = RAILS[kind]
+    return ("D", kind, width, length, 1, (rail, rail), rail)
+
+
+def _stack(name, drain, gate, source, kind, width, length, count):
+    return (name, kind, width, length, count, (drain,) + (INNER,) * (count - 1) + (source,), gate)
+
+
+def _matched_row(order, devices, kind, width, length):
+    """Units in the given order with a dummy at each end. devices maps A and B
+    to a function of the unit's position that gives its slot."""
+    middle = len(order) / 2
+    slots = [devices[letter](index < middle) for index, letter in enumerate(order)]
+    return [_dummy(kind, width, length)] + slots + [_dummy(kind, width, length)]
+
+
+def _finger_width(sizes, width_key, count, what):
+    width = sizes[width_key] / count
+    if width < circuit.WIDTH_MIN_UM - 1e-9:
+        raise DesignError(f"{what} split into {count} fingers is {width:g} um wide, "
+                          f"below the kit's {circuit.WIDTH_MIN_UM:g} um")
+    return width
+
+
+def _flip(columns, left):
+    return tuple(columns) if left else tuple(reversed(columns))
+
+
+def opamp_rows(sizes):
+    """The op-amp's device rows, NMOS and PMOS, each from the bottom up."""
+    fingers = sizes["pair_fingers"]
+    if fingers % 2:
+        raise DesignError(f"pair_fingers = {fingers} must be even: the pair is drawn in units of two fingers")
+    pair_w = _finger_width(sizes, "pair_w_um", fingers, "the input pair")
+    pair_l = sizes["pair_l_um"]
+    pair = {
+        "A": lambda left: ("XN1", "nfet", pair_w, pair_l, 2, ("tail", "a1", "tail"), "inp"),
+        "B": lambda left: ("XN2", "nfet", pair_w, pair_l, 2, ("tail", "a2", "tail"), "inn"),
+    }
+    order = interdigitate(fingers // 2)
+    pair_rows = []
+    for start in range(0, len(order), PAIR_PER_ROW):
+        part = order[start:start + PAIR_PER_ROW]
+        if len(pair_rows) % 2:
+            part = part.translate(str.maketrans("AB", "BA"))
+        pair_rows.append(_matched_row(part, pair, "nfet", pair_w, pair_l))
+
+    mirror_units = 2 if sizes["mirror_w_um"] / 2 >= circuit.WIDTH_MIN_UM else 1
+    mirror_w = _finger_width(sizes, "mirror_w_um", mirror_units, "the mirror")
+    mirror_l = sizes["mirror_l_um"]
+    mirror = {
+        "A": lambda left: ("XN3", "nfet", mirror_w, mirror_l, 1, _flip(("vss", "c2"), left), "m2"),
+        "B": lambda left: ("XN4", "nfet", mirror_w, mirror_l, 1, _flip(("vss", "c1"), left), "m2"),
+    }
+    mirror_row = _matched_row(interdigitate(mirror_units), mirror, "nfet", mirror_w, mirror_l)
+
+    bias = (sizes["bias_w_um"], sizes["bias_l_um"])
+    cascode_n = (sizes["cascode_n_w_um"], sizes["cascode_n_l_um"])
+    misc_n = [("XNB0", "nfet", *bias, 1, ("ibias", "vss"), "ibias")]
+    misc_n += [(f"XNT_{k}", "nfet", *bias, 1, ("tail", "vss"), "ibias") for k in range(1, sizes["tail_units"] + 1)]
+    misc_n += [
+        ("XNB1", "nfet", *bias, 1, ("pbias", "vss"), "ibias"),
+        ("XNB2", "nfet", *bias, 1, ("bpc", "vss"), "ibias"),
+        ("XNBC", "nfet", sizes["bias_cascode_n_w_um"], sizes["bias_cascode_n_l_um"], 1, ("bnc", "vss"), "bnc"),
+    ]
+    # The cascodes sit beside the mirror, whose drains they take.
+    mirror_row += [
+        ("XN5", "nfet", *cascode_n, 1, ("m2", "c2"), "bnc"),
+        ("XN6", "nfet", *cascode_n, 1, ("gate", "c1"), "bnc"),
+    ]
+
+    series = sizes["source_series"]
+    source = (sizes["source_w_um"], sizes["source_l_um"])
+
+    def source_unit(name, drain):
+        def slot(left):
+            first, last = _flip((drain, "vdd"), left)
+            return _stack(name, first, "pbias", last, "pfet", *source, series)
+        return slot
+
+    sources = {"A": source_unit("XP1", "a1"), "B": source_unit("XP2", "a2")}
+    source_row = _matched_row(interdigitate(sizes["source_units"]), sources, "pfet", *source)
+
+    cascode_p = (sizes["cascode_p_w_um"], sizes["cascode_p_l_um"])
+    driver_fingers = sizes["driver_fingers"]
+    driver_w = _finger_width(sizes, "driver_w_um", driver_fingers, "the driver")
+    misc_p = [
+        _stack("XPB0", "pbias", "pbias", "vdd", "pfet", *source, series),
+        _stack("XPB2", "bnc", "pbias", "vdd", "pfet", *source, series),
+        ("XPB1", "pfet", sizes["bias_cascode_p_w_um"], sizes["bias_cascode_p_l_um"], 1, ("bpc", "vdd"), "bpc"),
+        ("XP4", "pfet", *cascode_p, 1, ("m2", "a2"), "bpc"),
+        ("XP3", "pfet", *cascode_p, 1, ("gate", "a1"), "bpc"),
+        ("XPD", "pfet", driver_w, sizes["driver_l_um"], driver_fingers,
+         tuple("vdd" if k % 2 == 0 else "out" for k in range(driver_fingers + 1)), "gate"),
+    ]
+    # The bias and tail devices fill the pair rows' ends, a share to each row.
+    share = math.ceil(len(misc_n) / len(pair_rows))
+    for index, row in enumerate(pair_rows):
+        row += misc_n[index * share:(index + 1) * share]
+    return {"nmos": [mirror_row, *pair_rows], "pmos": [misc_p, source_row]}
+
+
+def opamp_dummies(rows):
+    """The dummy devices of the rows, as name, kind, width and length."""
+    found = {"nfet": [], "pfet": []}
+    for region in ("nmos", "pmos"):
+        for row in rows[region]:
+            for name, kind, width, length, *_ in row:
+                if name == "D":
+                    found[kind].append((width, length))
+    return ([(f"XDN_{k}", "nfet", w, l) for k, (w, l) in enumerate(found["nfet"], 1)]
+            + [(f"XDP_{k}", "pfet", w, l) for k, (w, l) in enumerate(found["pfet"], 1)])
+
+
+def mim_grid(units):
+    """Columns and rows of the capacitor array, as wide as it can be up to four columns."""
+    columns = next(count for count in MIM_COLUMNS if units % count == 0)
+    return columns, units // columns
+
+
+def _tcl_slot(slot):
+    name, kind, width, length, fingers, columns, gate = slot
+    return f"{{{name} {kind} {width:g} {length:g} {fingers} {{{' '.join(columns)}}} {gate}}}"
+
+
+def render_opamp_params(sizes, gds_dir):
+    rows = opamp_rows(sizes)
+    columns, mim_rows = mim_grid(sizes["cap_units"])
+
+    def block(region):
+        return "\n".join("    {" + " ".join(_tcl_slot(slot) for slot in row) + "}" for row in rows[region])
+
+    spines = " ".join("{" + " ".join(nets) + "}" for nets in SPINES)
+    return (
+        "# Written by tapsor.netlist from the design's [opamp] section; do not edit.\n"
+        f"set out_dir      {gds_dir}\n"
+        f"set mim          {{{circuit.MIM} {sizes['cap_w_um']:g} {sizes['cap_l_um']:g} {columns} {mim_rows}}}\n"
+        f"set zero         {{{circuit.ZERO_RESISTOR} {sizes['zero_l_um']:g} {sizes['zero_units']}}}\n"
+        f"set spines       {{{spines}}}\n"
+        f"set nmos_rows {{\n{block('nmos')}\n}}\n"
+        f"set pmos_rows {{\n{block('pmos')}\n}}\n"
+    )
 
 
 def render_startup(sizes):
@@ -157,6 +327,7 @@ def render(design_path, out_dir):
 
     cells = out_dir / "cells"
     (cells / "opamp.spice").write_text(render_opamp(sections["opamp"]))
+    (out_dir / "layout" / "opamp.params.tcl").write_text(render_opamp_params(sections["opamp"], out_dir / "gds"))
     (cells / "startup.spice").write_text(render_startup(sections["startup"]))
     (cells / "bandgap.spice").write_text(render_bandgap(design["n"], resistors, sections["bias"]))
     (out_dir / "benches").mkdir(parents=True, exist_ok=True)

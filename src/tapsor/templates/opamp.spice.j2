@@ -40,4 +40,9 @@
 XC_{{ k }} gate cz {{ mim }} w={{ "%g" % cap_w_um }} l={{ "%g" % cap_l_um }}
 {% endfor -%}
 {{ resistor_series("XRZ", "cz", "vdd", "vss", zero_resistor, zero_l_um, zero_units) }}
+* dummies at the ends of the matched rows, gates off
+{% for name, kind, width, length in dummies -%}
+{% set rail = "vss" if kind == "nfet" else "vdd" -%}
+{{ fet(name, rail, rail, rail, rail, kind, width, length) }}
+{% endfor -%}
 .ends opamp

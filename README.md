@@ -76,7 +76,7 @@ The cells that exist are listed below. The state of every other part is kept in 
 |---|---|---|---|
 | `pnp_array` | `cells/pnp_array.spice`, written by `tapsor.netlist` | `layout/pnp_array.tcl` | `doc/pnp_array.rst` |
 | `res_array` | `cells/res_array.spice`, written by `tapsor.netlist` | `layout/res_array.tcl` | `doc/res_array.rst` |
-| `opamp` | `cells/opamp.spice`, written by `tapsor.netlist` | not drawn yet | `doc/bandgap.rst` |
+| `opamp` | `cells/opamp.spice`, written by `tapsor.netlist` | `layout/opamp.tcl` | `doc/bandgap.rst` |
 | `startup` | `cells/startup.spice`, written by `tapsor.netlist` | not drawn yet | `doc/bandgap.rst` |
 | `bandgap` | `cells/bandgap.spice`, written by `tapsor.netlist` | not drawn yet | `doc/bandgap.rst` |
 
