@@ -71,6 +71,8 @@ check:
 	$(KLAYOUT_PY) layout/check_matching.py res --design $(DESIGN) $(BUILD)/gds/res_array.gds
 	$(KLAYOUT_PY) layout/emitter_resistance.py $(BUILD)/gds/pnp_array.gds --design $(DESIGN) \
 	    --work $(BUILD)/extract/pnp_array --cross-check
+	$(KLAYOUT_PY) layout/net_capacitance.py $(BUILD)/gds/opamp.gds --top opamp \
+	    --work $(BUILD)/extract/opamp_cap --pair gate vss 30f --pair cz vss 1p
 
 # ------------------------------------------------------------------------------
 # Sizing from the analysis, which rewrites the committed design

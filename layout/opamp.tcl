@@ -302,6 +302,10 @@ if {abs(($mim_x1 - $mim_x0) - ($mim_columns * $mim_pitch_x - 1.20)) > 0.01} {
 # One metal3 plate on cz under every unit
 rect metal3 $mim_x0 $mim_y0 $mim_x1 $mim_y1
 
+# cz is no port, but its own label lets the capacitance check find it
+rect metal3 $mim_x0 $mim_y0 [expr {$mim_x0 + 1.00}] [expr {$mim_y0 + 1.00}]
+label cz FreeSans 0.4um 0 0 0 c metal3
+
 # Top plates of the columns joined above the array on metal4, then down to
 # the gate spine. Each strap starts on its column's top plate, over the
 # generator's own stub where it has one. The island clears the MIM by 1.4 um
