@@ -59,6 +59,8 @@ check:
 	$(KLAYOUT_PY) layout/check_matching.py res --design $(DESIGN) $(BUILD)/gds/res_array.gds
 	$(KLAYOUT_PY) layout/emitter_resistance.py $(BUILD)/gds/pnp_array.gds --design $(DESIGN) \
 	    --work $(BUILD)/extract/pnp_array --cross-check
+	$(KLAYOUT_PY) layout/chain_resistance.py $(BUILD)/gds/res_array.gds --design $(DESIGN) \
+	    --work $(BUILD)/extract/res_array --cross-check --schematic $(BUILD)/cells/res_array.spice
 
 # ------------------------------------------------------------------------------
 # Sizing from the analysis, which rewrites the committed design

@@ -128,7 +128,83 @@ The figures below come from ``signoff run signoff/bg_por.toml --only drc,lvs,pex
 
 One R3 unit shorted by a metal2 strap (``tests/faults/r3_segment_shorted.patch``) passes drc and fails lvs, because R3 is 13 units long in the layout against 14 in the schematic.
 
-5. Limits of this report
+5. Wiring resistance
+--------------------
+
+The wiring of each chain adds resistance in series with its units, and the sparse resistors have longer links. ``layout/chain_resistance.py`` bounds it on the built array, because the bandgap rows are meant to run on an extraction without resistance. It extracts every net of the flattened array with Magic's resistance extraction and finds each chain by walking from a port through nets that join exactly two unit terminals. An open chain, a branch, a unit joined to ``vss``, a unit on no chain, a missing port or a unit count off the design fails the check, as does any file, tool or netlist line that cannot be read. The wiring of a chain is the effective resistance between its two ports with its own units shorted and every other unit removed.
+
+The units' own resistance is ``unit_ohm`` of the design times their count, with R1 = R1a + R1b and R2 = R2a + R2b. The wiring w changes the ratios by the errors below, and each must lie within 0.1 %.
+
+.. math::
+
+   e_{23} = \frac{(R_2 + w_2) / (R_3 + w_3)}{R_2 / R_3} - 1, \qquad
+   e_{12} = \frac{(R_1 + w_1) / (R_2 + w_2)}{R_1 / R_2} - 1
+
+Magic puts no resistance in the poly contacts of a unit, which the model's end resistance already holds. With three of the four licon slots of every head removed from a copy of the array, the extracted resistance of a link net stayed at 11.69 ohm. The wiring therefore starts at the li1 of each head.
+
+The figures below come from ``make check`` on 2026-12-26, after ``make build`` of ``designs/bg_por.toml``. The share is the wiring as a fraction of the chain's units.
+
+.. list-table::
+   :header-rows: 1
+
+   * - chain
+     - units
+     - wiring (ohm)
+     - share (%)
+   * - R1a
+     - 114
+     - 1641.07
+     - 0.741
+   * - R1b
+     - 24
+     - 375.29
+     - 0.804
+   * - R2a
+     - 114
+     - 1726.34
+     - 0.779
+   * - R2b
+     - 24
+     - 388.83
+     - 0.833
+   * - R3
+     - 14
+     - 230.58
+     - 0.847
+
+The error is -0.058 % on R2/R3 and -0.037 % on R1/R2. Every chain carries 14.4 to 16.5 ohm of wiring per unit, so most of the wiring cancels in the ratios.
+
+With ``--cross-check`` each chain is simulated a second time in ngspice at tt and 27 C. A current of 1 uA is forced from one port of the chain to the other, and the wiring is V/I of the extraction less V/I of the schematic. The result must agree with the check's figure within 10 %. ``make check`` simulates the check's own extraction, and ``--extracted`` takes another one. The table below gives both for the same build, the second with the netlist of ``signoff extract signoff/bg_por.toml res_array`` (``parasitics = "rc"``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - chain
+     - check (ohm)
+     - ngspice, own extraction (ohm)
+     - ngspice, sign-off extraction (ohm)
+   * - R1a
+     - 1641.07
+     - 1641.07
+     - 1639.09
+   * - R1b
+     - 375.29
+     - 375.29
+     - 376.87
+   * - R2a
+     - 1726.34
+     - 1726.34
+     - 1724.35
+   * - R2b
+     - 388.83
+     - 388.83
+     - 390.62
+   * - R3
+     - 230.58
+     - 230.58
+     - 230.56
+
+6. Limits of this report
 ------------------------
 
-The wiring of each chain adds resistance in series with its units, and the sparse resistors have longer links. No check of the project measures this wiring per resistor yet, and no bench simulates the array on its own. The rows hold no dummy row above or below the array, so the top and bottom rows see a different neighbourhood from the inner ones. The point symmetry cancels that gradient in the centroids but not in the spread of each resistor.
+No bench simulates the array on its own. The wiring check uses the extraction's sheet resistances at their nominal values, and the metal's temperature coefficient differs from that of the units. The tap fractions R1b/R1 and R2b/R2 are not judged. The rows hold no dummy row above or below the array, so the top and bottom rows see a different neighbourhood from the inner ones. The point symmetry cancels that gradient in the centroids but not in the spread of each resistor.

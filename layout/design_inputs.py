@@ -51,6 +51,17 @@ def resistor_counts(path):
     return {"R1a": b - tap, "R1b": tap, "R2a": b - tap, "R2b": tap, "R3": a}
 
 
+def unit_resistance(path):
+    """Resistance of one unit segment, [resistor] unit_ohm."""
+    resistor = read_table(path).get("resistor")
+    if not isinstance(resistor, dict):
+        raise ValueError("has no [resistor] table")
+    value = resistor.get("unit_ohm")
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise ValueError(f"[resistor] unit_ohm must be a finite positive number, not {value!r}")
+    return float(value)
+
+
 # ------------------------------------------------------------------------------
 # Option types
 # ------------------------------------------------------------------------------

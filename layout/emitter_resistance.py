@@ -192,6 +192,10 @@ def effective_resistance(resistors, port, node):
     reached = port_network(resistors, port)
     if node not in reached:
         raise MeasureError(f"{node} has no resistive path to the port {port}")
+    return solve_resistance(resistors, reached, port, node)
+
+
+def solve_resistance(resistors, reached, port, node):
     index = {name: k for k, name in enumerate(sorted(reached - {port}))}
     conductance = numpy.zeros((len(index), len(index)))
     for a, b, ohms in resistors:

@@ -4,7 +4,8 @@
 #
 # Run in the work folder on a flat GDS whose top cell is $::env(CELL); the nets
 # to extract are listed in $::env(NETS). Only these nets are broken into
-# resistor networks, and every other net stays lumped.
+# resistor networks, and every other net stays lumped. An empty list breaks
+# every net.
 
 crashbackups stop
 drc off

@@ -14,7 +14,7 @@ import pytest
 from tapsor import circuit
 
 ROOT = Path(__file__).resolve().parents[1]
-JUDGES = ("signoff", "klayout", "check_matching", "emitter_resistance")
+JUDGES = ("signoff", "klayout", "check_matching", "emitter_resistance", "chain_resistance")
 
 STUB = """#!/bin/sh
 echo "$0 $*" >> "{log}"
