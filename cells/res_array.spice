@@ -1,5 +1,5 @@
 * res_array.spice  Interdigitated res_high_po array of the bandgap core
-* Written by tapsor.netlist from the design (a = 14, b = 138, tap units = 24, 6 x 51 positions); do not edit.
+* Written by tapsor.netlist from the design (a = 14, b = 138, tap units = 24, 7 x 44 positions); do not edit.
 
 * R1 = R1a + R1b and R2 = R2a + R2b are b units each with the op-amp tap t
 * units from the emitter end, and R3 is a units. Every chain is listed in the
@@ -317,4 +317,6 @@ XD13 vss vss vss sky130_fd_pr__res_high_po_2p85 l=15.81
 XD14 vss vss vss sky130_fd_pr__res_high_po_2p85 l=15.81
 XD15 vss vss vss sky130_fd_pr__res_high_po_2p85 l=15.81
 XD16 vss vss vss sky130_fd_pr__res_high_po_2p85 l=15.81
+XD17 vss vss vss sky130_fd_pr__res_high_po_2p85 l=15.81
+XD18 vss vss vss sky130_fd_pr__res_high_po_2p85 l=15.81
 .ends res_array

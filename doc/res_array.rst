@@ -80,33 +80,72 @@ The last row ends on the left when the array has an even number of rows and on t
 
 The units stand in R rows of C active positions, with one dummy at each end of every row. The position (r, c) and its mirror (R-1-r, C-1-c) always hold the same resistor, so the centroid of each of R1a, R1b, R2a, R2b and R3 lies exactly on the centre of the array. The first half of the positions in row order is filled by a smooth weighted round-robin, in which each resistor is picked in proportion to its share of the units, and the second half is its mirror image. This spreads every resistor evenly over the rows.
 
-R and C are chosen for the array nearest to square, from the column pitch (unit width plus 0.48 um) and the row pitch (unit length plus two 2.16 um heads plus the routing channel). R x C may exceed the number of units. The spare positions then become dummies in mirrored pairs, placed next to the end dummies of their rows, so the active units of every row form one unbroken run between dummies.
+R and C are chosen for the array nearest to square, from the column pitch and the row pitch below. R x C may exceed the number of units. The spare positions then become dummies in mirrored pairs, placed next to the end dummies of their rows, so the active units of every row form one unbroken run between dummies.
+
+The pitches are set by the unit and the routing, as listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pitch
+     - made of
+     - reference design (um)
+   * - column
+     - unit width and 0.48 um between bodies
+     - 3.33
+   * - row
+     - unit length, two 2.16 um heads and a 3.18 um channel
+     - 23.31
+
+The channel is twice the reach of the track bundle past the heads (1.44 um) plus 0.3 um between the bundles of facing rows. The layout script recomputes this from the generated unit and refuses a row pitch that leaves less, and a column pitch that leaves less than 0.48 um between units.
 
 3. Routing
 ----------
 
-The chains run row by row, left to right in even rows and right to left in odd rows. Within a row, the units of one resistor are chained in that order. The first unit is entered at its bottom head and each unit is left at its other head, so the links of one resistor alternate between the channel above and the channel below the row, and the links on one side never overlap. Each head has a via1 array onto a 1 um metal2 stub that runs into the channel to a metal3 track of its resistor, one track per resistor, row and side. The top tracks of a row fill the lower half of the channel above it and the bottom tracks of the next row fill the upper half, so stubs from facing rows never meet.
+The chains run row by row, left to right in even rows and right to left in odd rows. Within a row, the units of one resistor are chained in that order. The first unit is entered at its bottom head and each unit is left at its other head, so the links of one resistor alternate between its tracks above and below the row, and the links on one side never overlap.
 
-The tracks of the sparse resistors are wider, because their links are longer. The track widths are listed below, with 0.4 um between tracks.
+Every row side holds one metal3 track per resistor. The bundle starts 0.2 um beyond the ends of the bodies and lies over the contact heads, and only its outer 1.44 um reaches into the channel. The top bundle of one row and the bottom bundle of the next face each other across 0.3 um, so stubs of facing rows never meet. No metal2, metal3 or metal4 of the array lies over a resistor body. The only metal over the bodies is the generator's own metal1 head pad, which overlaps each end of the body by 0.025 um.
+
+Each head has a via1 array, 2 um wide and 1.5 um long, onto a metal2 stub that runs to the track of its resistor. The vias of the heads carry most of the wiring resistance of a chain, so the stubs are as wide as the head allows.
+
+The sparse resistors have longer links, so their tracks carry metal4 in parallel with the metal3, joined by via3 at every via2. The metal4 of R3 also spans the slots of R1a and R2a, which have none of their own. The tracks are listed below in order from the body outwards, with 0.3 um between neighbours.
 
 .. list-table::
    :header-rows: 1
 
    * - resistor
-     - track width (um)
-   * - R1a, R2a
+     - metal3 (um)
+     - metal4 (um)
+     - lane (um)
+   * - R1b
      - 0.4
-   * - R1b, R2b
-     - 0.8
+     - 0.4
+     - 0.8, metal2
+   * - R2b
+     - 0.4
+     - 0.4
+     - 0.8, metal2
+   * - R1a
+     - 0.4
+     - none
+     - 0.4, metal2
+   * - R2a
+     - 0.4
+     - none
+     - 0.4, metal2
    * - R3
-     - 1.2
+     - 0.6
+     - 2.0, over R1a, R2a and R3
+     - 1.2, metal3 and metal4
 
-A chain passes from one row to the next on a vertical metal2 lane beside the array, at the side where the row ends, one lane per resistor and side. The chain ends meet the port straps beyond the lanes, which join R1a with R2a (``vref``) and R2b with R3 (``y``) left of row 0, and R1a with R1b (``tap1``) and R2a with R2b (``tap2``) at the end of the last row. The dummies of each row end are joined by a metal1 strap over their heads that runs to the guard ring.
+A chain passes from one row to the next on a vertical lane beside the array, at the side where the row ends, one lane per resistor and side, 0.5 um from the end dummies and 0.3 um apart. The lanes are metal2 with via2 to the tracks, except the outermost lane of R3. No other track reaches that lane, so it is drawn on metal3 and metal4 and joins the tracks of R3 without vias.
+
+The chain ends meet the port straps, which are 0.8 um wide on metal2 and stand in the band of the lanes. No lane passes the first row at its start or the last row at its end, where the straps are placed. The straps join R1a with R2a (``vref``) and R2b with R3 (``y``) left of row 0, and R1a with R1b (``tap1``) and R2a with R2b (``tap2``) at the end of the last row. The dummies of each row end are joined by a metal1 strap over their heads that runs to the guard ring, which lies 0.5 um outside the lanes and the track bundles.
 
 4. Results
 ----------
 
-The figures below come from ``signoff run signoff/bg_por.toml --only drc,lvs,pex,rebuilt`` on 2026-12-25, after ``make build`` of ``designs/bg_por.toml`` (a = 14, b = 138, t = 24, length 15.81 um).
+The figures below come from ``make build`` and ``make check`` of ``designs/bg_por.toml`` (a = 14, b = 138, t = 24, length 15.81 um) and from ``signoff run signoff/bg_por.toml --only drc,lvs,pex,rebuilt -v`` (signoff 1.6c), all run on 2026-12-26.
 
 .. list-table::
    :header-rows: 1
@@ -114,21 +153,55 @@ The figures below come from ``signoff run signoff/bg_por.toml --only drc,lvs,pex
    * - item
      - result
    * - array
-     - 6 rows of 51 positions, 290 active units and 16 dummies (12 at the row ends and 4 spare)
+     - 7 rows of 44 positions, 290 active units and 18 dummies (14 at the row ends and 4 spare)
+   * - area
+     - 26366 um2 (159.29 um x 165.52 um), against 37960 um2 (194.0 um x 195.7 um) for the earlier 6 rows of 51 positions, whose row pitch of 31.93 um held every track in an 11.8 um channel
    * - drc (PDK KLayout deck and Magic full rules)
      - no violation
    * - lvs
-     - 306 devices and 7 ports match
+     - 308 devices and 7 ports match
    * - pex
-     - ``parasitics = "rc"``, 1384 fF and 2304 resistors of wiring
-   * - area
-     - 37960 um2 (194.0 um x 195.7 um)
+     - ``parasitics = "rc"``, 1846 fF and 1933 resistors of wiring (1384 fF before)
+   * - matching check
+     - 308 units in 7 rows, 18 dummies, counts match the design, worst centroid offset 0.000 nm
    * - committed schematic
      - equals the built one
 
-One R3 unit shorted by a metal2 strap (``tests/faults/r3_segment_shorted.patch``) passes drc and fails lvs, because R3 is 13 units long in the layout against 14 in the schematic.
+The wiring in series with each chain was measured on the same layout with ``layout/chain_resistance.py --design designs/bg_por.toml``, taken from its branch before it was merged. Its figures are listed below, with the error that the wiring puts on R2/R3 and on R1/R2 (limit 0.1 %). The figures include the head vias of every unit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - chain
+     - units
+     - wiring (ohm)
+     - share of the chain (%)
+   * - R1a
+     - 114
+     - 1307.9
+     - 0.590
+   * - R1b
+     - 24
+     - 336.0
+     - 0.720
+   * - R2a
+     - 114
+     - 1307.3
+     - 0.590
+   * - R2b
+     - 24
+     - 347.4
+     - 0.745
+   * - R3
+     - 14
+     - 182.0
+     - 0.669
+
+The check passed with an error of -0.052 % on R2/R3 and -0.004 % on R1/R2. Repeated in ngspice on the sign-off extraction (``--cross-check --extracted``), every chain agreed within 1 %. The same check on the earlier array of commit e06de5c gave -0.058 % and -0.037 %.
+
+One R3 unit shorted by a metal2 strap (``tests/faults/r3_segment_shorted.patch``) passes drc and fails lvs, because R3 is 13 units long in the layout against 14 in the schematic. The matching check reports the unit count of R3 off the design.
 
 5. Limits of this report
 ------------------------
 
-The wiring of each chain adds resistance in series with its units, and the sparse resistors have longer links. No check of the project measures this wiring per resistor yet, and no bench simulates the array on its own. The rows hold no dummy row above or below the array, so the top and bottom rows see a different neighbourhood from the inner ones. The point symmetry cancels that gradient in the centroids but not in the spread of each resistor.
+The chain resistance figures come from a check that was not yet part of this branch, and no bench simulates the array on its own. The tracks over the heads and the metal4 of R3 raise the wiring capacitance from 1384 fF to 1846 fF, which the bandgap benches will only see once the bandgap layout is drawn. The rows hold no dummy row above or below the array, so the top and bottom rows see a different neighbourhood from the inner ones. The point symmetry cancels that gradient in the centroids but not in the spread of each resistor.

@@ -46,6 +46,10 @@ VIA2       = (69, 44)
 MET3       = (70, 20)
 MET3_LABEL = (70, 5)
 MET3_PIN   = (70, 16)
+VIA3       = (70, 44)
+MET4       = (71, 20)
+MET4_LABEL = (71, 5)
+MET4_PIN   = (71, 16)
 
 DEFAULT_GRID_UM  = 0.005
 DEFAULT_PLACE_UM = 0.05
@@ -190,6 +194,9 @@ RES_STACK = METAL_STACK + (
     ("via2",     VIA2),
     ("met3",     MET3),
     ("met3_pin", MET3_PIN),
+    ("via3",     VIA3),
+    ("met4",     MET4),
+    ("met4_pin", MET4_PIN),
 )
 RES_JOINTS = METAL_JOINTS + (
     ("heads", "licon"),
@@ -198,10 +205,15 @@ RES_JOINTS = METAL_JOINTS + (
     ("met2",  "via2"),
     ("via2",  "met3"),
     ("met3",  "met3_pin"),
+    ("met3",  "via3"),
+    ("via3",  "met4"),
+    ("met4",  "met4_pin"),
 )
 RES_LABELS = METAL_LABELS + (
     (MET3_LABEL, ("met3", "met3_pin")),
     (MET3_PIN,   ("met3", "met3_pin")),
+    (MET4_LABEL, ("met4", "met4_pin")),
+    (MET4_PIN,   ("met4", "met4_pin")),
 )
 
 

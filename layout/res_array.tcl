@@ -7,8 +7,9 @@
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
 #         layout/res_array.tcl
 # The rendered parameter file build/layout/res_array.params.tcl sets out_dir,
-# the unit (device, width, length, pitches), the track widths, the chain nets
-# of each resistor and the pattern, one list of names per row with its dummies.
+# the unit (device, width, length, pitches), the tracks (order, widths, metal4
+# cover, lanes, spacing, clearance from the body), the chain nets of each
+# resistor and the pattern, one list of names per row with its dummies.
 
 source $::env(RES_ARRAY_PARAMS)
 
@@ -17,16 +18,18 @@ source $::env(RES_ARRAY_PARAMS)
 # ------------------------------------------------------------------------------
 
 set head_via_in  0.30
-set head_via_len 1.00
-set lane_offset  1.20
+set head_via_len 1.50
+set lane_offset  0.50
 set strap_width  0.80
 set strap_inset  0.30
-set guard_space  1.50
+set guard_space  0.50
 set guard_width  0.70
+set unit_space   0.48
 
-# Stubs are 1 um wide where the column pitch allows, and keep 0.3 um
-# between neighbours on the narrow units.
-set stub_half [expr {min(0.50, ($column_pitch - 0.30) / 2.0)}]
+# Stubs are 2 um wide on the wide units, since the head vias dominate the
+# wiring of a chain. They stay 0.1 um inside a head of 1 um or more, and keep
+# 0.3 um between neighbours on the narrow units.
+set stub_half [expr {min(1.00, ($column_pitch - 0.30) / 2.0, max(0.50, $width / 2.0 - 0.10))}]
 
 set rows    [llength $pattern]
 set columns [llength [lindex $pattern 0]]
@@ -53,17 +56,62 @@ foreach names $pattern {
     }
 }
 
-# Offset of each slot from the start of its band, used for the tracks in
-# the channels and for the lanes beside the array.
-set band 0.0
-foreach name $resistors {
-    set track_width [dict get $track_widths $name]
-    lappend slot_width  $track_width
-    lappend slot_centre [expr {$band + $track_width / 2.0}]
-    set band [expr {$band + $track_width + $track_space}]
+# Offsets from the start of the band, in track order, of the tracks on each
+# row side and of the lanes beside the array
+if {[lsort $track_order] ne [lsort $resistors]} {
+    fail "track order {$track_order} does not hold each resistor once"
 }
-set band [expr {$band - $track_space}]
-set half [expr {$track_gap + $band}]
+set band      0.0
+set lane_band 0.0
+foreach name $track_order {
+    set track_width [dict get $track_widths $name]
+    set lane_width  [dict get $lane_widths $name]
+    dict set track_low  $name $band
+    dict set track_high $name [expr {$band + $track_width}]
+    dict set lane_mid   $name [expr {$lane_band + $lane_width / 2.0}]
+    set band      [expr {$band + $track_width + $track_space}]
+    set lane_band [expr {$lane_band + $lane_width + $track_space}]
+}
+set band      [expr {$band - $track_space}]
+set lane_band [expr {$lane_band - $track_space}]
+
+# Metal4 of a resistor spans its listed slots, which must be next to each
+# other, include its own and belong to no other metal4.
+set covered {}
+dict for {name cover} $metal4_cover {
+    set places [lsort -integer [lmap part $cover {lsearch -exact $track_order $part}]]
+    if {[lsearch -exact $cover $name] < 0 || -1 in $places
+            || [lindex $places end] - [lindex $places 0] != [llength $places] - 1} {
+        fail "metal4 of $name covers {$cover}, not a run of slots that includes its own"
+    }
+    foreach part $cover {
+        if {$part in $covered} {
+            fail "metal4 of $name covers $part, which has metal4 already"
+        }
+        lappend covered $part
+    }
+    dict set metal4_low  $name [dict get $track_low  [lindex $track_order [lindex $places 0]]]
+    dict set metal4_high $name [dict get $track_high [lindex $track_order [lindex $places end]]]
+}
+
+# No other track reaches the outermost lane, so that lane can be drawn on
+# metal3 and metal4 and join its tracks without vias.
+if {[lindex $track_order end] ne $outer_lane || ![dict exists $metal4_cover $outer_lane]} {
+    fail "the metal3 lane of $outer_lane must be the outermost and its track must have metal4"
+}
+
+foreach name $resistors {
+    lappend slot_width [dict get $track_widths $name]
+    lappend slot_low   [dict get $track_low $name]
+    lappend slot_high  [dict get $track_high $name]
+    lappend lane_wide  [dict get $lane_widths $name]
+    lappend lane_centre [dict get $lane_mid $name]
+    if {[dict exists $metal4_cover $name]} {
+        lappend slot_metal4 [list [dict get $metal4_low $name] [dict get $metal4_high $name]]
+    } else {
+        lappend slot_metal4 {}
+    }
+}
 
 # ------------------------------------------------------------------------------
 # Units
@@ -100,12 +148,20 @@ set unit_width  [expr {round(([lindex $unit_box 2] - [lindex $unit_box 0]) * $sc
 set unit_height [expr {round(([lindex $unit_box 3] - [lindex $unit_box 1]) * $scale * 1000) / 1000.0}]
 select clear
 
+# The tracks start over the heads, so only their reach past the unit edge
+# needs room in the channel.
+set head    [expr {($unit_height - $length) / 2.0}]
+set reach   [expr {max(0.0, $body_clear + $band - $head)}]
 set channel [expr {$row_pitch - $unit_height}]
-if {$channel < 2 * $half + $track_space - 1e-6} {
-    fail "row pitch $row_pitch leaves a channel of $channel um, below [expr {2 * $half + $track_space}] um"
+set need    [expr {2 * $reach + $track_space}]
+if {$channel < $need - 1e-6} {
+    fail "row pitch $row_pitch um leaves a channel of [format %.3f $channel] um, below [format %.3f $need] um"
 }
 if {abs($unit_width - $width) > 1e-6} {
     fail "the generated unit is $unit_width um wide, not $width um"
+}
+if {$column_pitch - $unit_width < $unit_space - 1e-6} {
+    fail "column pitch $column_pitch um leaves [format %.3f [expr {$column_pitch - $unit_width}]] um between units, below $unit_space um"
 }
 
 set array_right [expr {($columns - 1) * $column_pitch + $width}]
@@ -134,30 +190,36 @@ proc end_side {row} {
     return [expr {$row % 2 == 0 ? "right" : "left"}]
 }
 
-# Top tracks of a row fill the lower half of the channel above it and
-# bottom tracks the upper half of the channel below it, so the stubs of two
-# facing rows never meet.
-proc track_y {slot row side} {
-    global track_gap slot_centre
-    set offset [expr {$track_gap + [lindex $slot_centre $slot]}]
+# The tracks of a row side start over its heads and stop short of the
+# middle of the channel, so the stubs of two facing rows never meet.
+proc band_y {offset row side} {
+    global head body_clear
+    set inset [expr {$head - $body_clear - $offset}]
     if {$side eq "top"} {
-        return [expr {[row_top $row] + $offset}]
+        return [expr {[row_top $row] - $inset}]
     }
-    return [expr {[row_bottom $row] - $offset}]
+    return [expr {[row_bottom $row] + $inset}]
+}
+
+proc track_y {slot row side} {
+    global slot_low slot_high
+    return [expr {([band_y [lindex $slot_low $slot] $row $side] + [band_y [lindex $slot_high $slot] $row $side]) / 2.0}]
 }
 
 proc lane_x {slot side} {
-    global lane_offset slot_centre array_right
-    set offset [expr {$lane_offset + [lindex $slot_centre $slot]}]
+    global lane_offset lane_centre array_right
+    set offset [expr {$lane_offset + [lindex $lane_centre $slot]}]
     if {$side eq "left"} {
         return [expr {-$offset}]
     }
     return [expr {$array_right + $offset}]
 }
 
+# Port straps share the band of the lanes. No lane passes the first row at
+# the start or the last row at its end, where the straps stand.
 proc strap_x {index side} {
-    global lane_offset band track_space strap_width array_right
-    set offset [expr {$lane_offset + $band + $track_space + $index * ($strap_width + $track_space) + $strap_width / 2.0}]
+    global lane_offset track_space strap_width array_right
+    set offset [expr {$lane_offset + $index * ($strap_width + $track_space) + $strap_width / 2.0}]
     if {$side eq "left"} {
         return [expr {-$offset}]
     }
@@ -168,19 +230,31 @@ proc strap_x {index side} {
 # Chains, row by row
 # ------------------------------------------------------------------------------
 
-proc track {slot row side x0 x1 half_x} {
-    global slot_width
+# Metal4 over a track runs in parallel with its metal3, joined by via3 at
+# every via2, and may be wider where the slots beside it have no metal4.
+proc track {slot row side x0 half0 x1 half1} {
+    global slot_width slot_metal4
     set y [track_y $slot $row $side]
     set w [lindex $slot_width $slot]
-    rect metal3 [expr {min($x0, $x1) - $half_x}] [expr {$y - $w / 2.0}] \
-                [expr {max($x0, $x1) + $half_x}] [expr {$y + $w / 2.0}]
+    set left  [expr {min($x0 - $half0, $x1 - $half1)}]
+    set right [expr {max($x0 + $half0, $x1 + $half1)}]
+    rect metal3 $left [expr {$y - $w / 2.0}] $right [expr {$y + $w / 2.0}]
+    set metal4 [lindex $slot_metal4 $slot]
+    if {[llength $metal4]} {
+        set y0 [band_y [lindex $metal4 0] $row $side]
+        set y1 [band_y [lindex $metal4 1] $row $side]
+        rect metal4 $left [expr {min($y0, $y1)}] $right [expr {max($y0, $y1)}]
+    }
 }
 
 proc track_via {slot row side x half_x} {
-    global slot_width
+    global slot_width slot_metal4
     set y [track_y $slot $row $side]
     set w [lindex $slot_width $slot]
     rect via2 [expr {$x - $half_x}] [expr {$y - $w / 2.0}] [expr {$x + $half_x}] [expr {$y + $w / 2.0}]
+    if {[llength [lindex $slot_metal4 $slot]]} {
+        rect via3 [expr {$x - $half_x}] [expr {$y - $w / 2.0}] [expr {$x + $half_x}] [expr {$y + $w / 2.0}]
+    }
 }
 
 # Head via to metal2, then a metal2 stub to the resistor's own track.
@@ -213,7 +287,7 @@ set strap_half  [expr {$strap_width / 2.0}]
 
 for {set slot 0} {$slot < $slots} {incr slot} {
     set name [lindex $resistors $slot]
-    set lane_half [expr {[lindex $slot_width $slot] / 2.0}]
+    set lane_half [expr {[lindex $lane_wide $slot] / 2.0}]
     for {set row 0} {$row < $rows} {incr row} {
         set order {}
         for {set column 0} {$column < $columns} {incr column} {
@@ -241,24 +315,24 @@ for {set slot 0} {$slot < $slots} {incr slot} {
         }
 
         # Each unit is entered at one head and left at the other, starting
-        # from the bottom, so links alternate between the two channels.
+        # from the bottom, so links alternate between the two row sides.
         set count [llength $order]
         if {$count == 0} {
-            track $slot $row bottom $from $to [expr {max($from_half, $to_half)}]
+            track $slot $row bottom $from $from_half $to $to_half
             set exit_side bottom
         } else {
-            track $slot $row bottom $from [centre_x [lindex $order 0]] [expr {max($from_half, $stub_half)}]
+            track $slot $row bottom $from $from_half [centre_x [lindex $order 0]] $stub_half
             for {set k 0} {$k < $count} {incr k} {
                 set column [lindex $order $k]
                 stub $slot $row bottom $column
                 stub $slot $row top $column
                 if {$k + 1 < $count} {
                     set side [expr {$k % 2 == 0 ? "top" : "bottom"}]
-                    track $slot $row $side [centre_x $column] [centre_x [lindex $order [expr {$k + 1}]]] $stub_half
+                    track $slot $row $side [centre_x $column] $stub_half [centre_x [lindex $order [expr {$k + 1}]]] $stub_half
                 }
             }
             set exit_side [expr {$count % 2 ? "top" : "bottom"}]
-            track $slot $row $exit_side [centre_x [lindex $order end]] $to [expr {max($to_half, $stub_half)}]
+            track $slot $row $exit_side [centre_x [lindex $order end]] $stub_half $to $to_half
         }
         dict set exits $slot $row $exit_side
 
@@ -268,10 +342,16 @@ for {set slot 0} {$slot < $slots} {incr slot} {
             set w  [lindex $slot_width $slot]
             set y0 [track_y $slot $row $exit_side]
             set y1 [track_y $slot [expr {$row + 1}] bottom]
-            track_via $slot $row $exit_side $x $lane_half
-            track_via $slot [expr {$row + 1}] bottom $x $lane_half
-            rect metal2 [expr {$x - $lane_half}] [expr {min($y0, $y1) - $w / 2.0}] \
-                        [expr {$x + $lane_half}] [expr {max($y0, $y1) + $w / 2.0}]
+            set lane_y0 [expr {min($y0, $y1) - $w / 2.0}]
+            set lane_y1 [expr {max($y0, $y1) + $w / 2.0}]
+            if {$name eq $outer_lane} {
+                rect metal3 [expr {$x - $lane_half}] $lane_y0 [expr {$x + $lane_half}] $lane_y1
+                rect metal4 [expr {$x - $lane_half}] $lane_y0 [expr {$x + $lane_half}] $lane_y1
+            } else {
+                track_via $slot $row $exit_side $x $lane_half
+                track_via $slot [expr {$row + 1}] bottom $x $lane_half
+                rect metal2 [expr {$x - $lane_half}] $lane_y0 [expr {$x + $lane_half}] $lane_y1
+            }
         }
     }
 }
@@ -326,10 +406,11 @@ foreach net $end_ports {
 # Guard ring
 # ------------------------------------------------------------------------------
 
-set ring_x0 [expr {[strap_x $outer_strap left] - $strap_width / 2.0 - $guard_space}]
-set ring_x1 [expr {[strap_x $outer_strap right] + $strap_width / 2.0 + $guard_space}]
-set ring_y0 [expr {[row_bottom 0] - $half - $guard_space}]
-set ring_y1 [expr {[row_top $last] + $half + $guard_space}]
+set side_band [expr {$lane_offset + max($lane_band, ($outer_strap + 1) * ($strap_width + $track_space) - $track_space)}]
+set ring_x0   [expr {-$side_band - $guard_space}]
+set ring_x1   [expr {$array_right + $side_band + $guard_space}]
+set ring_y0   [expr {[row_bottom 0] - $reach - $guard_space}]
+set ring_y1   [expr {[row_top $last] + $reach + $guard_space}]
 guard_ring $ring_x0 $ring_y0 $ring_x1 $ring_y1 $guard_width
 
 # ------------------------------------------------------------------------------

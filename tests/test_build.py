@@ -120,3 +120,42 @@ def test_build_fails_on_a_bad_design(tmp_path):
     result = make_build(project, f"DESIGN={design}")
     assert result.returncode != 0
     assert "odd" in result.stderr
+
+
+# ------------------------------------------------------------------------------
+# Track and pitch rules of the resistor layout
+# ------------------------------------------------------------------------------
+
+PATTERN_PY = Path("src") / "tapsor" / "res_pattern.py"
+
+
+# Each case edits one constant of the copy's own res_pattern.py, which the
+# build renders, so the layout script must refuse it.
+@pytest.mark.parametrize("old, new, message", [
+    ("CHANNEL_UM      = 2 * REACH_UM + TRACK_SPACE_UM",
+     "CHANNEL_UM      = 2 * REACH_UM + TRACK_SPACE_UM - 0.005",
+     "row pitch 23.305 um leaves a channel of 3.335 um, below 3.340 um"),
+    ("UNIT_SPACE_UM = 0.48", "UNIT_SPACE_UM = 0.475",
+     "column pitch 3.325 um leaves 0.475 um between units, below 0.48 um"),
+    ('"R3": ("R1a", "R2a", "R3")', '"R3": ("R1a", "R3")',
+     "metal4 of R3 covers {R1a R3}, not a run of slots that includes its own"),
+    ('"R3": ("R1a", "R2a", "R3")', '"R3": ("R1a", "R2a")',
+     "metal4 of R3 covers {R1a R2a}, not a run of slots that includes its own"),
+    ('"R2b": ("R2b",)', '"R2b": ("R2b", "R1a")',
+     "covers R1a, which has metal4 already"),
+    ('TRACK_ORDER     = ("R1b", "R2b", "R1a", "R2a", "R3")', 'TRACK_ORDER     = ("R1b", "R2b", "R1a", "R3", "R2a")',
+     "the metal3 lane of R3 must be the outermost"),
+    ('TRACK_ORDER     = ("R1b", "R2b", "R1a", "R2a", "R3")', 'TRACK_ORDER     = ("R1b", "R2b", "R1a", "R1a", "R3")',
+     "does not hold each resistor once"),
+])
+def test_build_refuses_a_bad_track_rule(tmp_path, old, new, message):
+    project = tmp_path / "project"
+    copy_project(project)
+    source = project / PATTERN_PY
+    text = source.read_text()
+    assert old in text
+    source.write_text(text.replace(old, new))
+    result = make_build(project)
+    assert result.returncode != 0
+    assert "Magic wrote no res_array.gds" in result.stdout
+    assert message in result.stdout

@@ -56,8 +56,9 @@ def test_correct_array_passes_with_design(tmp_path, design):
     assert line == f"{path}: PASS 18 units in 2 rows, 4 dummies, {COUNTS}, counts match {design}, {GOOD_TAIL}"
 
 
-def test_labels_on_met3_pass(tmp_path):
-    path = res_cases.write_res_array(tmp_path / "met3.gds", label_layer="met3")
+@pytest.mark.parametrize("layer", ["met3", "met4"])
+def test_labels_on_upper_metal_pass(tmp_path, layer):
+    path = res_cases.write_res_array(tmp_path / f"{layer}.gds", label_layer=layer)
     code, line = check_one(path)
     assert code == 0, line
 
@@ -229,6 +230,14 @@ def test_shorted_ports_fail(tmp_path):
     code, line = check_one(path)
     assert code == 1
     assert "e2 is on 2 unconnected nets" in line
+    assert "e1 and e2 shorted" in line
+
+
+@pytest.mark.parametrize("ports", [("e1", "e2"), ("e2", "e1")])
+def test_ports_shorted_on_met4_fail(tmp_path, ports):
+    path = res_cases.write_res_array(tmp_path / "met4.gds", metal4_bridge=ports)
+    code, line = check_one(path)
+    assert code == 1
     assert "e1 and e2 shorted" in line
 
 

@@ -149,6 +149,18 @@ def test_layout_parameters_carry_the_pattern(tmp_path):
     assert [row.strip()[1:-1].split() for row in rows] == pattern
 
 
+def test_layout_parameters_carry_the_tracks(tmp_path):
+    resistors, pattern, _ = resistor_schematic()
+    text = netlist.render_res_params(resistors, pattern, tmp_path / "gds")
+    assert "set track_order  {R1b R2b R1a R2a R3}\n" in text
+    assert "set track_widths {R1a 0.4 R1b 0.4 R2a 0.4 R2b 0.4 R3 0.6}\n" in text
+    assert "set metal4_cover {R1b {R1b} R2b {R2b} R3 {R1a R2a R3}}\n" in text
+    assert "set lane_widths  {R1a 0.4 R1b 0.8 R2a 0.4 R2b 0.8 R3 1.2}\n" in text
+    assert "set outer_lane   R3\n" in text
+    assert "set track_space  0.3\n" in text
+    assert "set body_clear   0.2\n" in text
+
+
 def test_render_writes_every_cell(tmp_path):
     assert netlist.main([str(write_design(tmp_path / "design.toml")), str(tmp_path / "out")]) == 0
     for name in ("cells/pnp_array.spice", "cells/res_array.spice", "cells/opamp.spice",

@@ -52,6 +52,37 @@ def test_good_design_is_read():
     resistors = res_pattern.resistor_design(GOOD)
     assert resistors.counts == {"R1a": 104, "R1b": 34, "R2a": 104, "R2b": 34, "R3": 14}
     assert resistors.column_pitch_um == pytest.approx(3.33)
+    assert resistors.row_pitch_um == pytest.approx(23.5)
+
+
+# ------------------------------------------------------------------------------
+# Tracks
+# ------------------------------------------------------------------------------
+
+def test_channel_holds_the_reach_of_both_rows():
+    band = sum(res_pattern.TRACK_WIDTHS_UM.values()) + 4 * res_pattern.TRACK_SPACE_UM
+    reach = res_pattern.BODY_CLEAR_UM + band - res_pattern.HEAD_UM
+    assert band == pytest.approx(3.4)
+    assert res_pattern.REACH_UM == pytest.approx(reach) and reach > 0
+    assert res_pattern.CHANNEL_UM == pytest.approx(2 * reach + res_pattern.TRACK_SPACE_UM)
+
+
+def test_every_resistor_has_one_track_slot_and_lane():
+    assert sorted(res_pattern.TRACK_ORDER) == sorted(RESISTORS)
+    assert set(res_pattern.TRACK_WIDTHS_UM) == set(RESISTORS)
+    assert set(res_pattern.LANE_WIDTHS_UM) == set(RESISTORS)
+    assert res_pattern.TRACK_ORDER[-1] == res_pattern.OUTER_LANE
+
+
+def test_metal4_covers_are_runs_of_free_slots():
+    covered = []
+    for name, slots in res_pattern.METAL4_COVER.items():
+        places = sorted(res_pattern.TRACK_ORDER.index(slot) for slot in slots)
+        assert name in slots
+        assert places == list(range(places[0], places[0] + len(places)))
+        covered.extend(slots)
+    assert len(covered) == len(set(covered))
+    assert res_pattern.OUTER_LANE in res_pattern.METAL4_COVER
 
 
 def test_design_file_is_read():
@@ -211,7 +242,7 @@ def test_bad_grid_is_refused(counts, rows, columns, message):
 @pytest.mark.parametrize("units", [0, 13])
 def test_odd_or_empty_unit_count_is_refused(units):
     with pytest.raises(PatternError, match="point-symmetric"):
-        res_pattern.choose_grid(units, 3.33, 31.93)
+        res_pattern.choose_grid(units, 3.33, 23.31)
 
 
 def test_exact_fit_has_no_spares():

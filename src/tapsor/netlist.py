@@ -88,10 +88,16 @@ def render_res_array(resistors, pattern):
     )
 
 
+def _tcl_dict(values):
+    return " ".join(f"{name} {value}" for name, value in values.items())
+
+
 def render_res_params(resistors, pattern, gds_dir):
     rows = "\n".join("    {" + " ".join(names) + "}" for names in pattern)
-    widths = " ".join(f"{name} {res_pattern.TRACK_WIDTHS_UM[name]:g}" for name in res_pattern.RESISTORS)
-    nets = " ".join(f"{name} {{{' '.join(res_pattern.CHAIN_NETS[name])}}}" for name in res_pattern.RESISTORS)
+    nets = _tcl_dict({name: "{" + " ".join(res_pattern.CHAIN_NETS[name]) + "}" for name in res_pattern.RESISTORS})
+    widths = _tcl_dict({name: f"{res_pattern.TRACK_WIDTHS_UM[name]:g}" for name in res_pattern.RESISTORS})
+    lanes = _tcl_dict({name: f"{res_pattern.LANE_WIDTHS_UM[name]:g}" for name in res_pattern.RESISTORS})
+    cover = _tcl_dict({name: "{" + " ".join(slots) + "}" for name, slots in res_pattern.METAL4_COVER.items()})
     return (
         "# Written by tapsor.netlist; do not edit.\n"
         f"set out_dir      {gds_dir}\n"
@@ -101,9 +107,13 @@ def render_res_params(resistors, pattern, gds_dir):
         f"set column_pitch {resistors.column_pitch_um:g}\n"
         f"set row_pitch    {resistors.row_pitch_um:g}\n"
         f"set resistors    {{{' '.join(res_pattern.RESISTORS)}}}\n"
+        f"set track_order  {{{' '.join(res_pattern.TRACK_ORDER)}}}\n"
         f"set track_widths {{{widths}}}\n"
+        f"set metal4_cover {{{cover}}}\n"
+        f"set lane_widths  {{{lanes}}}\n"
+        f"set outer_lane   {res_pattern.OUTER_LANE}\n"
         f"set track_space  {res_pattern.TRACK_SPACE_UM:g}\n"
-        f"set track_gap    {res_pattern.TRACK_GAP_UM:g}\n"
+        f"set body_clear   {res_pattern.BODY_CLEAR_UM:g}\n"
         f"set chain_nets   {{{nets}}}\n"
         f"set pattern {{\n{rows}\n}}\n"
     )

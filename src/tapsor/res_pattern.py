@@ -40,14 +40,23 @@ MIN_LENGTH_UM = 0.51
 UNIT_SPACE_UM = 0.48
 HEAD_UM       = 2.16
 
-# A routing channel holds one metal3 track for each resistor and side on
-# both of its rows. The sparse resistors get wider tracks because their
-# links are longer, which keeps the wiring added to each unit similar.
-TRACK_WIDTHS_UM = {"R1a": 0.40, "R1b": 0.80, "R2a": 0.40, "R2b": 0.80, "R3": 1.20}
-TRACK_SPACE_UM  = 0.40
-TRACK_GAP_UM    = 0.50
-HALF_UM         = TRACK_GAP_UM + sum(TRACK_WIDTHS_UM.values()) + (len(RESISTORS) - 1) * TRACK_SPACE_UM
-CHANNEL_UM      = 2 * HALF_UM + TRACK_SPACE_UM
+# Each row side has one metal3 track per resistor, in TRACK_ORDER from the
+# body outwards and laid over the contact heads from BODY_CLEAR_UM beyond the
+# body, so only the rest of the bundle reaches into the channel. The sparse
+# resistors have longer links, so their tracks carry metal4 as well, over the
+# slots listed in METAL4_COVER (R3 over the single-layer R1a and R2a slots).
+# The lanes beside the array are metal2, except the outermost one (R3's),
+# which no other track crosses and which is drawn on metal3 and metal4.
+TRACK_ORDER     = ("R1b", "R2b", "R1a", "R2a", "R3")
+TRACK_WIDTHS_UM = {"R1a": 0.40, "R1b": 0.40, "R2a": 0.40, "R2b": 0.40, "R3": 0.60}
+METAL4_COVER    = {"R1b": ("R1b",), "R2b": ("R2b",), "R3": ("R1a", "R2a", "R3")}
+LANE_WIDTHS_UM  = {"R1a": 0.40, "R1b": 0.80, "R2a": 0.40, "R2b": 0.80, "R3": 1.20}
+OUTER_LANE      = "R3"
+TRACK_SPACE_UM  = 0.30
+BODY_CLEAR_UM   = 0.20
+BAND_UM         = sum(TRACK_WIDTHS_UM.values()) + (len(RESISTORS) - 1) * TRACK_SPACE_UM
+REACH_UM        = max(0.0, BODY_CLEAR_UM + BAND_UM - HEAD_UM)
+CHANNEL_UM      = 2 * REACH_UM + TRACK_SPACE_UM
 
 
 class PatternError(Exception):

@@ -5,7 +5,8 @@
 import klayout.db as db
 from sky130_layers import (
     LI1, LICON, MCON, MET1, MET1_LABEL, MET2, MET2_LABEL, MET2_PIN,
-    MET3, NPC, POLY, POLY_RES, PPLUS, RPM, TAP, VIA1, VIA2,
+    MET3, MET3_LABEL, MET3_PIN, MET4, MET4_LABEL, MET4_PIN,
+    NPC, POLY, POLY_RES, PPLUS, RPM, TAP, VIA1, VIA2, VIA3,
 )
 
 # ------------------------------------------------------------------------------
@@ -98,7 +99,7 @@ def head_y(y, head):
 # ------------------------------------------------------------------------------
 
 def write_res_array(path, plan=PLAN, moves=None, labels=None, shorts=(), cuts=(), wires=None,
-                    ring=True, ring_pplus=True, ring_tied=True, label_layer="met2"):
+                    ring=True, ring_pplus=True, ring_tied=True, label_layer="met2", metal4_bridge=()):
     """Write a resistor array of rows of vertical units to path.
 
     plan         rows from the top, tokens as in PLAN
@@ -109,7 +110,9 @@ def write_res_array(path, plan=PLAN, moves=None, labels=None, shorts=(), cuts=()
     wires        {(row, column): (top net, bottom net)} for x units, a net being
                  a port, vss, "<resistor>_<link>" or None for an open head
     ring_tied    the guard ring carries the vss label and the dummy wiring
-    label_layer  met2 (labels on the tracks) or met3 (on a met3 landing)
+    label_layer  met2 (labels on the tracks), met3 (on a met3 landing) or met4
+                 (on a met4 landing over met3)
+    metal4_bridge  ports whose tracks are joined by a met4 bar through via3
     """
     moves = moves or {}
     wires = wires or {}
@@ -121,7 +124,7 @@ def write_res_array(path, plan=PLAN, moves=None, labels=None, shorts=(), cuts=()
     top = layout.create_cell("res_array")
     unit = make_unit(layout)
     shapes = {gds: top.shapes(layout.layer(*gds))
-              for gds in (TAP, PPLUS, LICON, LI1, MCON, MET1, VIA1, MET2, MET2_PIN, VIA2, MET3)}
+              for gds in (TAP, PPLUS, LICON, LI1, MCON, MET1, VIA1, MET2, MET2_PIN, VIA2, MET3, VIA3, MET4)}
 
     rows = [row.split() for row in plan]
     columns = max(len(row) for row in rows)
@@ -196,14 +199,30 @@ def write_res_array(path, plan=PLAN, moves=None, labels=None, shorts=(), cuts=()
             continue
         x, y = left + PITCH_X, tracks[port]
         for name in label_list(names[port]):
-            if label_layer == "met3":
+            if label_layer in ("met3", "met4"):
                 shapes[VIA2].insert(db.Box(x - 50, y - 50, x + 50, y + 50))
                 shapes[MET3].insert(db.Box(x - 150, y - 150, x + 150, y + 150))
-                top.shapes(layout.layer(70, 16)).insert(db.Box(x - 150, y - 150, x + 150, y + 150))
-                top.shapes(layout.layer(70, 5)).insert(db.Text(name, db.Trans(x, y)))
+                pin, label = (MET3_PIN, MET3_LABEL)
+                if label_layer == "met4":
+                    shapes[VIA3].insert(db.Box(x - 50, y - 50, x + 50, y + 50))
+                    shapes[MET4].insert(db.Box(x - 150, y - 150, x + 150, y + 150))
+                    pin, label = (MET4_PIN, MET4_LABEL)
+                top.shapes(layout.layer(*pin)).insert(db.Box(x - 150, y - 150, x + 150, y + 150))
+                top.shapes(layout.layer(*label)).insert(db.Text(name, db.Trans(x, y)))
             else:
                 shapes[MET2_PIN].insert(db.Box(x - 100, y - WIRE_HALF, x + 100, y + WIRE_HALF))
                 top.shapes(layout.layer(*MET2_LABEL)).insert(db.Text(name, db.Trans(x, y)))
+
+    # Bar on met4 across the listed port tracks, between their labels and
+    # the first column
+    if metal4_bridge:
+        x = left + PITCH_X + PITCH_X // 2
+        ys = [tracks[port] for port in metal4_bridge]
+        for y in ys:
+            shapes[VIA2].insert(db.Box(x - 50, y - 50, x + 50, y + 50))
+            shapes[MET3].insert(db.Box(x - 150, y - 150, x + 150, y + 150))
+            shapes[VIA3].insert(db.Box(x - 50, y - 50, x + 50, y + 50))
+        shapes[MET4].insert(db.Box(x - 150, min(ys) - 150, x + 150, max(ys) + 150))
 
     # Guard ring of tap, li1 and met1, tied to the vss track at its left side
     if ring:
