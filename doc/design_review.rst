@@ -145,3 +145,37 @@ The review of the revised POR read the requirements and sections 1.2 and 3 of th
      - No row of the specification has a 10 ms ramp, a dip or a clock corner, so sign-off never runs the cases S1 to S3. Run in CI with the ring, one 10 ms transient costs 17 to 25 minutes.
      - The slow-ramp hold is the row ``por_hold``, on a bench of ``bandgap`` and ``por`` without the ring (10 ms ramp, about 10 s a run), which holds the lowest VDD with ``vdd_ok`` high at 1.45 V or above at every corner and temperature. The timer cases are Icarus tests with a clock model, one d_cosim run of the dip is part of the por bench, and the ring is a cell of its own.
      - ``unbuilt:cell:ring`` and ``unbuilt:row:por_hold``
+
+4. Findings of the layout plan review
+-------------------------------------
+
+The review of the layout plan read the layout, area and extraction parts of the architecture against the built schematic of the core, and ran ngspice on copies that carried the resistor array as sign-off extracts it. Its figures are the review's unless a run of this project is named. The bandgap top cell is not drawn yet, so L1 waits for it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 35
+
+   * - id
+     - finding
+     - fix
+     - covered by
+   * - L1
+     - A floorplan that joins ``vdrv`` to ``vref`` inside ``bandgap`` fails LVS against a schematic that keeps them apart, and leaves the loop bench nothing to break.
+     - ``vdrv`` is a pin of its own that ends beside ``vref`` at the top of R1 and R2, and the join stays in ``bg_por``.
+     - Not drawn yet. The bandgap top cell adds it, and ``unbuilt:cell:bandgap`` stands in ``signoff/pending``.
+   * - L2
+     - The rows run on the flat extraction of ``bandgap``, which has one parasitics setting. An "rc" extraction fails there on the PNP array's dummy emitters, and the resistor array's own "rc" item feeds no row.
+     - ``bandgap`` will be extracted with capacitance only, and the project's own check bounds the DC wiring of the resistor chains.
+     - ``layout/chain_resistance.py`` in ``make check``: from Magic's resistance extraction of ``res_array``, the wiring in series with each of R1a, R1b, R2a, R2b and R3 with that chain's units shorted, and the error it puts on R2/R3 and on R1/R2, each held to 0.1 %. The figures are in the resistor array report, section 5. The check is held against ngspice on its own extraction and, once, on the "rc" extraction that ``signoff extract`` writes (within 0.5 % for every chain). Its cases are in ``tests/test_chain_resistance.py``. The wiring of ``e1``, ``e2`` and ``vref`` between the cells comes with the bandgap top cell.
+   * - L3
+     - With the resistor array as "rc", one dc run took 29.8 s against 4.6 s on the schematic and one 1 us start-up 171 s against 13.6 s, on 2 cores. The dc Monte Carlo and the start-up rows alone would take about two hours.
+     - Capacitance-only extraction of ``bandgap``, with the chain wiring bounded apart as in L2.
+     - The same check as L2. The extracted dc and start-up runs are timed with the bandgap top cell.
+   * - L4
+     - The area table put the 1.41 um unit at a third of the array. The kit's 1.41 um unit of the same resistance gives about 46 % of it, at a 3-sigma spread near 1.37 %.
+     - The narrow unit is taken only if the spread stays at or below 1.5 % at every corner and the whole bandgap comes to 40,000 um2 or less.
+     - The unit study of the resistor array report, section 2: ``signoff sim signoff/bg_por.toml dc --schematic --samples 40`` of both units. The 1.41 um unit (7.23 um long) reached 1.503 % at ss, so the 2.85 um unit stays and its array is packed more densely.
+   * - L5
+     - Capacitance from the driver gate or from ``cz`` to ``vss`` costs PSRR (at ss and 125 C, 100 fF from the gate takes the 10 kHz figure from 45.9 dB to 37.5 dB in the runs of the bandgap datasheet, section 6).
+     - The layout keeps the extracted capacitance of ``gate`` to ``vss`` below 30 fF and of ``cz`` to ``vss`` below 1 pF.
+     - ``layout/net_capacitance.py`` in ``make check``, on a capacitance-only Magic extraction of ``opamp``: 19.5 fF and 116.7 fF (``make check`` on 2026-12-26). Its cases are in ``tests/test_net_capacitance.py``. The psrr row after extraction comes with the bandgap top cell.
