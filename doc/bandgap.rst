@@ -747,4 +747,79 @@ The PSRR is an AC figure at one load of 2 pF with the driver gate as drawn on th
    * - 100 fF and 1 pF
      - 37.0
 
-The layout is not drawn, so nothing here is checked after extraction. On the 1 us ramp VREF overshoots nearly to VDD for a few microseconds before it settles, which the POR must allow for.
+The bandgap top cell is not drawn yet, so no row is checked after extraction. The extracted capacitance of the op-amp's gate and ``cz`` to ``vss`` stays inside the budget (section 7). On the 1 us ramp VREF overshoots nearly to VDD for a few microseconds before it settles, which the POR must allow for.
+
+7. Layout
+---------
+
+Every cell below the bandgap top cell is drawn by a Magic script under ``layout/`` with the PDK's device generators, from the sizes that ``tapsor.netlist`` writes to ``build/layout/CELL.params.tcl``, so ``make build`` redraws a resized design without an edit to the scripts. Each cell carries its own substrate taps, and its ports are labelled on metal in its top cell.
+
+The op-amp is drawn in rows under its MIM capacitor. Its NMOS devices sit inside a p+ ring on ``vss`` and its PMOS devices in an n-well with an n+ ring on ``vdd``, and the matched devices are interdigitated between dummies as listed below (A and B are the two devices of a pair, D a dummy). The dummies are in the schematic too, with every terminal on ``vss`` or ``vdd``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - devices
+     - order
+   * - NMOS 1
+     - mirror XN3 and XN4, one finger each (W/L 4/16), then the cascodes XN5 and XN6
+     - D A B B A D
+   * - NMOS 2 to 5
+     - input pair XN1 and XN2, two-finger units of W/L 5/9, 8 units each, then the bias and tail devices
+     - D ABBA D, D BAAB D, D ABBA D, D BAAB D
+   * - PMOS 1
+     - bias sources XPB0 and XPB2, XPB1, the cascodes XP4 and XP3, and the driver XPD as one 8-finger device
+     - none matched
+   * - PMOS 2
+     - fold sources XP1 and XP2, each unit a stack of two devices drawn as one two-finger device with its middle diffusion left open
+     - D A B B A D
+
+The eight MIM units of 30 um by 30 um stand in 4 columns and 2 rows above the devices, which use metal 1 and 2 only. The metal 3 bottom plate is ``cz`` and the metal 4 top plate is ``gate``. The zero resistor sits beside the rows.
+
+In ``startup`` the NMOS devices and the pull-up sit inside a p+ ring on ``vss``, and the inverters' PMOS devices sit in an n-well with an n+ ring on ``vdd``. The bias string is drawn in rows of equal length inside its own p+ ring, with a dummy unit at each row end. The four dummies are also in the schematic, with every terminal on ``vss``. The ports ``vref`` and ``ibias`` leave the ring on metal2.
+
+The cells are listed below, with the figures of ``signoff run signoff/bg_por.toml --only drc,lvs,pex,rebuilt -v`` after ``make build`` of ``designs/bg_por.toml`` on 2026-12-26 at commit cdce7fc. Every cell is free of drc violations in the PDK's KLayout deck and in Magic's full rules, and its committed schematic equals the built one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - size (um)
+     - area (um2)
+     - lvs
+     - pex wiring
+   * - ``pnp_array``
+     - 34.9 x 34.9
+     - 1,215
+     - 25 devices, 3 ports
+     - 15.8 fF
+   * - ``res_array``
+     - 159.3 x 165.5
+     - 26,366
+     - 308 devices, 7 ports
+     - 1846 fF, 1933 resistors (``rc``)
+   * - ``opamp``
+     - 138.4 x 64.6
+     - 8,942
+     - 51 devices, 8 ports
+     - 2296 fF
+   * - ``startup``
+     - 88.2 x 22.6
+     - 1,997
+     - 22 devices, 6 ports
+     - 62.3 fF
+   * - ``bias``
+     - 30.1 x 56.7
+     - 1,709
+     - 64 devices, 3 ports
+     - 49.0 fF
+   * - total of the cells
+     -
+     - 40,228
+     -
+     -
+
+The cells alone add up to 40,228 um2 before the top cell places and wires them, so the bandgap will exceed 40,000 um2, and the block row of 0.04 mm2, which also holds the POR and the ring, cannot be met with the 2.85 um resistor unit. The narrow unit that would have saved about 9,700 um2 was refused on its spread (the resistor array report, section 2). The area row is judged once ``bg_por`` exists.
+
+The extracted capacitance that costs PSRR is measured by ``layout/net_capacitance.py`` in ``make check``, on a capacitance-only Magic extraction of ``opamp``. It gives 19.5 fF from ``gate`` to ``vss`` (limit 30 fF) and 116.7 fF from ``cz`` to ``vss`` (limit 1 pF). Read with the same script (``--netlist``) from the pex netlist of that sign-off run, the layout holds 670 fF of wiring between ``gate`` and ``cz`` beside the eight MIM devices, which adds about 4.6 % to the compensation, and couples ``cz`` to the input pair (33.3 fF to ``inp`` and 34.1 fF to ``inn``) and to ``pbias`` (50.2 fF). ``cz`` follows ``vdd`` above the zero, so these couplings enter the PSRR, which the psrr row will judge on the extracted bandgap.

@@ -75,7 +75,36 @@ The ports are listed below. Each is labelled on metal in the top cell.
 
 The last row ends on the left when the array has an even number of rows and on the right otherwise.
 
-2. Pattern
+2. Unit choice
+--------------
+
+The array's area is set by its unit, so the narrow unit of the kit was weighed against the present one before the array was packed. The narrow candidate is sky130_fd_pr__res_high_po_1p41 of the same resistance (7.23 um long, 1943 ohm at tt and 27 C against 1944 ohm for the 2.85 um unit, from ``tapsor.design.length_for``). A copy of the project with only ``[resistor]`` of ``designs/bg_por.toml`` changed was built, and both were run with ``signoff sim signoff/bg_por.toml dc --schematic --samples 40`` (40 samples at each corner with the same seeds, on 2026-12-26, at commit e06de5c before the dummies of the op-amp and the bias string were added to the schematic). The 3-sigma spread of VREF over its mean is listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - 2.85 um unit (%)
+     - 1.41 um unit (%)
+   * - tt
+     - 1.043
+     - 1.485
+   * - ss
+     - 1.050
+     - 1.503
+   * - ff
+     - 1.032
+     - 1.464
+   * - sf
+     - 1.067
+     - 1.460
+   * - fs
+     - 1.024
+     - 1.486
+
+The narrow unit was to be taken only if its spread stayed at or below 1.5 % at every corner and the whole bandgap came to 40,000 um2 or less. Its array, drawn by ``make build`` of the copy with the routing of commit e06de5c (5 rows of 60 positions, 1.89 um column pitch, 23.35 um row pitch, not judged by drc), is 137.6 um by 120.8 um, 16,624 um2. With it the drawn cells of the bandgap add up to about 30,500 um2 before the routing of the top cell (the bandgap datasheet, section 7), so the area test passes. The spread at ss is 1.503 %, above 1.5 %, so the 2.85 um unit is kept and its array is packed more densely (sections 3 to 5). A 40-sample estimate of sigma is itself uncertain by about 11 %, so the narrow unit is refused by a small margin on one draw. Because the spread row binds and the area row is a stretch row, the rule was kept as written.
+
+3. Pattern
 ----------
 
 The units stand in R rows of C active positions, with one dummy at each end of every row. The position (r, c) and its mirror (R-1-r, C-1-c) always hold the same resistor, so the centroid of each of R1a, R1b, R2a, R2b and R3 lies exactly on the centre of the array. The first half of the positions in row order is filled by a smooth weighted round-robin, in which each resistor is picked in proportion to its share of the units, and the second half is its mirror image. This spreads every resistor evenly over the rows.
@@ -99,7 +128,7 @@ The pitches are set by the unit and the routing, as listed below.
 
 The channel is twice the reach of the track bundle past the heads (1.44 um) plus 0.3 um between the bundles of facing rows. The layout script recomputes this from the generated unit and refuses a row pitch that leaves less, and a column pitch that leaves less than 0.48 um between units.
 
-3. Routing
+4. Routing
 ----------
 
 The chains run row by row, left to right in even rows and right to left in odd rows. Within a row, the units of one resistor are chained in that order. The first unit is entered at its bottom head and each unit is left at its other head, so the links of one resistor alternate between its tracks above and below the row, and the links on one side never overlap.
@@ -142,7 +171,7 @@ A chain passes from one row to the next on a vertical lane beside the array, at 
 
 The chain ends meet the port straps, which are 0.8 um wide on metal2 and stand in the band of the lanes. No lane passes the first row at its start or the last row at its end, where the straps are placed. The straps join R1a with R2a (``vref``) and R2b with R3 (``y``) left of row 0, and R1a with R1b (``tap1``) and R2a with R2b (``tap2``) at the end of the last row. The dummies of each row end are joined by a metal1 strap over their heads that runs to the guard ring, which lies 0.5 um outside the lanes and the track bundles.
 
-4. Results
+5. Results
 ----------
 
 The figures below come from ``make build`` and ``make check`` of ``designs/bg_por.toml`` (a = 14, b = 138, t = 24, length 15.81 um) and from ``signoff run signoff/bg_por.toml --only drc,lvs,pex,rebuilt -v`` (signoff 1.6c), all run on 2026-12-26.
@@ -167,41 +196,9 @@ The figures below come from ``make build`` and ``make check`` of ``designs/bg_po
    * - committed schematic
      - equals the built one
 
-The wiring in series with each chain was measured on the same layout with ``layout/chain_resistance.py --design designs/bg_por.toml``, taken from its branch before it was merged. Its figures are listed below, with the error that the wiring puts on R2/R3 and on R1/R2 (limit 0.1 %). The figures include the head vias of every unit.
-
-.. list-table::
-   :header-rows: 1
-
-   * - chain
-     - units
-     - wiring (ohm)
-     - share of the chain (%)
-   * - R1a
-     - 114
-     - 1307.9
-     - 0.590
-   * - R1b
-     - 24
-     - 336.0
-     - 0.720
-   * - R2a
-     - 114
-     - 1307.3
-     - 0.590
-   * - R2b
-     - 24
-     - 347.4
-     - 0.745
-   * - R3
-     - 14
-     - 182.0
-     - 0.669
-
-The check passed with an error of -0.052 % on R2/R3 and -0.004 % on R1/R2. Repeated in ngspice on the sign-off extraction (``--cross-check --extracted``), every chain agreed within 1 %. The same check on the earlier array of commit e06de5c gave -0.058 % and -0.037 %.
-
 One R3 unit shorted by a metal2 strap (``tests/faults/r3_segment_shorted.patch``) passes drc and fails lvs, because R3 is 13 units long in the layout against 14 in the schematic. The matching check reports the unit count of R3 off the design.
 
-5. Wiring resistance
+6. Wiring resistance
 --------------------
 
 The wiring of each chain adds resistance in series with its units, and the sparse resistors have longer links. ``layout/chain_resistance.py`` bounds it on the built array, because the bandgap rows are meant to run on an extraction without resistance. It extracts every net of the flattened array with Magic's resistance extraction and finds each chain by walking from a port through nets that join exactly two unit terminals. An open chain, a branch, a unit joined to ``vss``, a unit on no chain, a missing port or a unit count off the design fails the check, as does any file, tool or netlist line that cannot be read. The wiring of a chain is the effective resistance between its two ports with its own units shorted and every other unit removed.
@@ -215,7 +212,7 @@ The units' own resistance is ``unit_ohm`` of the design times their count, with 
 
 Magic puts no resistance in the poly contacts of a unit, which the model's end resistance already holds. With three of the four licon slots of every head removed from a copy of the array, the extracted resistance of a link net stayed at 11.69 ohm. The wiring therefore starts at the li1 of each head.
 
-The figures below come from ``make check`` on 2026-12-26, after ``make build`` of ``designs/bg_por.toml``. The share is the wiring as a fraction of the chain's units.
+The figures below come from ``make check`` on 2026-12-26 at commit cdce7fc, after ``make build`` of ``designs/bg_por.toml``. The share is the wiring as a fraction of the chain's units.
 
 .. list-table::
    :header-rows: 1
@@ -226,28 +223,28 @@ The figures below come from ``make check`` on 2026-12-26, after ``make build`` o
      - share (%)
    * - R1a
      - 114
-     - 1641.07
-     - 0.741
+     - 1307.93
+     - 0.590
    * - R1b
      - 24
-     - 375.29
-     - 0.804
+     - 335.97
+     - 0.720
    * - R2a
      - 114
-     - 1726.34
-     - 0.779
+     - 1307.29
+     - 0.590
    * - R2b
      - 24
-     - 388.83
-     - 0.833
+     - 347.45
+     - 0.745
    * - R3
      - 14
-     - 230.58
-     - 0.847
+     - 181.99
+     - 0.669
 
-The error is -0.058 % on R2/R3 and -0.037 % on R1/R2. Every chain carries 14.4 to 16.5 ohm of wiring per unit, so most of the wiring cancels in the ratios.
+The error is -0.052 % on R2/R3 and -0.004 % on R1/R2. Every chain carries 11.5 to 14.5 ohm of wiring per unit, so most of the wiring cancels in the ratios. The earlier array of 37,960 um2 (commit e06de5c) gave -0.058 % and -0.037 % in the same check. Metal4 on the tracks of R3 alone left R2/R3 at -0.19 % in a trial build of the dense array (not kept), so R3 also has its lane on metal3 and metal4 and every head has its wide via array.
 
-With ``--cross-check`` each chain is simulated a second time in ngspice at tt and 27 C. A current of 1 uA is forced from one port of the chain to the other, and the wiring is V/I of the extraction less V/I of the schematic. The result must agree with the check's figure within 10 %. ``make check`` simulates the check's own extraction, and ``--extracted`` takes another one. The table below gives both for the same build, the second with the netlist of ``signoff extract signoff/bg_por.toml res_array`` (``parasitics = "rc"``).
+With ``--cross-check`` each chain is simulated a second time in ngspice at tt and 27 C. A current of 1 uA is forced from one port of the chain to the other, and the wiring is V/I of the extraction less V/I of the schematic. The result must agree with the check's figure within 10 %. ``make check`` simulates the check's own extraction, and ``--extracted`` takes another one. The table below gives both for the build of section 5, the second with the netlist of ``signoff extract signoff/bg_por.toml res_array`` (``parasitics = "rc"``).
 
 .. list-table::
    :header-rows: 1
@@ -257,27 +254,29 @@ With ``--cross-check`` each chain is simulated a second time in ngspice at tt an
      - ngspice, own extraction (ohm)
      - ngspice, sign-off extraction (ohm)
    * - R1a
-     - 1641.07
-     - 1641.07
-     - 1639.09
+     - 1307.93
+     - 1307.93
+     - 1307.91
    * - R1b
-     - 375.29
-     - 375.29
-     - 376.87
+     - 335.97
+     - 335.97
+     - 335.81
    * - R2a
-     - 1726.34
-     - 1726.34
-     - 1724.35
+     - 1307.29
+     - 1307.29
+     - 1308.79
    * - R2b
-     - 388.83
-     - 388.83
-     - 390.62
+     - 347.45
+     - 347.45
+     - 345.69
    * - R3
-     - 230.58
-     - 230.58
-     - 230.56
+     - 181.99
+     - 181.99
+     - 182.09
 
-6. Limits of this report
+The largest difference against the sign-off extraction is 0.5 % (R2b).
+
+7. Limits of this report
 ------------------------
 
 No bench simulates the array on its own. The wiring check uses the extraction's sheet resistances at their nominal values, and the metal's temperature coefficient differs from that of the units. The tap fractions R1b/R1 and R2b/R2 are not judged. The tracks over the heads and the metal4 of R3 raise the wiring capacitance from 1384 fF to 1846 fF, which the bandgap benches will see only once the bandgap layout is drawn. The rows hold no dummy row above or below the array, so the top and bottom rows see a different neighbourhood from the inner ones. The point symmetry cancels that gradient in the centroids but not in the spread of each resistor.

@@ -58,7 +58,7 @@ The `tapsor` command has the four subcommands below. A subcommand that is not bu
 |---|---|
 | `setup` | the virtual environment |
 | `build` | renders every netlist and layout from the design into `build/`, with a copy of the design in `build/designs/` for `tapsor check`, and judges nothing |
-| `check` | `layout/check_matching.py` on both arrays, `layout/emitter_resistance.py` on the PNP array and `layout/chain_resistance.py` on the resistor array, each holding the unit counts to the design |
+| `check` | `layout/check_matching.py` on both arrays, `layout/emitter_resistance.py` on the PNP array and `layout/chain_resistance.py` on the resistor array, each holding the unit counts to the design, and `layout/net_capacitance.py` on the op-amp (capacitance from `gate` and `cz` to `vss`) |
 | `design` | rewrites `designs/bg_por.toml` from `specs/bg_por.toml` with `tapsor.size_bandgap` |
 | `size` | `tapsor size` over every corner and temperature into `$(BUILD)/bg` |
 | `mc-full` | `tapsor check` of the built design with 500 mismatch samples |
@@ -102,7 +102,7 @@ The benches `tc`, `dc`, `startup`, `psrr` and `line` are judged by `signoff run`
 | `designs/bg_por.toml` | the sized design, written by `tapsor.size_bandgap` with the circuit sizes of the bandgap datasheet (`doc/study.rst` gives why the design of the sizing study did not replace it) |
 | `cells/` | schematics rendered from the design |
 | `benches/` | ngspice decks for `signoff`, and `measure.py`, which prints the figures of the benches from their data files |
-| `layout/` | Magic Tcl, the matching check, the emitter resistance extraction and their shared design file reader |
+| `layout/` | Magic Tcl of every drawn cell, the matching check, the emitter and chain resistance checks, the node capacitance check and their shared design file reader |
 | `signoff/` | sign-off configuration, the copy of the locked specification table, the pending list |
 | `tests/` | pytest, with case builders, fixed waveforms and the ideal-amplifier test core in `tests/cases/` and fault patches in `tests/faults/` |
 | `doc/` | the core sizing report, the sizing study, cell reports, the bandgap datasheet and the design review table |
