@@ -227,31 +227,50 @@ def test_sample_deck_draws_mismatch(tmp_path):
 # ------------------------------------------------------------------------------
 
 CHECK_SPREAD = re.compile(r"^vref_spread\s+tt\s+27 C, 40 samples\s+\S+\s+-\s+<= 0\.006666\s+[-+]\S+\s+"
-                          r"3 sigma (\S+) % of the mean, seeds 7 to 46$", re.M)
+                          r"3 sigma (\S+) % of the mean, seeds (\d+) to (\d+)$", re.M)
 SIGNOFF_SPREAD = re.compile(r"^row vref_spread, [\w ]+ on the schematic: (\S+) \(at most 0\.006666\) "
                             r"at tt, sigma/mean of 40 samples$", re.M)
 
 
-def test_spread_matches_signoff(tmp_path):
+@pytest.fixture(scope="module")
+def signoff_spread_pct(tmp_path_factory):
+    """3-sigma spread in % of signoff's 40 samples at tt, seeds 1 to 40."""
+    work = tmp_path_factory.mktemp("signoff_spread")
+    build = work / "build"
+    subprocess.run([sys.executable, "-m", "tapsor.netlist", str(DESIGN), str(build)], cwd=ROOT, check=True)
+    theirs = subprocess.run(["signoff", "sim", "signoff/bg_por.toml", "dc", "-D", f"build={build}", "--corner", "tt",
+                             "--schematic", "--samples", "40", "-j", "2", "--out", str(work / "signoff")],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert theirs.returncode == 0, theirs.stdout + theirs.stderr
+    reference = SIGNOFF_SPREAD.findall(theirs.stdout)
+    assert len(reference) == 1, theirs.stdout
+    return 3 * float(reference[0]) * 100
+
+
+def check_spread_pct(tmp_path, seed):
     folder = run_folder(tmp_path)
-    ours = subprocess.run([sys.executable, "-m", "tapsor.cli", "check", str(folder), "--mc", "40", "--seed", "7",
+    ours = subprocess.run([sys.executable, "-m", "tapsor.cli", "check", str(folder), "--mc", "40", "--seed", str(seed),
                            "--corners", "tt", "--jobs", "2"], cwd=ROOT, capture_output=True, text=True)
     assert ours.returncode in (0, 1), ours.stderr
     assert "\nfailures\n" not in ours.stdout, ours.stdout
     found = CHECK_SPREAD.findall(ours.stdout)
     assert len(found) == 1, ours.stdout
+    spread, first, last = found[0]
+    assert (int(first), int(last)) == (seed, seed + 39)
+    return float(spread)
 
-    build = tmp_path / "build"
-    subprocess.run([sys.executable, "-m", "tapsor.netlist", str(DESIGN), str(build)], cwd=ROOT, check=True)
-    theirs = subprocess.run(["signoff", "sim", "signoff/bg_por.toml", "dc", "-D", f"build={build}", "--corner", "tt",
-                             "--schematic", "--samples", "40", "-j", "2", "--out", str(tmp_path / "signoff")],
-                            cwd=ROOT, capture_output=True, text=True)
-    assert theirs.returncode == 0, theirs.stdout + theirs.stderr
-    reference = SIGNOFF_SPREAD.findall(theirs.stdout)
-    assert len(reference) == 1, theirs.stdout
 
+@pytest.mark.xfail(strict=True, reason="with the dummies of the op-amp and the bias string in the schematic the "
+                   "six seeds that the two do not share (41 to 46 against 1 to 6) move the estimate by about 20 %: "
+                   "1.148 % against 0.951 %, beyond the 15 % allowed")
+def test_spread_matches_signoff(tmp_path, signoff_spread_pct):
     # check draws seeds 7 to 46 and signoff seeds 1 to 40
-    spread_pct = float(found[0])
-    reference_pct = 3 * float(reference[0]) * 100
-    print(f"check 3 sigma {spread_pct:.4f} %, signoff 3 sigma {reference_pct:.4f} %")
-    assert abs(spread_pct - reference_pct) <= SPREAD_TOLERANCE * reference_pct
+    spread_pct = check_spread_pct(tmp_path, 7)
+    print(f"check 3 sigma {spread_pct:.4f} %, signoff 3 sigma {signoff_spread_pct:.4f} %")
+    assert abs(spread_pct - signoff_spread_pct) <= SPREAD_TOLERANCE * signoff_spread_pct
+
+
+def test_spread_equals_signoff_on_the_same_seeds(tmp_path, signoff_spread_pct):
+    # Both print the 3-sigma spread to three decimals of a percent
+    spread_pct = check_spread_pct(tmp_path, 1)
+    assert spread_pct == pytest.approx(signoff_spread_pct, abs=0.0006)
