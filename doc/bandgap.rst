@@ -820,6 +820,6 @@ The cells are listed below, with the figures of ``signoff run signoff/bg_por.tom
      -
      -
 
-The cells alone add up to 40,228 um2 before the top cell places and wires them, so the bandgap will exceed 40,000 um2, and the block row of 0.04 mm2, which also holds the POR and the ring, cannot be met with the 2.85 um resistor unit. The narrow unit that would have saved about 9,700 um2 was refused on its spread (the resistor array report, section 2). The area row is judged once ``bg_por`` exists.
+The cells alone add up to 40,228 um2 before the top cell places and wires them, so the bandgap will exceed 40,000 um2, and the block row of 0.04 mm2, which also holds the POR and the ring, cannot be met with the 2.85 um resistor unit. The narrow 1.41 um unit, whose dense array is 9,904 um2, would bring the cells to about 23,800 um2, but it was not taken because of its spread (the resistor array report, section 2). The area row is judged once ``bg_por`` exists.
 
 The extracted capacitance that costs PSRR is measured by ``layout/net_capacitance.py`` in ``make check``, on a capacitance-only Magic extraction of ``opamp``. It gives 19.5 fF from ``gate`` to ``vss`` (limit 30 fF) and 116.7 fF from ``cz`` to ``vss`` (limit 1 pF). Read with the same script (``--netlist``) from the pex netlist of that sign-off run, the layout holds 670 fF of wiring between ``gate`` and ``cz`` beside the eight MIM devices, which adds about 4.6 % to the compensation, and couples ``cz`` to the input pair (33.3 fF to ``inp`` and 34.1 fF to ``inn``) and to ``pbias`` (50.2 fF). ``cz`` follows ``vdd`` above the zero, so these couplings enter the PSRR, which the psrr row will judge on the extracted bandgap.

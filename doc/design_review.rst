@@ -174,7 +174,7 @@ The review of the layout plan read the layout, area and extraction parts of the 
    * - L4
      - The area table put the 1.41 um unit at a third of the array. The kit's 1.41 um unit of the same resistance gives about 46 % of it, at a 3-sigma spread near 1.37 %.
      - The narrow unit is taken only if the spread stays at or below 1.5 % at every corner and the whole bandgap comes to 40,000 um2 or less.
-     - The unit study of the resistor array report, section 2: ``signoff sim signoff/bg_por.toml dc --schematic --samples 40`` of both units. The 1.41 um unit (7.23 um long) reached 1.503 % at ss, so the 2.85 um unit stays and its array is packed more densely.
+     - The unit study of the resistor array report, section 2: ``signoff sim signoff/bg_por.toml dc --schematic --samples 40`` of both units. The 1.41 um unit (7.23 um long) reached 1.503 % at ss before the dummies of the op-amp and the bias string entered the schematic and 1.389 % after them, 1.447 % over the 80 samples of both. The 2.85 um unit stays for the spread row's margin (0.97 % against 1.39 %), its array is packed from 37,960 um2 to 26,366 um2, and the bandgap's cells add up to 40,228 um2.
    * - L5
      - Capacitance from the driver gate or from ``cz`` to ``vss`` costs PSRR (at ss and 125 C, 100 fF from the gate takes the 10 kHz figure from 45.9 dB to 37.5 dB in the runs of the bandgap datasheet, section 6).
      - The layout keeps the extracted capacitance of ``gate`` to ``vss`` below 30 fF and of ``cz`` to ``vss`` below 1 pF.

@@ -78,31 +78,45 @@ The last row ends on the left when the array has an even number of rows and on t
 2. Unit choice
 --------------
 
-The array's area is set by its unit, so the narrow unit of the kit was weighed against the present one before the array was packed. The narrow candidate is sky130_fd_pr__res_high_po_1p41 of the same resistance (7.23 um long, 1943 ohm at tt and 27 C against 1944 ohm for the 2.85 um unit, from ``tapsor.design.length_for``). A copy of the project with only ``[resistor]`` of ``designs/bg_por.toml`` changed was built, and both were run with ``signoff sim signoff/bg_por.toml dc --schematic --samples 40`` (40 samples at each corner with the same seeds, on 2026-12-26, at commit e06de5c before the dummies of the op-amp and the bias string were added to the schematic). The 3-sigma spread of VREF over its mean is listed below.
+The array's area is set by its unit, so the narrow unit of the kit was weighed against the present one before the array was packed. The narrow candidate is sky130_fd_pr__res_high_po_1p41 of the same resistance (7.23 um long, 1943 ohm at tt and 27 C against 1944 ohm for the 2.85 um unit, from ``tapsor.design.length_for``). A copy of the project with only ``[resistor]`` of ``designs/bg_por.toml`` changed was built, and both were run with ``signoff sim signoff/bg_por.toml dc --schematic --samples 40``, which draws the same 40 seeds at each corner. The first pair of runs was made at commit e06de5c. The second run of the narrow unit was made at commit 8c71f60, after the dummies of the op-amp and the bias string had entered the schematic, and its wide-unit partner is the spec stage of ``signoff run`` at commit cdce7fc, which has the same schematic. The dummies change no device that carries current, but each draws its own mismatch values, so every sample after them lands on other numbers. The 3-sigma spread of VREF over its mean is listed below.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - 2.85 um unit (%)
-     - 1.41 um unit (%)
+     - 2.85 um, first (%)
+     - 1.41 um, first (%)
+     - 2.85 um, second (%)
+     - 1.41 um, second (%)
    * - tt
      - 1.043
      - 1.485
+     - 0.951
+     - 1.375
    * - ss
      - 1.050
      - 1.503
+     - 0.966
+     - 1.389
    * - ff
      - 1.032
      - 1.464
+     - 0.932
+     - 1.362
    * - sf
      - 1.067
      - 1.460
+     - 0.918
+     - 1.356
    * - fs
      - 1.024
      - 1.486
+     - 0.957
+     - 1.381
 
-The narrow unit was to be taken only if its spread stayed at or below 1.5 % at every corner and the whole bandgap came to 40,000 um2 or less. Its array, drawn by ``make build`` of the copy with the routing of commit e06de5c (5 rows of 60 positions, 1.89 um column pitch, 23.35 um row pitch, not judged by drc), is 137.6 um by 120.8 um, 16,624 um2. With it the drawn cells of the bandgap add up to about 30,500 um2 before the routing of the top cell (the bandgap datasheet, section 7), so the area test passes. The spread at ss is 1.503 %, above 1.5 %, so the 2.85 um unit is kept and its array is packed more densely (sections 3 to 5). A 40-sample estimate of sigma is itself uncertain by about 11 %, so the narrow unit is refused by a small margin on one draw. Because the spread row binds and the area row is a stretch row, the rule was kept as written.
+The narrow unit gives 1.37 to 1.48 times the spread of the wide one in both pairs, and the 80 samples of its two runs together give 1.447 % at ss, the worst corner. Its array with the dense routing of sections 4 and 5, drawn by ``make build`` of the copy at commit 8c71f60 and not judged by drc, is 109.2 um by 90.7 um, 9,904 um2 against 26,366 um2. With it the drawn cells of the bandgap would add up to about 23,800 um2 before the top cell is routed (the bandgap datasheet, section 7), well inside 40,000 um2.
+
+The narrow unit may be taken only if its spread stays at or below 1.5 % at every corner. The first run refused it at ss (1.503 %), the second passes it (1.389 %), and the pooled estimate lies 0.053 points below the bar, inside the 8 % uncertainty of an 80-sample estimate of sigma. The 2.85 um unit is kept, because the spread row binds and keeps 0.97 % with it against 1.39 % with the narrow unit, while the area row is a stretch row. The price is area. The dense 2.85 um array is 16,462 um2 larger than the narrow one, and the cells of the bandgap add up to 40,228 um2, so the block row of 0.04 mm2 will be printed as unmet. The sizing analysis of ``tapsor.size_bandgap`` still keeps the unit at 2 um wide or more and 8 um long or more, so taking the narrow unit later also means changing those bounds and re-solving the core.
 
 3. Pattern
 ----------
