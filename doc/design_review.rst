@@ -166,7 +166,7 @@ The review of the layout plan read the layout, area and extraction parts of the 
    * - L2
      - The rows run on the flat extraction of ``bandgap``, which has one parasitics setting. An "rc" extraction fails there on the PNP array's dummy emitters, and the resistor array's own "rc" item feeds no row.
      - ``bandgap`` will be extracted with capacitance only, and the project's own check bounds the DC wiring of the resistor chains.
-     - ``layout/chain_resistance.py`` in ``make check``: from Magic's resistance extraction of ``res_array``, the wiring in series with each of R1a, R1b, R2a, R2b and R3 with that chain's units shorted, and the error it puts on R2/R3 and on R1/R2, each held to 0.1 %. The figures are in the resistor array report, section 5. The check is held against ngspice on its own extraction and, once, on the "rc" extraction that ``signoff extract`` writes (within 0.5 % for every chain). Its cases are in ``tests/test_chain_resistance.py``. The wiring of ``e1``, ``e2`` and ``vref`` between the cells comes with the bandgap top cell.
+     - ``layout/chain_resistance.py`` in ``make check``: from Magic's resistance extraction of ``res_array``, the wiring in series with each of R1a, R1b, R2a, R2b and R3 with that chain's units shorted, and the error it puts on R2/R3 and on R1/R2, each held to 0.1 %. The figures are in the resistor array report, section 5. The check is held against ngspice on its own extraction and, once, on the "rc" extraction that ``signoff extract`` writes (within 0.51 % for every chain). Its cases are in ``tests/test_chain_resistance.py``. The wiring of ``e1``, ``e2`` and ``vref`` between the cells comes with the bandgap top cell.
    * - L3
      - With the resistor array as "rc", one dc run took 29.8 s against 4.6 s on the schematic and one 1 us start-up 171 s against 13.6 s, on 2 cores. The dc Monte Carlo and the start-up rows alone would take about two hours.
      - Capacitance-only extraction of ``bandgap``, with the chain wiring bounded apart as in L2.

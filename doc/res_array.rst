@@ -288,7 +288,7 @@ With ``--cross-check`` each chain is simulated a second time in ngspice at tt an
      - 181.99
      - 182.09
 
-The largest difference against the sign-off extraction is 0.5 % (R2b).
+The largest difference against the sign-off extraction is 0.51 % (R2b).
 
 7. Limits of this report
 ------------------------
