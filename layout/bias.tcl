@@ -10,6 +10,7 @@
 # unit (device, length, pitch), the unit count, the rows and the channel.
 
 source $::env(BIAS_PARAMS)
+source [file join [file dirname [info script]] draw.tcl]
 
 # ------------------------------------------------------------------------------
 # Geometry (um, origin at the lower left corner of the first dummy)
@@ -19,11 +20,6 @@ set guard_space 1.20
 set guard_width 0.70
 set port_length 1.00
 
-proc fail {message} {
-    puts stderr "bias.tcl: $message"
-    quit -noprompt
-}
-
 if {$units % $rows || $units / $rows < 2} {
     fail "$units units do not fill $rows rows of two or more"
 }
@@ -31,7 +27,6 @@ set per_row [expr {$units / $rows}]
 set columns [expr {$per_row + 2}]
 
 set top_cell bias
-source [file join [file dirname [info script]] draw.tcl]
 
 # ------------------------------------------------------------------------------
 # Rows, a dummy at each end

@@ -11,8 +11,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from design_inputs import resistor_counts, unit_resistance  # noqa: E402
-from emitter_resistance import MeasureError, extract, read_network, solve_resistance  # noqa: E402
+from design_inputs import PORTS, RESISTORS, plural, resistor_counts, unit_resistance  # noqa: E402
+from emitter_resistance import MeasureError, extract, reached_from, read_network, solve_resistance  # noqa: E402
 
 LIMIT_PCT      = 0.1
 AGREEMENT      = 0.10
@@ -23,14 +23,7 @@ GROUND         = "vss"
 PDK_ROOT       = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 LIBRARY        = PDK_ROOT / "sky130A/libs.tech/combined/sky130.lib.spice"
 
-CHAINS = {
-    "R1a": ("vref", "tap1"),
-    "R1b": ("tap1", "e1"),
-    "R2a": ("vref", "tap2"),
-    "R2b": ("tap2", "y"),
-    "R3":  ("y",    "e2"),
-}
-PORTS = ("vref", "tap1", "e1", "tap2", "y", "e2")
+CHAINS = {name: (start, end) for name, start, end in RESISTORS}
 
 
 @dataclass
@@ -49,10 +42,6 @@ class Chain:
 # ------------------------------------------------------------------------------
 # Netlist reading
 # ------------------------------------------------------------------------------
-
-def plural(count):
-    return f"{count} unit" if count == 1 else f"{count} units"
-
 
 def net_of(node):
     return node.split(".")[0]
@@ -129,7 +118,7 @@ def name_chains(chains, counts):
     for chain in chains:
         name = by_ends.get(frozenset((chain.start, chain.end)))
         if name is None:
-            raise MeasureError(f"a chain of {plural(chain.count)} joins {chain.start} and {chain.end}, "
+            raise MeasureError(f"a chain of {plural(chain.count, 'unit')} joins {chain.start} and {chain.end}, "
                                f"which no resistor of the design does")
         if name in named:
             raise MeasureError(f"two chains join {chain.start} and {chain.end} ({name})")
@@ -140,7 +129,7 @@ def name_chains(chains, counts):
         if name not in named:
             raise MeasureError(f"no chain joins {start} and {end} ({name})")
         if named[name].count != counts[name]:
-            raise MeasureError(f"{name}: {plural(named[name].count)} in the layout against {counts[name]} in the design")
+            raise MeasureError(f"{name}: {plural(named[name].count, 'unit')} in the layout against {counts[name]} in the design")
     return [named[name] for name in CHAINS]
 
 
@@ -167,17 +156,7 @@ def chain_wiring(resistors, chain):
     merged = [(a, b, ohms) for a, b, ohms in merged if a != b]
     start, end = root(chain.start), root(chain.end)
 
-    neighbours = {}
-    for a, b, _ in merged:
-        neighbours.setdefault(a, set()).add(b)
-        neighbours.setdefault(b, set()).add(a)
-    reached = {start}
-    pending = [start]
-    while pending:
-        for other in neighbours.get(pending.pop(), ()):
-            if other not in reached:
-                reached.add(other)
-                pending.append(other)
+    reached = reached_from(merged, start)
     if end not in reached:
         raise MeasureError(f"{chain.name}: no wiring joins {chain.start} to {chain.end}")
     return solve_resistance(merged, reached, start, end)

@@ -16,7 +16,9 @@ except ImportError:
 # The script is also loaded by path (klayout -r, tests), where its folder
 # is not on the module path.
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from design_inputs import emitter_ratio, first_line, positive_number, positive_whole, resistor_counts  # noqa: E402
+from design_inputs import (  # noqa: E402
+    PORTS, RESISTORS, emitter_ratio, first_line, plural, positive_number, positive_whole, resistor_counts,
+)
 
 # ------------------------------------------------------------------------------
 # Layers
@@ -54,16 +56,7 @@ MET4_PIN   = (71, 16)
 DEFAULT_GRID_UM  = 0.005
 DEFAULT_PLACE_UM = 0.05
 
-# Resistors of res_array as (name, from port, to port)
-RESISTORS = (
-    ("R1a", "vref", "tap1"),
-    ("R1b", "tap1", "e1"),
-    ("R2a", "vref", "tap2"),
-    ("R2b", "tap2", "y"),
-    ("R3",  "y",    "e2"),
-)
-PORTS = ("vref", "tap1", "e1", "tap2", "y", "e2")
-VSS   = "vss"
+VSS = "vss"
 
 
 class CheckError(Exception):
@@ -609,10 +602,6 @@ def check_placement(units, nm_per_dbu, tolerance):
 # ------------------------------------------------------------------------------
 
 LISTED_POINTS = 4
-
-
-def plural(count, noun):
-    return f"{count} {noun}" if count == 1 else f"{count} {noun}s"
 
 
 def um(value, dbu):

@@ -1,5 +1,5 @@
 # ==============================================================================
-# design_inputs.py  Design file and option readers of the layout checks
+# design_inputs.py  Shared tables and readers of the layout checks
 # ==============================================================================
 
 import argparse
@@ -10,6 +10,25 @@ import tomllib
 def first_line(error):
     text = str(error).strip()
     return text.splitlines()[0] if text else type(error).__name__
+
+
+# ------------------------------------------------------------------------------
+# Resistor array
+# ------------------------------------------------------------------------------
+
+# Resistors of res_array as (name, from port, to port)
+RESISTORS = (
+    ("R1a", "vref", "tap1"),
+    ("R1b", "tap1", "e1"),
+    ("R2a", "vref", "tap2"),
+    ("R2b", "tap2", "y"),
+    ("R3",  "y",    "e2"),
+)
+PORTS = ("vref", "tap1", "e1", "tap2", "y", "e2")
+
+
+def plural(count, noun):
+    return f"{count} {noun}" if count == 1 else f"{count} {noun}s"
 
 
 # ------------------------------------------------------------------------------

@@ -2,6 +2,12 @@
 # draw.tcl  Drawing procedures shared by the layout scripts
 # ==============================================================================
 
+# Ends the run with a message, so the build finds no GDS and stops
+proc fail {message} {
+    puts stderr "[file tail [info script]]: $message"
+    quit -noprompt
+}
+
 proc rect {layer x0 y0 x1 y1} {
     box ${x0}um ${y0}um ${x1}um ${y1}um
     paint $layer
@@ -18,17 +24,7 @@ proc label_port {name layer x0 y0 x1 y1 index} {
 # p+ substrate ring with li1 and metal1 around the box x0 y0 x1 y1, and a
 # contact strip inset 0.17 um from its edges
 proc guard_ring {x0 y0 x1 y1 width} {
-    set ox0 [expr {$x0 - $width}]
-    set oy0 [expr {$y0 - $width}]
-    set ox1 [expr {$x1 + $width}]
-    set oy1 [expr {$y1 + $width}]
-    foreach {a0 b0 a1 b1} [list $ox0 $oy0 $ox1 $y0  $ox0 $y1 $ox1 $oy1  $ox0 $oy0 $x0 $oy1  $x1 $oy0 $ox1 $oy1] {
-        rect psubdiff $a0 $b0 $a1 $b1
-        rect locali   $a0 $b0 $a1 $b1
-        rect metal1   $a0 $b0 $a1 $b1
-        rect psubdiffcont [expr {$a0 + 0.17}] [expr {$b0 + 0.17}] [expr {$a1 - 0.17}] [expr {$b1 - 0.17}]
-        rect mcon         [expr {$a0 + 0.17}] [expr {$b0 + 0.17}] [expr {$a1 - 0.17}] [expr {$b1 - 0.17}]
-    }
+    tap_ring p $x0 $y0 $x1 $y1 $width 1
 }
 
 # ==============================================================================
@@ -66,19 +62,9 @@ proc via1_at {x y {along x}} {
 # n+ tap ring with li1 and metal1 around the box x0 y0 x1 y1, in an n-well
 # that reaches well_margin past its outer edge
 proc well_ring {x0 y0 x1 y1 width well_margin} {
-    set ox0 [expr {$x0 - $width}]
-    set oy0 [expr {$y0 - $width}]
-    set ox1 [expr {$x1 + $width}]
-    set oy1 [expr {$y1 + $width}]
-    rect nwell [expr {$ox0 - $well_margin}] [expr {$oy0 - $well_margin}] \
-               [expr {$ox1 + $well_margin}] [expr {$oy1 + $well_margin}]
-    foreach {a0 b0 a1 b1} [list $ox0 $oy0 $ox1 $y0  $ox0 $y1 $ox1 $oy1  $ox0 $oy0 $x0 $oy1  $x1 $oy0 $ox1 $oy1] {
-        rect nsubdiff $a0 $b0 $a1 $b1
-        rect locali   $a0 $b0 $a1 $b1
-        rect metal1   $a0 $b0 $a1 $b1
-        rect nsubdiffcont [expr {$a0 + 0.17}] [expr {$b0 + 0.17}] [expr {$a1 - 0.17}] [expr {$b1 - 0.17}]
-        rect mcon         [expr {$a0 + 0.17}] [expr {$b0 + 0.17}] [expr {$a1 - 0.17}] [expr {$b1 - 0.17}]
-    }
+    set margin [expr {$width + $well_margin}]
+    rect nwell [expr {$x0 - $margin}] [expr {$y0 - $margin}] [expr {$x1 + $margin}] [expr {$y1 + $margin}]
+    tap_ring n $x0 $y0 $x1 $y1 $width 1
 }
 
 # ------------------------------------------------------------------------------
@@ -359,6 +345,13 @@ proc rect_span {layer x0 x1 y0 y1} {
     rect $layer [expr {min($x0, $x1)}] [expr {min($y0, $y1)}] [expr {max($x0, $x1)}] [expr {max($y0, $y1)}]
 }
 
+# Metal2 at y from the leftmost of the pads at xs to the spine at spine_x
+proc spine_track {xs y spine_x} {
+    global track_half pad_half
+    rect metal2 [expr {[tcl::mathfunc::min {*}$xs] - $pad_half}] [expr {$y - $track_half}] \
+                [expr {$spine_x + $pad_half}] [expr {$y + $track_half}]
+}
+
 # Source and drain tracks over the row and gate tracks beyond its gate side,
 # at the heights given as {net y}, each ending on its spine. Columns reach a
 # track beyond their diffusion in metal1. Returns the spine vias as {net y}.
@@ -381,9 +374,7 @@ proc row_tracks {row y flip sd_tracks gate_tracks spine_x} {
             }
             via1_pad $x $ty
         }
-        set sx [dict get $spine_x $net]
-        rect metal2 [expr {[tcl::mathfunc::min {*}$xs] - $pad_half}] [expr {$ty - $track_half}] \
-                    [expr {$sx + $pad_half}] [expr {$ty + $track_half}]
+        spine_track $xs $ty [dict get $spine_x $net]
         lappend vias [list $net $ty]
     }
     dict for {net ty} $gate_tracks {
@@ -401,17 +392,16 @@ proc row_tracks {row y flip sd_tracks gate_tracks spine_x} {
         if {$xs eq {}} {
             continue
         }
-        set sx [dict get $spine_x $net]
-        rect metal2 [expr {[tcl::mathfunc::min {*}$xs] - $pad_half}] [expr {$ty - $track_half}] \
-                    [expr {$sx + $pad_half}] [expr {$ty + $track_half}]
+        spine_track $xs $ty [dict get $spine_x $net]
         lappend vias [list $net $ty]
     }
     return $vias
 }
 
-# Tap ring of locali over p+ (p) or n+ (n) diffusion around the box x0 y0 x1 y1,
-# with no metal1, so spines and straps may cross it
-proc tap_ring {type x0 y0 x1 y1 width} {
+# Tap ring of locali over p+ (p) or n+ (n) diffusion around the box x0 y0 x1
+# y1, with its contacts inset 0.17 um from the edges. Without metal1 the
+# spines and straps of a cell may cross it.
+proc tap_ring {type x0 y0 x1 y1 width {metal 0}} {
     set ox0 [expr {$x0 - $width}]
     set oy0 [expr {$y0 - $width}]
     set ox1 [expr {$x1 + $width}]
@@ -420,6 +410,10 @@ proc tap_ring {type x0 y0 x1 y1 width} {
         rect ${type}subdiff $a0 $b0 $a1 $b1
         rect locali         $a0 $b0 $a1 $b1
         rect ${type}subdiffcont [expr {$a0 + 0.17}] [expr {$b0 + 0.17}] [expr {$a1 - 0.17}] [expr {$b1 - 0.17}]
+        if {$metal} {
+            rect metal1 $a0 $b0 $a1 $b1
+            rect mcon   [expr {$a0 + 0.17}] [expr {$b0 + 0.17}] [expr {$a1 - 0.17}] [expr {$b1 - 0.17}]
+        }
     }
 }
 

@@ -170,20 +170,24 @@ def on_net(node, net):
     return node == net or node.startswith(net + ".")
 
 
-def port_network(resistors, port):
+def reached_from(resistors, start):
+    """Nodes joined to start through the resistors."""
     neighbours = {}
     for a, b, _ in resistors:
-        if on_net(a, port) or on_net(b, port):
-            neighbours.setdefault(a, set()).add(b)
-            neighbours.setdefault(b, set()).add(a)
-    reached = {port}
-    pending = [port]
+        neighbours.setdefault(a, set()).add(b)
+        neighbours.setdefault(b, set()).add(a)
+    reached = {start}
+    pending = [start]
     while pending:
         for other in neighbours.get(pending.pop(), ()):
             if other not in reached:
                 reached.add(other)
                 pending.append(other)
     return reached
+
+
+def port_network(resistors, port):
+    return reached_from([r for r in resistors if on_net(r[0], port) or on_net(r[1], port)], port)
 
 
 def effective_resistance(resistors, port, node):

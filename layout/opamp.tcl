@@ -10,11 +10,6 @@
 source $::env(OPAMP_PARAMS)
 source [file join [file dirname [info script]] draw.tcl]
 
-proc fail {message} {
-    puts stderr "opamp.tcl: $message"
-    quit -noprompt
-}
-
 # ------------------------------------------------------------------------------
 # Geometry (um, origin at the lower left corner of the p+ ring)
 # ------------------------------------------------------------------------------

@@ -35,11 +35,6 @@ set rows    [llength $pattern]
 set columns [llength [lindex $pattern 0]]
 set slots   [llength $resistors]
 
-proc fail {message} {
-    puts stderr "res_array.tcl: $message"
-    quit -noprompt
-}
-
 source [file join [file dirname [info script]] draw.tcl]
 
 foreach names $pattern {

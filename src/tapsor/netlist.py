@@ -401,7 +401,7 @@ def render(design_path, out_dir):
     (cells / "bias.spice").write_text(render_bias(sections["bias"]))
     (layout / "bias.params.tcl").write_text(render_bias_params(sections["bias"], out_dir / "gds"))
     (cells / "opamp.spice").write_text(render_opamp(sections["opamp"]))
-    (out_dir / "layout" / "opamp.params.tcl").write_text(render_opamp_params(sections["opamp"], out_dir / "gds"))
+    (layout / "opamp.params.tcl").write_text(render_opamp_params(sections["opamp"], out_dir / "gds"))
     (cells / "startup.spice").write_text(render_startup(sections["startup"]))
     (layout / "startup.params.tcl").write_text(render_startup_params(sections["startup"], out_dir / "gds"))
     (cells / "bandgap.spice").write_text(render_bandgap(design["n"], resistors, sections["bias"]))
