@@ -28,6 +28,9 @@ set spine_min      1.00
 set resistor_pitch 0.80
 set resistor_space 0.60
 set mim_stub       0.60
+set pin_reach      2.00
+set pin_length     1.00
+set pin_space      1.50
 set ports          {vdd vss inp inn ibias gate pbias out}
 
 lassign $mim  mim_device mim_w mim_l mim_columns mim_rows
@@ -341,15 +344,51 @@ dict for {net ys} $spine_ys {
     dict set spine_ends $net $y0
 }
 
-set index 0
+# Each port leaves its spine on metal2 at one of its tracks and crosses the
+# spines to its right to a pin at the cell's edge. No other net has a track
+# at that height, so the crossing touches no via. The pins are chosen, lowest
+# tracks first, at least pin_space apart, so the level above can turn every
+# pin onto metal3.
+proc spread_pins {nets chosen} {
+    global spine_ys pin_space
+    if {$nets eq {}} {
+        return $chosen
+    }
+    set rest [lassign $nets net]
+    foreach y [lsort -real -unique [dict get $spine_ys $net]] {
+        set clear 1
+        foreach {other taken} $chosen {
+            if {abs($y - $taken) < $pin_space} {
+                set clear 0
+            }
+        }
+        if {$clear} {
+            set found [spread_pins $rest [concat $chosen [list $net $y]]]
+            if {$found ne {}} {
+                return $found
+            }
+        }
+    }
+    return {}
+}
+
+set lowest {}
 foreach net $ports {
-    incr index
     if {![dict exists $spine_ends $net]} {
         fail "port $net has no spine"
     }
-    set x [dict get $spine_x $net]
-    set y0 [dict get $spine_ends $net]
-    label_port $net metal1 [expr {$x - $spine_half}] $y0 [expr {$x + $spine_half}] [expr {$y0 + $spine_min}] $index
+    lappend lowest [list $net [tcl::mathfunc::min {*}[dict get $spine_ys $net]]]
+}
+set pins [spread_pins [lmap pair [lsort -real -index 1 $lowest] {lindex $pair 0}] {}]
+if {$pins eq {}} {
+    fail "the ports have no tracks $pin_space um apart for their pins"
+}
+
+set pin_x1 [expr {[tcl::mathfunc::max {*}[dict values $spine_x]] + $pin_reach}]
+dict for {net y} $pins {
+    rect metal2 [dict get $spine_x $net] [expr {$y - $spine_half}] $pin_x1 [expr {$y + $spine_half}]
+    label_port $net metal2 [expr {$pin_x1 - $pin_length}] [expr {$y - $spine_half}] $pin_x1 [expr {$y + $spine_half}] \
+        [expr {[lsearch -exact $ports $net] + 1}]
 }
 
 # ------------------------------------------------------------------------------

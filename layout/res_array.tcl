@@ -355,8 +355,20 @@ for {set slot 0} {$slot < $slots} {incr slot} {
 # Ports at the ends of the chains
 # ------------------------------------------------------------------------------
 
-proc port_strap {net index side points} {
-    global strap_width slot_width port_order
+# The ring sits a reach and a space beyond the outer tracks and lanes. Each
+# port strap but y runs on through it to a pin at the cell's edge: the start
+# ports below the first row, the end ports above the last. The outermost end
+# strap fills the band out to the lanes' edge, because it carries the branch
+# current of R3 along the whole last row.
+set side_band  [expr {$lane_offset + max($lane_band, ($outer_strap + 1) * ($strap_width + $track_space) - $track_space)}]
+set ring_y0    [expr {[row_bottom 0] - $reach - $guard_space}]
+set ring_y1    [expr {[row_top $last] + $reach + $guard_space}]
+set pin_length 1.20
+set pin_reach  0.50
+
+proc port_strap {net index side points direction outermost} {
+    global strap_width slot_width port_order ring_y0 ring_y1 guard_width pin_length pin_reach
+    global side_band array_right
     set x [strap_x $index $side]
     set half_x [expr {$strap_width / 2.0}]
     set edges {}
@@ -369,13 +381,30 @@ proc port_strap {net index side points} {
     }
     set y0 [tcl::mathfunc::min {*}$edges]
     set y1 [tcl::mathfunc::max {*}$edges]
-    if {$y1 - $y0 < 1.20} {
-        set middle [expr {($y0 + $y1) / 2.0}]
-        set y0 [expr {$middle - 0.60}]
-        set y1 [expr {$middle + 0.60}]
+    set x0 [expr {$x - $half_x}]
+    set x1 [expr {$x + $half_x}]
+    set index [expr {[lsearch -exact $port_order $net] + 1}]
+    if {$direction eq "none"} {
+        label_port $net metal2 $x0 $y0 $x1 [expr {max($y1, $y0 + $pin_length)}] $index
+        return
     }
-    label_port $net metal2 [expr {$x - $half_x}] $y0 [expr {$x + $half_x}] $y1 \
-                           [expr {[lsearch -exact $port_order $net] + 1}]
+    if {$outermost} {
+        if {$side eq "left"} {
+            set x0 [expr {-$side_band}]
+        } else {
+            set x1 [expr {$array_right + $side_band}]
+        }
+    }
+    if {$direction eq "down"} {
+        set pin_y1 [expr {$ring_y0 - $guard_width - $pin_reach}]
+        set pin_y0 [expr {$pin_y1 - $pin_length}]
+        rect metal2 $x0 $pin_y1 $x1 $y1
+    } else {
+        set pin_y0 [expr {$ring_y1 + $guard_width + $pin_reach}]
+        set pin_y1 [expr {$pin_y0 + $pin_length}]
+        rect metal2 $x0 $y0 $x1 $pin_y0
+    }
+    label_port $net metal2 $x0 $pin_y0 $x1 $pin_y1 $index
 }
 
 foreach net $start_ports {
@@ -385,7 +414,8 @@ foreach net $start_ports {
             lappend points [list $slot 0 bottom]
         }
     }
-    port_strap $net [lsearch -exact $start_ports $net] left $points
+    set direction [expr {$net eq "y" ? "none" : "down"}]
+    port_strap $net [lsearch -exact $start_ports $net] left $points $direction 0
 }
 foreach net $end_ports {
     set points {}
@@ -394,18 +424,15 @@ foreach net $end_ports {
             lappend points [list $slot $last [dict get $exits $slot $last]]
         }
     }
-    port_strap $net [lsearch -exact $end_ports $net] [end_side $last] $points
+    port_strap $net [lsearch -exact $end_ports $net] [end_side $last] $points up [expr {$net eq [lindex $end_ports end]}]
 }
 
 # ------------------------------------------------------------------------------
 # Guard ring
 # ------------------------------------------------------------------------------
 
-set side_band [expr {$lane_offset + max($lane_band, ($outer_strap + 1) * ($strap_width + $track_space) - $track_space)}]
 set ring_x0   [expr {-$side_band - $guard_space}]
 set ring_x1   [expr {$array_right + $side_band + $guard_space}]
-set ring_y0   [expr {[row_bottom 0] - $reach - $guard_space}]
-set ring_y1   [expr {[row_top $last] + $reach + $guard_space}]
 guard_ring $ring_x0 $ring_y0 $ring_x1 $ring_y1 $guard_width
 
 # ------------------------------------------------------------------------------

@@ -229,23 +229,29 @@ if {$entry == 0} {
 # Ports
 # ------------------------------------------------------------------------------
 
-set mid_n [expr {($ring_n_x0 + $ring_n_x1) / 2.0}]
-label_port vdd metal1 [expr {$mid_n - 0.50}] $ring_n_y1 [expr {$mid_n + 0.50}] [expr {$ring_n_y1 + $ring_width}] 1
-label_port vss metal1 [expr {$right / 2.0 - 1.00}] [expr {-$ring_width}] [expr {$right / 2.0 + 1.00}] 0.0 2
+# Every port but vss leaves on a metal2 column across the p+ ring to a pin
+# below it. vref is taken from the detector gates above the last detector,
+# where nothing else lies below.
+set pin_y1 [expr {-$ring_width - 0.50}]
+set pin_y0 [expr {$pin_y1 - 1.20}]
 
-set vref_y [fet_gate_y $first 1]
-label_port vref metal1 [expr {[dict get $first cx] - 0.50}] [expr {$vref_y - 0.115}] \
-                       [expr {[dict get $first cx] + 0.50}] [expr {$vref_y + 0.115}] 3
-
-foreach {name device index} [list gate $ns 4 pbias $nk 5] {
-    set x [fet_side_x $device -1]
-    set half [expr {[dict get $device w] / 2.0}]
-    label_port $name metal1 [expr {$x - 0.115}] [expr {[dict get $device cy] - $half}] \
-                            [expr {$x + 0.115}] [expr {[dict get $device cy] + $half}] $index
+proc pin_column {name x y index} {
+    global pin_y0 pin_y1
+    rect metal2 [expr {$x - 0.15}] $pin_y1 [expr {$x + 0.15}] $y
+    label_port $name metal2 [expr {$x - 0.15}] $pin_y0 [expr {$x + 0.15}] $pin_y1 $index
 }
 
-label_port bg_ready metal2 [expr {$ready_x - 0.15}] [expr {$y_mid + 0.30}] \
-                           [expr {$ready_x + 0.15}] [expr {$y_mid + 0.80}] 6
+pin_column vdd $vdd_column $tab_y 1
+label_port vss metal1 [expr {$right / 2.0 - 1.00}] [expr {-$ring_width}] [expr {$right / 2.0 + 1.00}] 0.0 2
+
+set vref_x [dict get $last cx]
+set vref_y [fet_gate_y $last 1]
+via1_at $vref_x $vref_y
+pin_column vref $vref_x $vref_y 3
+
+pin_column gate [fet_side_via $ns -1] $y_a 4
+pin_column pbias [fet_side_via $nk -1] $y_k 5
+pin_column bg_ready $ready_x $y_a 6
 
 # ------------------------------------------------------------------------------
 # Write
