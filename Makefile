@@ -6,12 +6,13 @@ SPEC       ?= specs/bg_por.toml
 DESIGN     ?= designs/bg_por.toml
 BUILD      ?= build
 PDK_ROOT   ?= /opt/pdk
+PDK        ?= sky130A
 PYTHON     ?= python3
 VENV       ?= .venv
 KLAYOUT_PY ?= $(or $(PYTHON_EXE),$(VENV)/bin/python)
 
 VENV_PY    := $(VENV)/bin/python
-MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGICRC    := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 MAGIC      := magic -dnull -noconsole -rcfile $(MAGICRC)
 
 # The copy's own sources come first, so a fault planted in a copy of the
@@ -39,7 +40,7 @@ $(VENV)/installed: pyproject.toml
 
 build: setup
 	$(RENDER) $(DESIGN) $(BUILD)
-	mkdir -p $(BUILD)/designs && cp $(DESIGN) $(BUILD)/designs/bg_por.toml
+	mkdir -p $(BUILD)/designs && { [ $(DESIGN) -ef $(BUILD)/designs/bg_por.toml ] || cp $(DESIGN) $(BUILD)/designs/bg_por.toml; }
 	rm -f $(BUILD)/gds/pnp_array.gds $(BUILD)/gds/res_array.gds $(BUILD)/gds/bias.gds $(BUILD)/gds/startup.gds $(BUILD)/gds/opamp.gds
 	PNP_ARRAY_PARAMS=$(BUILD)/layout/pnp_array.params.tcl \
 	    $(MAGIC) layout/pnp_array.tcl < /dev/null > $(BUILD)/layout/pnp_array.log 2>&1

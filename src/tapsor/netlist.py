@@ -376,11 +376,20 @@ def render_bandgap(q2_units, resistors, bias, offset=False):
         bias_units=bias["resistor_units"])
 
 
-def render(design_path, out_dir):
+def read_inputs(design_path):
+    """Every value that render takes from a design, read and checked."""
     design = read_design(design_path)
     resistors = read_resistors(design_path, design)
     sections = read_circuit(design_path, design)
-    pattern = res_pattern.pattern_for(resistors)
+    try:
+        pattern = res_pattern.pattern_for(resistors)
+    except res_pattern.PatternError as error:
+        raise DesignError(f"{design_path}: {error}")
+    return design, resistors, sections, pattern
+
+
+def render(design_path, out_dir):
+    design, resistors, sections, pattern = read_inputs(design_path)
     out_dir = Path(out_dir)
     (out_dir / "cells").mkdir(parents=True, exist_ok=True)
     (out_dir / "layout").mkdir(parents=True, exist_ok=True)
