@@ -9,13 +9,20 @@ import pytest
 
 
 @pytest.mark.parametrize("arguments", [
-    ["layout", "build/bg"],
     ["views", "build/bg"],
 ])
 def test_unbuilt_command_exits_2(arguments):
     result = subprocess.run([sys.executable, "-m", "tapsor.cli", *arguments], capture_output=True, text=True)
     assert result.returncode == 2
     assert "not built yet" in result.stderr
+
+
+def test_layout_is_built(tmp_path):
+    result = subprocess.run([sys.executable, "-m", "tapsor.cli", "layout", str(tmp_path / "none")],
+                            capture_output=True, text=True)
+    assert result.returncode == 2
+    assert "not built yet" not in result.stderr
+    assert result.stderr.startswith("tapsor layout: ")
 
 
 def test_unknown_command_fails():

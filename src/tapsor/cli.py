@@ -88,9 +88,23 @@ def parser():
 
     check.set_defaults(run=run_check)
 
-    layout = commands.add_parser("layout", help="draw a sized design and call sign-off")
+    layout = commands.add_parser(
+        "layout", help="draw a sized design, check it and call sign-off",
+        description="Draws the layouts of the run folder's design with make build, runs make check on them, "
+                    "then calls signoff run signoff/bg_por.toml -D build=RUN_DIR and passes on its output, "
+                    "whose last line is the verdict. The exit status is signoff's. When make build fails, "
+                    "sign-off is not run and the exit is 1. When make check fails, sign-off still runs so "
+                    "that its verdict is seen, and the exit is 1 where signoff's would be 0. Bad input exits "
+                    "2 before anything is written.")
     layout.add_argument("run_dir")
-    layout.set_defaults(run=not_built("layout"))
+    layout.add_argument("--kit", default=None,
+                        help="PDK under PDK_ROOT whose Magic rc file draws the layouts (default: $PDK, else sky130A)")
+
+    def run_layout(args):
+        from .layout import command
+        return command(args)
+
+    layout.set_defaults(run=run_layout)
 
     views = commands.add_parser("views", help="write symbol, LEF, Verilog-A and datasheet")
     views.add_argument("run_dir")

@@ -47,17 +47,19 @@ The `tapsor` command has the four subcommands below. A subcommand that is not bu
 |---|---|---|
 | `tapsor size specs/bg_por.toml --corners tt,ss,ff,sf,fs --temps -40,27,125 -o build/bg` | analysis, then the optuna study over all corners and temperatures, which writes `build/bg/designs/bg_por.toml` and its netlists (`doc/study.rst`) | built |
 | `tapsor check build/bg --mc 40 --seed 7` | characterisation of the sized schematic over the corners with 40 mismatch samples, a table of figures and margins per row and corner | built |
-| `tapsor layout build/bg` | layouts of the sized design, matching check, sign-off | not built yet |
+| `tapsor layout build/bg` | `make build` and `make check` on the run folder, then `signoff run signoff/bg_por.toml -D build=build/bg`, whose output and verdict line are passed on as printed | built |
 | `tapsor views build/bg` | symbol, LEF, Verilog-A model, datasheet | not built yet |
 
 `tapsor size` takes `--trials` and `--seed` (by default the specification's 200 and 7), `--jobs` (ngspice runs at once, by default the cores the process may use), `--start` (a design file to start from in place of the analysis) and `--storage` (an optuna storage URL in place of the SQLite file `study.db` in the run folder). A stopped run resumes from its storage when it is given the same arguments. `tapsor check` takes `--corners`, `--temps` and `--jobs`, exits 0 when every row it characterises is met, 1 when a row is unmet or a run failed, and 2 for bad input. Neither command signs a design off.
+
+`tapsor layout` draws the layouts of the design that `tapsor size` wrote into the run folder, with Magic's rc file of the kit given by `--kit` (by default `$PDK`, else `sky130A`, under `PDK_ROOT`). Its exit status is that of `signoff`. When `make build` fails, sign-off is not run and the exit status is 1. When `make check` fails, sign-off still runs so that its verdict is seen, and the exit status is 1 where that of `signoff` would be 0. A missing run folder, a run folder without `designs/bg_por.toml`, a design that the netlist renderer cannot read and a kit without a Magic rc file exit with status 2 before anything is written. The kit reaches Magic only, because the layout checks of `make check` and the sign-off take sky130A from their own settings.
 
 ## 4. Make targets
 
 | target | work |
 |---|---|
 | `setup` | the virtual environment |
-| `build` | renders every netlist and layout from the design into `build/`, with a copy of the design in `build/designs/` for `tapsor check`, and judges nothing |
+| `build` | renders every netlist and layout from the design into `build/`, with a copy of the design in `build/designs/` for `tapsor check` (a run folder's own design is left in place), and judges nothing |
 | `check` | `layout/check_matching.py` on both arrays, `layout/emitter_resistance.py` on the PNP array and `layout/chain_resistance.py` on the resistor array, each holding the unit counts to the design, and `layout/net_capacitance.py` on the op-amp (capacitance from `gate` and `cz` to `vss`) |
 | `design` | rewrites `designs/bg_por.toml` from `specs/bg_por.toml` with `tapsor.size_bandgap` |
 | `size` | `tapsor size` over every corner and temperature into `$(BUILD)/bg` |
@@ -66,7 +68,7 @@ The `tapsor` command has the four subcommands below. A subcommand that is not bu
 | `signoff` | `signoff run signoff/bg_por.toml -D build=$(BUILD)` |
 | `lock` | copies the locked specification into the project (never called by CI) |
 
-`BUILD=folder` builds and judges another run folder, `DESIGN=file` renders another sized design, and `SPEC=file` sizes another specification.
+`BUILD=folder` builds and judges another run folder, `DESIGN=file` renders another sized design, `SPEC=file` sizes another specification, and `PDK=kit` draws with the Magic rc file of another kit under `PDK_ROOT`.
 
 ## 5. Cells
 
