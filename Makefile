@@ -41,7 +41,8 @@ $(VENV)/installed: pyproject.toml
 build: setup
 	$(RENDER) $(DESIGN) $(BUILD)
 	mkdir -p $(BUILD)/designs && { [ $(DESIGN) -ef $(BUILD)/designs/bg_por.toml ] || cp $(DESIGN) $(BUILD)/designs/bg_por.toml; }
-	rm -f $(BUILD)/gds/pnp_array.gds $(BUILD)/gds/res_array.gds $(BUILD)/gds/bias.gds $(BUILD)/gds/startup.gds $(BUILD)/gds/opamp.gds
+	rm -f $(BUILD)/gds/pnp_array.gds $(BUILD)/gds/res_array.gds $(BUILD)/gds/bias.gds $(BUILD)/gds/startup.gds $(BUILD)/gds/opamp.gds \
+	    $(BUILD)/gds/bandgap.gds $(BUILD)/gds/bandgap.mag
 	PNP_ARRAY_PARAMS=$(BUILD)/layout/pnp_array.params.tcl \
 	    $(MAGIC) layout/pnp_array.tcl < /dev/null > $(BUILD)/layout/pnp_array.log 2>&1
 	@test -s $(BUILD)/gds/pnp_array.gds || { tail -20 $(BUILD)/layout/pnp_array.log; \
@@ -62,6 +63,10 @@ build: setup
 	    $(MAGIC) layout/opamp.tcl < /dev/null > $(BUILD)/layout/opamp.log 2>&1
 	@test -s $(BUILD)/gds/opamp.gds || { tail -20 $(BUILD)/layout/opamp.log; \
 	    echo "make build: Magic wrote no opamp.gds"; exit 1; }
+	BANDGAP_PARAMS=$(BUILD)/layout/bandgap.params.tcl \
+	    $(MAGIC) layout/bandgap.tcl < /dev/null > $(BUILD)/layout/bandgap.log 2>&1
+	@test -s $(BUILD)/gds/bandgap.gds || { tail -20 $(BUILD)/layout/bandgap.log; \
+	    echo "make build: Magic wrote no bandgap.gds"; exit 1; }
 
 # ------------------------------------------------------------------------------
 # Own checks of the built layout

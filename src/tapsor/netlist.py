@@ -414,6 +414,10 @@ def render(design_path, out_dir):
     (cells / "startup.spice").write_text(render_startup(sections["startup"]))
     (layout / "startup.params.tcl").write_text(render_startup_params(sections["startup"], out_dir / "gds"))
     (cells / "bandgap.spice").write_text(render_bandgap(design["n"], resistors, sections["bias"]))
+    (layout / "bandgap.params.tcl").write_text(
+        "# Written by tapsor.netlist; do not edit.\n"
+        f"set out_dir {out_dir / 'gds'}\n"
+    )
     (out_dir / "benches").mkdir(parents=True, exist_ok=True)
     (out_dir / "benches" / "bandgap_offset.spice").write_text(
         render_bandgap(design["n"], resistors, sections["bias"], offset=True))
