@@ -25,11 +25,11 @@ set ring_space  2.00
 set pin_length  1.20
 set label_space 0.30
 
-# Cells, their orientation and their ports. The start-up is turned so that
+# Cells, their orientation and their labels. The start-up is turned so that
 # its pins, which leave its bottom edge, face the routing channel.
 set cells {
     Xres   res_array 0   {vref tap1 e1 tap2 e2 vss}
-    Xamp   opamp     0   {vdd vss inp inn ibias gate pbias out}
+    Xamp   opamp     0   {vdd vss inp inn ibias gate pbias out cz}
     Xstart startup   90v {vdd vss vref gate pbias bg_ready}
     Xpnp   pnp_array 0   {e1 e2 vss}
     Xbias  bias      0   {vref ibias vss}
@@ -387,6 +387,18 @@ label_port vref metal2 $vref_x0 [expr {$vdrv_end_y - $pin_length}] [expr {$vref_
 label_port vdrv metal2 [expr {$vdrv_end_x - $half}] [expr {$vdrv_end_y - $pin_length}] \
                        [expr {$vdrv_end_x + $half}] $vdrv_end_y 4
 label_port bg_ready metal2 [expr {$ready_x - $half}] $pin_y0 [expr {$ready_x + $half}] $pin_y1 5
+
+# gate and cz are labelled in the top cell too, so the capacitance check
+# finds them on the flat cell. They are no ports.
+proc net_label {name layer box} {
+    lassign $box x0 y0 x1 y1
+    box ${x0}um ${y0}um ${x1}um ${y1}um
+    label $name FreeSans 0.4um 0 0 0 c $layer
+}
+set gate_x [dict get $track gate]
+net_label gate metal2 [list [expr {$gate_x - $half}] [expr {[pin Xamp gate y] - $half}] \
+                            [expr {$gate_x + $half}] [expr {[pin Xamp gate y] + $half}]]
+net_label cz metal3 [dict get $pins Xamp cz]
 
 # ------------------------------------------------------------------------------
 # Write
