@@ -81,6 +81,8 @@ check:
 	    --work $(BUILD)/extract/opamp_cap --pair gate vss 30f --pair cz vss 1p
 	$(KLAYOUT_PY) layout/chain_resistance.py $(BUILD)/gds/res_array.gds --design $(DESIGN) \
 	    --work $(BUILD)/extract/res_array --cross-check --schematic $(BUILD)/cells/res_array.spice
+	$(KLAYOUT_PY) layout/chain_resistance.py $(BUILD)/gds/bandgap.gds --top bandgap --design $(DESIGN) \
+	    --work $(BUILD)/extract/bandgap --cross-check --schematic $(BUILD)/cells/res_array.spice
 
 # ------------------------------------------------------------------------------
 # Sizing from the analysis, which rewrites the committed design

@@ -11,8 +11,9 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from design_inputs import PORTS, RESISTORS, plural, resistor_counts, unit_resistance  # noqa: E402
-from emitter_resistance import MeasureError, extract, reached_from, read_network, solve_resistance  # noqa: E402
+from design_inputs import PORTS, RESISTORS, emitter_ratio, plural, resistor_counts, unit_resistance  # noqa: E402
+from emitter_resistance import (MeasureError, extract, on_net, reached_from, read_network,  # noqa: E402
+                                solve_resistance)
 
 LIMIT_PCT      = 0.1
 AGREEMENT      = 0.10
@@ -24,6 +25,15 @@ PDK_ROOT       = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 LIBRARY        = PDK_ROOT / "sky130A/libs.tech/combined/sky130.lib.spice"
 
 CHAINS = {name: (start, end) for name, start, end in RESISTORS}
+PATHS  = {"R1": ("R1a", "R1b"), "R2": ("R2a", "R2b"), "R3": ("R3",)}
+
+# Top cell
+ARRAY     = "res_array"
+PNP       = "pnp_array"
+DRIVE     = "vref"
+EMITTERS  = {"e1": "q1", "e2": "q2"}
+PATH_CELL = "divider_paths"
+PATH_ENDS = {"R1": ("vref", "q1"), "R2": ("vref", "y"), "R3": ("y", "q2")}
 
 
 @dataclass
@@ -137,9 +147,8 @@ def name_chains(chains, counts):
 # Wiring
 # ------------------------------------------------------------------------------
 
-def chain_wiring(resistors, chain):
-    # Short this chain's units by merging their terminal nodes. Every other
-    # unit is left out, so only the wiring between the two ports remains.
+def joined(resistors, groups):
+    """The resistors with the nodes of each group merged into one."""
     parent = {}
 
     def root(node):
@@ -147,13 +156,20 @@ def chain_wiring(resistors, chain):
             node = parent[node]
         return node
 
-    for _, first, second, _ in chain.devices:
-        low, high = sorted((root(first), root(second)))
-        if low != high:
-            parent[high] = low
+    for group in groups:
+        for node in group[1:]:
+            low, high = sorted((root(group[0]), root(node)))
+            if low != high:
+                parent[high] = low
 
     merged = [(root(a), root(b), ohms) for a, b, ohms in resistors]
-    merged = [(a, b, ohms) for a, b, ohms in merged if a != b]
+    return [(a, b, ohms) for a, b, ohms in merged if a != b], root
+
+
+def chain_wiring(resistors, chain, tied=()):
+    # Short this chain's units by merging their terminal nodes. Every other
+    # unit is left out, so only the wiring between the two ports remains.
+    merged, root = joined(resistors, [device[1:3] for device in chain.devices] + list(tied))
     start, end = root(chain.start), root(chain.end)
 
     reached = reached_from(merged, start)
@@ -175,16 +191,20 @@ def measure(spice_text, counts, top="res_array"):
 # Judgement
 # ------------------------------------------------------------------------------
 
-def ratio_errors(chains, unit_ohm):
-    units = {chain.name: chain.count * unit_ohm for chain in chains}
-    wiring = {chain.name: chain.ohms for chain in chains}
-    r1, w1 = units["R1a"] + units["R1b"], wiring["R1a"] + wiring["R1b"]
-    r2, w2 = units["R2a"] + units["R2b"], wiring["R2a"] + wiring["R2b"]
-    r3, w3 = units["R3"], wiring["R3"]
+def resistor_errors(units, wiring):
+    r1, r2, r3 = units["R1"], units["R2"], units["R3"]
+    w1, w2, w3 = wiring["R1"], wiring["R2"], wiring["R3"]
     return {
         "R2/R3": 100 * (((r2 + w2) / (r3 + w3)) / (r2 / r3) - 1),
         "R1/R2": 100 * (((r1 + w1) / (r2 + w2)) / (r1 / r2) - 1),
     }
+
+
+def ratio_errors(chains, unit_ohm):
+    by_name = {chain.name: chain for chain in chains}
+    units = {name: sum(by_name[part].count for part in parts) * unit_ohm for name, parts in PATHS.items()}
+    wiring = {name: sum(by_name[part].ohms for part in parts) for name, parts in PATHS.items()}
+    return resistor_errors(units, wiring)
 
 
 def judge(errors, limit_pct=LIMIT_PCT):
@@ -205,7 +225,7 @@ def table(chains, unit_ohm):
 # Second simulation
 # ------------------------------------------------------------------------------
 
-def chain_deck(netlist, top, ports, title):
+def chain_deck(netlist, top, ports, title, paths=CHAINS):
     lines = [
         f"* {title}",
         f".lib {LIBRARY} {CROSS_CORNER}",
@@ -216,14 +236,14 @@ def chain_deck(netlist, top, ports, title):
 
     # One copy of the array for each chain, its start grounded and a current
     # forced into its end. The chains form a tree, so no other path is open.
-    for name, (start, end) in CHAINS.items():
+    for name, (start, end) in paths.items():
         tag = name.lower()
         nodes = ["0" if port == GROUND else f"{tag}_{port}" for port in ports]
         lines.append(f"X{tag} {' '.join(nodes)} {top}")
         lines.append(f"V{tag} {tag}_{start} 0 0")
         lines.append(f"I{tag} 0 {tag}_{end} {DRIVE_AMPS!r}")
     lines += [".control", "set numdgt=12", "op"]
-    for name, (_, end) in CHAINS.items():
+    for name, (_, end) in paths.items():
         tag = name.lower()
         lines.append(f"let r_{tag} = v({tag}_{end})/{DRIVE_AMPS!r}")
         lines.append(f"print r_{tag}")
@@ -231,12 +251,13 @@ def chain_deck(netlist, top, ports, title):
     return "\n".join(lines) + "\n"
 
 
-def run_chain_deck(netlist, top, folder, label):
+def run_chain_deck(netlist, top, folder, label, paths=CHAINS):
     path = Path(netlist)
     if not path.is_file():
         raise MeasureError(f"{netlist}: file not found")
     ports = subckt_ports(path.read_text(errors="replace"), top)
-    missing = [port for port in (*PORTS, GROUND) if port not in ports]
+    needed = dict.fromkeys(port for ends in paths.values() for port in ends)
+    missing = [port for port in (*needed, GROUND) if port not in ports]
     if missing:
         raise MeasureError(f"{netlist}: port {', '.join(missing)} not on .subckt {top}")
     if not LIBRARY.is_file():
@@ -246,7 +267,8 @@ def run_chain_deck(netlist, top, folder, label):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
     deck = folder / f"{label}.sp"
-    deck.write_text(chain_deck(path, top, ports, f"Chain resistance of {top}, {label}, written by chain_resistance.py"))
+    deck.write_text(chain_deck(path, top, ports, f"Chain resistance of {top}, {label}, written by chain_resistance.py",
+                               paths))
     try:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     except OSError as error:
@@ -266,18 +288,18 @@ def run_chain_deck(netlist, top, folder, label):
             except ValueError:
                 raise MeasureError(f"ngspice printed '{line.strip()}' for {deck}")
     ohms = {}
-    for name in CHAINS:
+    for name in paths:
         if name.lower() not in values:
             raise MeasureError(f"ngspice printed no resistance of {name} for {deck}")
         ohms[name] = values[name.lower()]
     return ohms
 
 
-def ngspice_wiring(extracted, schematic, top, work):
+def ngspice_wiring(extracted, schematic, top, work, paths=CHAINS):
     folder = Path(work) / "cross_check"
-    layout = run_chain_deck(extracted, top, folder, "extracted")
-    drawn = run_chain_deck(schematic, top, folder, "schematic")
-    return {name: layout[name] - drawn[name] for name in CHAINS}
+    layout = run_chain_deck(extracted, top, folder, "extracted", paths)
+    drawn = run_chain_deck(schematic, top, folder, "schematic", paths)
+    return {name: layout[name] - drawn[name] for name in paths}
 
 
 def cross_check(chains, wiring):
@@ -292,13 +314,262 @@ def cross_check(chains, wiring):
 
 
 # ------------------------------------------------------------------------------
+# Top cell
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Resistor:
+    name: str
+    count: int
+    array_ohm: float
+    added_ohm: float
+    shared_ohm: float
+    ends: list
+
+    @property
+    def total_ohm(self):
+        return self.array_ohm + self.added_ohm + self.shared_ohm
+
+
+def reduce_top(gds, top, out_gds):
+    if not Path(gds).is_file():
+        raise MeasureError(f"{gds}: file not found")
+    try:
+        import klayout.db as db
+    except ImportError as error:
+        raise MeasureError(f"cannot import klayout.db ({error})")
+
+    layout = db.Layout()
+    try:
+        layout.read(str(gds))
+    except Exception as error:
+        raise MeasureError(f"{gds}: cannot read layout ({str(error).splitlines()[0]})")
+    cell = layout.cell(top)
+    if cell is None:
+        raise MeasureError(f"{gds}: no cell {top}")
+
+    # Only the two arrays stay under the top cell's own shapes. The other
+    # cells hold no wiring of the divider, and they would add nets that
+    # Magic must split for nothing.
+    kept = {ARRAY: [], PNP: []}
+    for instance in list(cell.each_inst()):
+        if instance.cell.name in kept:
+            kept[instance.cell.name].append(instance)
+        else:
+            instance.delete()
+    for name, instances in kept.items():
+        if len(instances) != 1:
+            raise MeasureError(f"{gds}: {plural(len(instances), 'instance')} of {name} in {top}, expected one")
+    for other in layout.top_cells():
+        if other.cell_index() != cell.cell_index():
+            layout.prune_cell(other.cell_index(), -1)
+
+    # The array's labels name the inner nets of the divider once the cell is
+    # flat. Its vref label is left behind, so the top cell's port is the
+    # only vref node and the drive point of both chains, and the PNP array's
+    # e1 and e2 labels are dropped by the flattening, so a break in a top
+    # wire leaves the emitters on a net of their own.
+    array = kept[ARRAY][0]
+    for layer in layout.layer_indexes():
+        for shape in array.cell.shapes(layer).each(db.Shapes.STexts):
+            if shape.text.string in PORTS and shape.text.string != DRIVE:
+                for trans in array.cell_inst.each_cplx_trans():
+                    cell.shapes(layer).insert(shape.text.transformed(trans))
+    layout.write(str(out_gds))
+    return out_gds
+
+
+def resistor_paths(spice_text, counts, top):
+    check_ports(spice_text, top)
+    resistors, devices = read_network(spice_text)
+    chains = {chain.name: chain for chain in name_chains(trace_chains(devices), counts)}
+    paths = {}
+    for name, parts in PATHS.items():
+        units = [device for part in parts for device in chains[part].devices]
+        paths[name] = Chain(CHAINS[parts[0]][0], CHAINS[parts[-1]][1], units, name)
+    return resistors, devices, paths
+
+
+def terminal_on(chain, net):
+    nodes = [node for device in chain.devices for node in device[1:3] if net_of(node) == net]
+    if len(nodes) != 1:
+        raise MeasureError(f"{chain.name}: {plural(len(nodes), 'unit terminal')} on {net}, expected one")
+    return nodes[0]
+
+
+def emitter_nodes(devices, net):
+    nodes = []
+    for name, _, _, emitter in devices:
+        if net_of(emitter) == net:
+            if emitter == net:
+                raise MeasureError(f"{name}: emitter on the node {net}, the net was not split into resistors")
+            nodes.append(emitter)
+    return nodes
+
+
+def net_wiring(resistors, net, start, ends):
+    """Resistance on one net from start to the ends taken together."""
+    own = [resistor for resistor in resistors if on_net(resistor[0], net) and on_net(resistor[1], net)]
+    merged, root = joined(own, [ends])
+    first, last = root(start), root(ends[0])
+    reached = reached_from(merged, first)
+    if last not in reached:
+        target = ends[0] if len(ends) == 1 else f"{len(ends)} emitters"
+        raise MeasureError(f"{net}: no wiring joins {start} to {target}")
+    return solve_resistance(merged, reached, first, last)
+
+
+def measure_top(array_text, top_text, counts, q2_units, top):
+    array_resistors, _, array_paths = resistor_paths(array_text, counts, ARRAY)
+    resistors, devices, paths = resistor_paths(top_text, counts, top)
+
+    # Ends on the emitters
+    points = {net: emitter_nodes(devices, net) for net in EMITTERS}
+    if len(points["e1"]) != 1:
+        raise MeasureError(f"{plural(len(points['e1']), 'emitter')} on e1, expected exactly one (Q1)")
+    if len(points["e2"]) != q2_units:
+        raise MeasureError(f"{plural(len(points['e2']), 'emitter')} on e2 against n = {q2_units} in the design")
+
+    # Each end of a path is measured from its end unit, in the array alone to
+    # the array's pin and in the top cell to the drive point or the emitters.
+    # The difference is the top cell's part. The inner wiring comes from the
+    # array's own extraction, because Magic puts a few ohms more on some of
+    # its links in the flat top cell, where nothing is drawn over them.
+    measured = []
+    direct = []
+    for name, chain in paths.items():
+        base = array_paths[name]
+        ends = []
+        for net in (chain.start, chain.end):
+            in_array = net_wiring(array_resistors, net, terminal_on(base, net), [net])
+            in_top = net_wiring(resistors, net, terminal_on(chain, net), points.get(net, [net]))
+            ends.append((net, in_array, in_top))
+        added = sum(in_top - in_array for _, in_array, in_top in ends)
+        measured.append(Resistor(name, chain.count, chain_wiring(array_resistors, base), added, 0.0, ends))
+
+        # Whole path in the top cell, for the second simulation
+        finish = points.get(chain.end, [chain.end])
+        whole = Chain(chain.start, finish[0], chain.devices, name)
+        whole.ohms = chain_wiring(resistors, whole, [finish])
+        direct.append(whole)
+
+    # The part of vref from the port to where R1a and R2a part carries the
+    # currents of both, which the op-amp holds equal. Each path from the port
+    # holds it once, so it is charged once more to each of R1 and R2. It is
+    # the transfer resistance between the two first units with the port
+    # grounded, the common part of their paths on a tree.
+    first = terminal_on(paths["R1"], DRIVE)
+    second = terminal_on(paths["R2"], DRIVE)
+    shared = (net_wiring(resistors, DRIVE, first, [DRIVE]) + net_wiring(resistors, DRIVE, second, [DRIVE])
+              - net_wiring(resistors, DRIVE, first, [second])) / 2
+    for resistor in measured:
+        if resistor.name in ("R1", "R2"):
+            resistor.shared_ohm = shared
+    return measured, shared, direct
+
+
+def top_errors(measured, unit_ohm):
+    units = {resistor.name: resistor.count * unit_ohm for resistor in measured}
+    wiring = {resistor.name: resistor.total_ohm for resistor in measured}
+    return resistor_errors(units, wiring)
+
+
+def top_table(measured, shared, direct, unit_ohm, top):
+    lines = [
+        f"extracted: {top} flat with {ARRAY}, {PNP} and its own shapes, the other cells left out, "
+        f"and {ARRAY} flat on its own, every net of both",
+        f"ends: from the end unit to the array's pin in {ARRAY} and to vref's port or the emitters in {top}, "
+        "so e1 and e2 include the PNP array's own wiring",
+        f"{'end':<8} {'array_ohm':>10} {'top_ohm':>10} {'added_ohm':>10}",
+    ]
+    for resistor in measured:
+        for net, in_array, in_top in resistor.ends:
+            added = round(in_top - in_array, 3) + 0.0
+            lines.append(f"{resistor.name + ' ' + net:<8} {in_array:10.3f} {in_top:10.3f} {added:+10.3f}")
+    lines += [
+        f"shared: {shared:.3f} ohm of vref from the port to where R1a and R2a part carries both of their "
+        "equal currents, so it is charged once more to each of R1 and R2",
+        f"{'resistor':<8} {'units':>6} {'array_ohm':>10} {'added_ohm':>10} {'shared_ohm':>10} "
+        f"{'total_ohm':>10} {'share_pct':>10}",
+    ]
+    for resistor in measured:
+        share = 100 * resistor.total_ohm / (resistor.count * unit_ohm)
+        lines.append(f"{resistor.name:<8} {resistor.count:6d} {resistor.array_ohm:10.3f} {resistor.added_ohm:+10.3f} "
+                     f"{resistor.shared_ohm:10.3f} {resistor.total_ohm:10.3f} {share:10.4f}")
+    inner = ", ".join(f"{resistor.name} {round(path.ohms - resistor.array_ohm - resistor.added_ohm, 3) + 0.0:+.3f}"
+                      for resistor, path in zip(measured, direct))
+    lines.append(f"inner wiring in {top}'s extraction less {ARRAY}'s own (the totals take {ARRAY}'s): {inner} ohm")
+    return "\n".join(lines)
+
+
+# ------------------------------------------------------------------------------
+# Second simulation of the top cell
+# ------------------------------------------------------------------------------
+
+def paths_netlist(spice_text, counts, top):
+    """The divider's nets of the top cell's extraction, its emitters on q1 and q2."""
+    _, devices, paths = resistor_paths(spice_text, counts, top)
+    kept = {GROUND} | {net_of(node) for chain in paths.values() for device in chain.devices for node in device[1:3]}
+    emitters = {device[0]: EMITTERS[net_of(device[3])] for device in devices if net_of(device[3]) in EMITTERS}
+    ports = [port for port in subckt_ports(spice_text, top) if port in kept]
+
+    # Nets of the other cells' wires hang loose without their cells, and a
+    # net with no path to ground leaves ngspice no operating point.
+    lines = [f"* {PATH_CELL}  Divider of {top} from its extraction, written by chain_resistance.py",
+             f".subckt {PATH_CELL} {' '.join(ports)} q1 q2"]
+    for line in spice_text.splitlines():
+        fields = line.split()
+        if not fields or fields[0][0].upper() not in "RCX":
+            continue
+        if fields[0] in emitters:
+            lines.append(f"V{fields[0]} {fields[3]} {emitters[fields[0]]} 0")
+            continue
+        nodes = fields[1:4] if fields[0][0].upper() == "X" else fields[1:3]
+        if all(net_of(node) in kept for node in nodes):
+            lines.append(line)
+    lines += [f".ends {PATH_CELL}", ""]
+    return "\n".join(lines)
+
+
+def paths_schematic(schematic):
+    path = Path(schematic)
+    if not path.is_file():
+        raise MeasureError(f"{schematic}: file not found")
+    ports = subckt_ports(path.read_text(errors="replace"), ARRAY)
+    return "\n".join([
+        f"* {PATH_CELL}  Divider of the schematic, written by chain_resistance.py",
+        f".include {path.resolve()}",
+        f".subckt {PATH_CELL} {' '.join(ports)} q1 q2",
+        f"Xarray {' '.join(ports)} {ARRAY}",
+        "Vq1 e1 q1 0",
+        "Vq2 e2 q2 0",
+        f".ends {PATH_CELL}",
+        "",
+    ])
+
+
+def ngspice_paths(extracted, schematic, counts, top, work):
+    path = Path(extracted)
+    if not path.is_file():
+        raise MeasureError(f"{extracted}: file not found")
+    folder = Path(work) / "cross_check"
+    folder.mkdir(parents=True, exist_ok=True)
+    layout = folder / "extracted_paths.spice"
+    drawn = folder / "schematic_paths.spice"
+    layout.write_text(paths_netlist(path.read_text(errors="replace"), counts, top))
+    drawn.write_text(paths_schematic(schematic))
+    return ngspice_wiring(layout, drawn, PATH_CELL, work, PATH_ENDS)
+
+
+# ------------------------------------------------------------------------------
 # Command
 # ------------------------------------------------------------------------------
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Wiring resistance of the resistor chains")
     parser.add_argument("gds")
-    parser.add_argument("--top", default="res_array")
+    parser.add_argument("--top", default="res_array",
+                        help="res_array alone, or a top cell that holds res_array and pnp_array")
     parser.add_argument("--work", required=True, help="folder for the extraction")
     parser.add_argument("--design", required=True, help="design TOML with [core] a, b, tap_units and [resistor] unit_ohm")
     parser.add_argument("--cross-check", action="store_true",
@@ -324,9 +595,12 @@ def check(args):
     try:
         counts = resistor_counts(args.design)
         unit_ohm = unit_resistance(args.design)
+        q2_units = emitter_ratio(args.design) if args.top != ARRAY else None
     except ValueError as error:
         print(f"{args.gds}: FAIL design {args.design} {error}")
         return 1
+    if args.top != ARRAY:
+        return check_top(args, counts, unit_ohm, q2_units)
 
     try:
         # Every net is extracted, vss too, because the links between units
@@ -352,6 +626,36 @@ def check(args):
     print(f"{args.gds}: {'PASS' if passed else 'FAIL'} {summary}")
     return 0 if passed else 1
 
+
+
+def check_top(args, counts, unit_ohm, q2_units):
+    work = Path(args.work)
+    try:
+        work.mkdir(parents=True, exist_ok=True)
+        core = reduce_top(args.gds, args.top, work / f"{args.top}_core.gds")
+        array_text, _, _ = extract(args.gds, ARRAY, [], work / ARRAY)
+        top_text, _, _ = extract(core, args.top, [], work)
+        measured, shared, direct = measure_top(array_text, top_text, counts, q2_units, args.top)
+        passed, summary = judge(top_errors(measured, unit_ohm))
+        report = top_table(measured, shared, direct, unit_ohm, args.top)
+        if args.cross_check:
+            extracted = args.extracted or work / f"{args.top}.spice"
+            wiring = ngspice_paths(extracted, args.schematic, counts, args.top, work)
+            lines, disagree = cross_check(direct, wiring)
+            report += (f"\nngspice: whole paths in {args.top}'s extraction, vref to Q1, vref to y and y to Q2, "
+                       "against the solver on the same paths\n" + "\n".join(lines))
+            if disagree:
+                passed = False
+                summary += "; " + ", ".join(disagree)
+    except MeasureError as error:
+        print(f"{args.gds}: FAIL {error}")
+        return 1
+
+    written = f"Written by chain_resistance.py from {args.gds} and {args.design}"
+    (work / "chain_resistance.txt").write_text(f"{written}\n{report}\n{summary}\n")
+    print(report)
+    print(f"{args.gds}: {'PASS' if passed else 'FAIL'} {summary}")
+    return 0 if passed else 1
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -60,7 +60,7 @@ The `tapsor` command has the four subcommands below. A subcommand that is not bu
 |---|---|
 | `setup` | the virtual environment |
 | `build` | renders every netlist and layout from the design into `build/`, with a copy of the design in `build/designs/` for `tapsor check` (a run folder's own design is left in place), and judges nothing |
-| `check` | `layout/check_matching.py` on both arrays, `layout/emitter_resistance.py` on the PNP array and `layout/chain_resistance.py` on the resistor array, each holding the unit counts to the design, and `layout/net_capacitance.py` on the op-amp (capacitance from `gate` and `cz` to `vss`) |
+| `check` | `layout/check_matching.py` on both arrays, `layout/emitter_resistance.py` on the PNP array and `layout/chain_resistance.py` on the resistor array and again on the bandgap top cell (with the wiring of `vref`, `e1` and `e2` between the cells), each holding the unit counts to the design, and `layout/net_capacitance.py` on the op-amp (capacitance from `gate` and `cz` to `vss`) |
 | `design` | rewrites `designs/bg_por.toml` from `specs/bg_por.toml` with `tapsor.size_bandgap` |
 | `size` | `tapsor size` over every corner and temperature into `$(BUILD)/bg` |
 | `mc-full` | `tapsor check` of the built design with 500 mismatch samples |
