@@ -79,6 +79,8 @@ check:
 	    --work $(BUILD)/extract/pnp_array --cross-check
 	$(KLAYOUT_PY) layout/net_capacitance.py $(BUILD)/gds/opamp.gds --top opamp \
 	    --work $(BUILD)/extract/opamp_cap --pair gate vss 30f --pair cz vss 1p
+	$(KLAYOUT_PY) layout/net_capacitance.py $(BUILD)/gds/bandgap.gds --top bandgap \
+	    --work $(BUILD)/extract/bandgap_cap --pair gate vss 30f --pair cz vss 1p
 	$(KLAYOUT_PY) layout/chain_resistance.py $(BUILD)/gds/res_array.gds --design $(DESIGN) \
 	    --work $(BUILD)/extract/res_array --cross-check --schematic $(BUILD)/cells/res_array.spice
 	$(KLAYOUT_PY) layout/chain_resistance.py $(BUILD)/gds/bandgap.gds --top bandgap --design $(DESIGN) \
