@@ -13,6 +13,10 @@ wrdata started.dat v(vref)
 
 op
 let vref_op = v(vref)
+
+* ngspice has no noise analysis with KLU, which sign-off sets for every
+* run, so the noise run goes back to the default solver.
+option sparse
 noise v(vref) vdd dec 20 10 1meg
 setplot noise1
 let density = onoise_spectrum

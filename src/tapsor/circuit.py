@@ -37,7 +37,7 @@ OPAMP = {
     "driver_w_um":         40.0,
     "driver_l_um":         2.0,
     "driver_fingers":      8,
-    "cap_units":           8,
+    "cap_units":           12,
     "cap_w_um":            30.0,
     "cap_l_um":            30.0,
     "zero_units":          2,
@@ -45,7 +45,7 @@ OPAMP = {
 }
 
 BIAS = {
-    "resistor_units": 60,
+    "resistor_units": 30,
     "resistor_l_um":  20.0,
 }
 
