@@ -3,7 +3,7 @@
 
 * The op-amp inputs sit at the taps of R1 (Q1 side) and R2 (Q2 side), and
 * the driver drain vdrv is joined to vref by the level above. The bias
-* string runs from VREF through 60 res_high_po segments.
+* string runs from VREF through 30 res_high_po segments.
 .subckt bandgap vdd vss vref vdrv bg_ready
 Xpnp e1 e2 vss pnp_array
 Xres vref tap1 e1 tap2 y e2 vss res_array

@@ -50,6 +50,10 @@ XC_5 gate cz sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XC_6 gate cz sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XC_7 gate cz sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XC_8 gate cz sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC_9 gate cz sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC_10 gate cz sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC_11 gate cz sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC_12 gate cz sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XRZ_1 cz rz_1 vss sky130_fd_pr__res_high_po_0p35 l=20
 XRZ_2 rz_1 vdd vss sky130_fd_pr__res_high_po_0p35 l=20
 * dummies at the ends of the matched rows, gates off
