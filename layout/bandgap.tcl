@@ -311,7 +311,7 @@ foreach net {gate pbias} {
 # Top ring and supplies
 # ------------------------------------------------------------------------------
 
-set ring_x0 [expr {[edge Xres left] - $ring_space}]
+set ring_x0 [expr {min([edge Xres left], [edge Xamp left]) - $ring_space}]
 set ring_y0 [expr {$e1_level - $wire / 2.0 - $ring_space}]
 set ring_x1 [expr {max([edge Xstart right], [edge Xpnp right], [edge Xbias right]) + $ring_space}]
 set ring_y1 [expr {$amp_top + $ring_space}]

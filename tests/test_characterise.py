@@ -91,8 +91,9 @@ def test_rows_left_out_of_the_study_say_why():
     assert [item.name for item in rows] == ["vref_tc", "vref_spread", "startup", "mismatch_startup", "psrr",
                                             "vref_line", "total_current", "phase_margin"]
     reasons = dict(skipped)
-    assert set(reasons) == {"por_release", "por_vref_settled", "noise_1k", "area"}
+    assert set(reasons) == {"por_release", "por_vref_settled", "por_hold", "noise_1k", "area"}
     assert reasons["noise_1k"] == "the row has no limit"
+    assert reasons["por_hold"] == "no hold bench is built for the study"
 
 
 def test_offset_start_up_only_at_the_rows_corner():

@@ -60,7 +60,7 @@ The `tapsor` command has the four subcommands below. A subcommand that is not bu
 |---|---|
 | `setup` | the virtual environment |
 | `build` | renders every netlist and layout from the design into `build/`, with a copy of the design in `build/designs/` for `tapsor check` (a run folder's own design is left in place), and judges nothing |
-| `check` | `layout/check_matching.py` on both arrays, `layout/emitter_resistance.py` on the PNP array and `layout/chain_resistance.py` on the resistor array and again on the bandgap top cell (with the wiring of `vref`, `e1` and `e2` between the cells), each holding the unit counts to the design, and `layout/net_capacitance.py` on the op-amp (capacitance from `gate` and `cz` to `vss`) |
+| `check` | `layout/check_matching.py` on both arrays, `layout/emitter_resistance.py` on the PNP array and `layout/chain_resistance.py` on the resistor array and again on the bandgap top cell (with the wiring of `vref`, `e1` and `e2` between the cells), each holding the unit counts to the design, and `layout/net_capacitance.py` on the op-amp and on the bandgap top cell (capacitance from `gate` and `cz` to `vss`) |
 | `design` | rewrites `designs/bg_por.toml` from `specs/bg_por.toml` with `tapsor.size_bandgap` |
 | `size` | `tapsor size` over every corner and temperature into `$(BUILD)/bg` |
 | `mc-full` | `tapsor check` of the built design with 500 mismatch samples |
@@ -81,11 +81,11 @@ The cells that exist are listed below. The state of every other part is kept in 
 | `bias` | `cells/bias.spice`, written by `tapsor.netlist` | `layout/bias.tcl` | `doc/bandgap.rst` |
 | `opamp` | `cells/opamp.spice`, written by `tapsor.netlist` | `layout/opamp.tcl` | `doc/bandgap.rst` |
 | `startup` | `cells/startup.spice`, written by `tapsor.netlist` | `layout/startup.tcl` | `doc/bandgap.rst` |
-| `bandgap` | `cells/bandgap.spice`, written by `tapsor.netlist` | not drawn yet | `doc/bandgap.rst` |
+| `bandgap` | `cells/bandgap.spice`, written by `tapsor.netlist` | `layout/bandgap.tcl`, placed and wired from the pins of the cells above | `doc/bandgap.rst` |
 
 ## 6. Benches
 
-The benches `tc`, `dc`, `startup`, `psrr` and `line` are judged by `signoff run` on the rows `vref_tc`, `vref_spread`, `startup`, `mismatch_startup`, `psrr` and `vref_line`, and `loop` and `noise` print the stretch rows `phase_margin` and `noise_1k`. Until the bandgap layout is drawn, only the schematic items of those rows are held. The benches below are run by hand with `signoff sim` for the datasheet and are judged by no row.
+The benches `tc`, `dc`, `startup`, `psrr` and `line` are judged by `signoff run` on the rows `vref_tc`, `vref_spread`, `startup`, `mismatch_startup`, `psrr` and `vref_line`, and `loop` and `noise` print the stretch rows `phase_margin` and `noise_1k`. Each row runs on the capacitance-only extraction of the drawn `bandgap` cell. Every sign-off simulation uses ngspice's KLU solver, which runs the extracted cell about three times faster than the default one with the same figures. The noise bench switches back to the default solver for its noise analysis, which KLU does not support. The benches below are run by hand with `signoff sim` for the datasheet and are judged by no row.
 
 | bench | run |
 |---|---|
