@@ -260,9 +260,6 @@ def check_spread_pct(tmp_path, seed):
     return float(spread)
 
 
-@pytest.mark.xfail(strict=True, reason="with the dummies of the op-amp and the bias string in the schematic the "
-                   "six seeds that the two do not share (41 to 46 against 1 to 6) move the estimate by about 20 %: "
-                   "1.148 % against 0.951 %, beyond the 15 % allowed")
 def test_spread_matches_signoff(tmp_path, signoff_spread_pct):
     # check draws seeds 7 to 46 and signoff seeds 1 to 40
     spread_pct = check_spread_pct(tmp_path, 7)

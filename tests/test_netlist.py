@@ -246,8 +246,8 @@ def test_bias_schematic_has_the_design_count():
     rows = instances(text)
     chain = [row for row in rows if re.fullmatch(r"XRB_\d+", row[0])]
     dummies = [row for row in rows if re.fullmatch(r"XD_\d+", row[0])]
-    assert len(chain) == sizes["resistor_units"] == 60
-    assert len(dummies) == 2 * netlist.bias_rows(60, 20.0) == 4
+    assert len(chain) == sizes["resistor_units"] == 30
+    assert len(dummies) == 2 * netlist.bias_rows(30, 20.0) == 2
     assert all(row[3:] == ["vss", circuit.BIAS_RESISTOR, "l=20"] for row in rows)
     assert all(row[1:3] == ["vss", "vss"] for row in dummies)
     assert chain[0][1] == "vref" and chain[-1][2] == "ibias"
@@ -327,7 +327,7 @@ def test_params_hold_the_design_sizes():
 
     text = netlist.render_opamp_params(opamp_sizes(), "build/gds")
     assert "Written by tapsor.netlist" in text.splitlines()[0]
-    assert "set mim          {sky130_fd_pr__cap_mim_m3_1 30 30 4 2}" in text
+    assert "set mim          {sky130_fd_pr__cap_mim_m3_1 30 30 4 3}" in text
     assert "set zero         {sky130_fd_pr__res_high_po_0p35 20 2}" in text
     assert text.count("{XN1 nfet 5 9 2 {tail a1 tail} inp}") == 8
 
