@@ -752,7 +752,10 @@ The bandgap top cell is not drawn yet, so no row is checked after extraction. Th
 7. Layout
 ---------
 
-Every cell below the bandgap top cell is drawn by a Magic script under ``layout/`` with the PDK's device generators, from the sizes that ``tapsor.netlist`` writes to ``build/layout/CELL.params.tcl``, so ``make build`` redraws a resized design without an edit to the scripts. Each cell carries its own substrate taps, and its ports are labelled on metal in its top cell.
+Every cell is drawn by a Magic script under ``layout/`` with the PDK's device generators, from the sizes that ``tapsor.netlist`` writes to ``build/layout/CELL.params.tcl``, so ``make build`` redraws a resized design without an edit to the scripts. Each cell carries its own substrate taps. Its ports leave it on metal2 pins at its edge, outside its guard ring, and are labelled there in its top cell.
+
+7.1 Cells
+~~~~~~~~~
 
 The op-amp is drawn in rows under its MIM capacitor. Its NMOS devices sit inside a p+ ring on ``vss`` and its PMOS devices in an n-well with an n+ ring on ``vdd``, and the matched devices are interdigitated between dummies as listed below (A and B are the two devices of a pair, D a dummy). The dummies are in the schematic too, with every terminal on ``vss`` or ``vdd``.
 
@@ -775,11 +778,49 @@ The op-amp is drawn in rows under its MIM capacitor. Its NMOS devices sit inside
      - fold sources XP1 and XP2, each unit a stack of two devices drawn as one two-finger device with its middle diffusion left open
      - D A B B A D
 
-The eight MIM units of 30 um by 30 um stand in 4 columns and 2 rows above the devices, which use metal 1 and 2 only. The metal 3 bottom plate is ``cz`` and the metal 4 top plate is ``gate``. The zero resistor sits beside the rows.
+The twelve MIM units of 30 um by 30 um stand in 4 columns and 3 rows above the devices, which use metal 1 and 2 only. The metal 3 bottom plate is ``cz`` and the metal 4 top plate is ``gate``. The zero resistor sits beside the rows. Every port leaves its metal1 spine on metal2 at one of its own tracks, chosen so that the pins lie at least 1.5 um apart on the right edge.
 
-In ``startup`` the NMOS devices and the pull-up sit inside a p+ ring on ``vss``, and the inverters' PMOS devices sit in an n-well with an n+ ring on ``vdd``. The bias string is drawn in rows of equal length inside its own p+ ring, with a dummy unit at each row end. The four dummies are also in the schematic, with every terminal on ``vss``. The ports ``vref`` and ``ibias`` leave the ring on metal2.
+In ``startup`` the NMOS devices and the pull-up sit inside a p+ ring on ``vss``, and the inverters' PMOS devices sit in an n-well with an n+ ring on ``vdd``. Its ports leave the bottom edge on metal2, ``vref`` from the detector gates above the last detector. The bias string is drawn in rows of equal length inside its own p+ ring, with a dummy unit at each row end, which are also in the schematic with every terminal on ``vss``. Its 30 units make one row. The ports ``vref`` and ``ibias`` leave the ring on metal2.
 
-The cells are listed below, with the figures of ``signoff run signoff/bg_por.toml --only drc,lvs,pex,rebuilt -v`` after ``make build`` of ``designs/bg_por.toml`` on 2026-12-26 at commit cdce7fc. Every cell is free of drc violations in the PDK's KLayout deck and in Magic's full rules, and its committed schematic equals the built one.
+The resistor array carries its chain ends on metal2 straps beside the first and the last row (the resistor array report, section 4). The straps of ``vref`` and ``e1`` run on below the ring to pins at the bottom edge, and those of ``tap1``, ``tap2`` and ``e2`` above it to pins at the top edge. The ``e2`` strap, the outermost, is widened to the edge of the lane band because it carries the branch current of R3 along the whole last row. ``y`` joins R2b and R3 inside the array and keeps its label on its strap.
+
+7.2 Top cell
+~~~~~~~~~~~~
+
+``layout/bandgap.tcl`` places the five cells and wires them from the pins that it reads from their GDS, so the floorplan follows a resized design. The resistor array sits at the lower left with its chain starts below it and its chain ends above it on the right. The op-amp stands above the array with its pins facing the two tap lines, which rise from the array straight to the op-amp's inputs. A column right of a routing channel holds, from the top, the start-up (turned so that its pins face the channel) level with the op-amp's top, the PNP array below it, and the bias string on the array's bottom line. One p+ ring with metal1 on ``vss`` runs around the whole cell. The n-wells are those of the op-amp and the start-up, each inside its own n+ ring on ``vdd``.
+
+The wiring runs vertically on metal2 and horizontally on metal3, joined by via2 at each bend, so two nets only cross. The script refuses to write a layout in which two nets come closer than 0.3 um on metal2 or 0.4 um on metal3. Metal4 and metal5 are not used in the top cell, which keeps them off the resistor array and the MIM capacitor. The nets are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - route
+   * - ``e2``
+     - 2 um wide, from the array's ``e2`` pin up into the channel above the array, down the channel and onto the PNP array's plate on metal3
+   * - ``e1``
+     - from the Q1 landing on metal3, down the channel and along the channel below the array to the ``e1`` pin
+   * - ``tap1``, ``tap2``
+     - up beside the op-amp from the array's pins to ``inp`` and ``inn``
+   * - ``vref``
+     - the port on a metal2 extension of the array's ``vref`` pin, then along the channel below the array to the bias string and up the channel to the start-up's detector
+   * - ``vdrv``
+     - from the op-amp's ``out`` down the channel and along the channel below the array, ending 0.7 um beside the ``vref`` port
+   * - ``gate``, ``pbias``
+     - from the op-amp across the channel to the start-up
+   * - ``ibias``
+     - from the top of the bias string up the channel to the op-amp
+   * - ``vdd``, ``bg_ready``
+     - up the channel through the top ring to pins above it
+   * - ``vss``
+     - the op-amp's pin on metal3 to the top ring's right side, with a via stack onto the start-up's ring on the way, the PNP array's ring on metal3 to the same side, and metal1 straps from the rings of the array and the bias string down to the bottom side
+
+``vdrv`` stays a pin of its own, as the schematic has it, so the level above joins it to ``vref`` and the loop bench breaks the loop between them. The five ports are labelled on metal in the top cell: ``vdd`` and ``bg_ready`` on metal2 above the ring, ``vss`` on the ring, and ``vref`` and ``vdrv`` on metal2 below the array.
+
+7.3 Figures
+~~~~~~~~~~~
+
+The cells are listed below, with the figures of ``signoff run signoff/bg_por.toml --only drc,lvs,pex,rebuilt -v`` after ``make build`` of ``designs/bg_por.toml`` at commit f12126f. Every cell is free of drc violations in the PDK's KLayout deck and in Magic's full rules, its ports come in the configured order, and its committed schematic equals the built one.
 
 .. list-table::
    :header-rows: 1
@@ -795,31 +836,118 @@ The cells are listed below, with the figures of ``signoff run signoff/bg_por.tom
      - 25 devices, 3 ports
      - 15.8 fF
    * - ``res_array``
-     - 159.3 x 165.5
-     - 26,366
+     - 159.3 x 168.7
+     - 26,867
      - 308 devices, 7 ports
-     - 1846 fF, 1933 resistors (``rc``)
+     - 1858 fF, 1936 resistors (``rc``)
    * - ``opamp``
-     - 138.4 x 64.6
-     - 8,942
-     - 51 devices, 8 ports
-     - 2296 fF
+     - 139.4 x 96.2
+     - 13,412
+     - 55 devices, 8 ports
+     - 2692 fF
    * - ``startup``
-     - 88.2 x 22.6
-     - 1,997
+     - 88.2 x 24.2
+     - 2,136
      - 22 devices, 6 ports
-     - 62.3 fF
+     - 65.7 fF
    * - ``bias``
-     - 30.1 x 56.7
-     - 1,709
-     - 64 devices, 3 ports
-     - 49.0 fF
-   * - total of the cells
-     -
-     - 40,228
-     -
-     -
+     - 30.1 x 30.6
+     - 921
+     - 32 devices, 3 ports
+     - 25.1 fF
+   * - ``bandgap``
+     - 217.4 x 285.8
+     - 62,135
+     - 442 devices, 5 ports
+     - 4818 fF
 
-The cells alone add up to 40,228 um2 before the top cell places and wires them, so the bandgap will exceed 40,000 um2, and the block row of 0.04 mm2, which also holds the POR and the ring, cannot be met with the 2.85 um resistor unit. The narrow 1.41 um unit, whose dense array is 9,904 um2, would bring the cells to about 23,800 um2, but it was not taken because of its spread (the resistor array report, section 2). The area row is judged once ``bg_por`` exists.
+The cells add up to 44,551 um2, and the top cell with its channels and ring to 62,135 um2. The block row of 0.04 mm2, which also holds the POR and the ring, cannot be met with the 2.85 um resistor unit. The narrow 1.41 um unit, whose dense array is 9,904 um2, was not taken because of its spread (the resistor array report, section 2). The area row is judged once ``bg_por`` exists.
 
-The extracted capacitance that costs PSRR is measured by ``layout/net_capacitance.py`` in ``make check``, on a capacitance-only Magic extraction of ``opamp``. It gives 19.5 fF from ``gate`` to ``vss`` (limit 30 fF) and 116.7 fF from ``cz`` to ``vss`` (limit 1 pF). Read with the same script (``--netlist``) from the pex netlist of that sign-off run, the layout holds 670 fF of wiring between ``gate`` and ``cz`` beside the eight MIM devices, which adds about 4.6 % to the compensation, and couples ``cz`` to the input pair (33.3 fF to ``inp`` and 34.1 fF to ``inn``) and to ``pbias`` (50.2 fF). ``cz`` follows ``vdd`` above the zero, so these couplings enter the PSRR, which the psrr row will judge on the extracted bandgap.
+The extracted capacitance that costs PSRR is measured by ``layout/net_capacitance.py`` in ``make check``, on capacitance-only Magic extractions of ``opamp`` and of the flat ``bandgap``, in which the top cell labels ``gate`` and ``cz``. With ``make check`` at commit f12126f the op-amp alone has 20.82 fF from ``gate`` to ``vss`` and 174.06 fF from ``cz`` to ``vss``, and the top cell 24.39 fF and 174.32 fF (limits 30 fF and 1 pF). The 3.6 fF that the top cell adds to ``gate`` is its route to the start-up. The pex netlist of the same run gives the same two figures for the top cell.
+
+The wiring that enters the ratios of the core is bounded by ``layout/chain_resistance.py`` on the array alone and on the top cell. On the top cell it measures each path from the ``vref`` port to the emitters and adds the top cell's wiring to that of the array. The figures of ``make check`` at commit f12126f are listed below, where the wiring of ``e1`` and ``e2`` includes the PNP array's own spokes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - wiring (ohm)
+   * - ``vref``, port to the array's pin
+     - 0.38
+   * - ``vref``, shared by R1 and R2 and charged once more to each
+     - 1.00
+   * - ``e1``, array pin to Q1's emitter
+     - 101.25
+   * - ``e2``, array pin to the eight Q2 emitters
+     - 5.49
+   * - R1, R2 and R3 in all
+     - 1747.97, 1656.63 and 188.63
+
+The errors on the ratios are -0.0750 % on R2/R3 and +0.0338 % on R1/R2, against -0.0550 % and -0.0017 % for the array alone, each within 0.1 %. ``e1`` is the largest term, but it sits in series with 268 kohm. The whole paths driven with 1 uA in ngspice on the check's own resistance extraction of the top cell agree with its solver within 0.08 ohm.
+
+8. After extraction
+-------------------
+
+Every row of the bandgap is judged on the capacitance-only extraction of the top cell. The first extraction of the drawn cell, with the op-amp as it stood then (60 bias units, 8 MIM units), met every binding row but ``psrr``, which fell from 45.9 dB on the schematic to 38.99 dB at ss and 125 C and to 39.64 dB at sf and 125 C (``signoff run signoff/bg_por.toml --only spec -v`` at commit 909754f with the solver setting of commit d40f5ff). The phase margin fell from 60.4° to 56.96° at ff and -40 C. The capacitance from ``gate`` to ``vss`` was 23.2 fF, inside the 30 fF of the layout plan, so that budget alone did not hold the row.
+
+The cause was found by removing groups of extracted capacitors from a copy of the failing run (ss, 125 C, ngspice outside the repository). The results are listed below. The supply reaches the first stage through many small couplings. ``cz`` follows ``vdd`` at 10 kHz, because the zero resistor is small against the capacitor there, so every coupling from ``cz`` to a node of the NMOS side injects supply. Couplings between the fold nodes, the tail and the tap lines add more, partly in opposite senses.
+
+.. list-table::
+   :header-rows: 1
+
+   * - capacitors of the extraction
+     - PSRR at 10 kHz (dB)
+   * - none (the schematic)
+     - 45.95
+   * - all
+     - 39.01
+   * - all but ``gate`` to ``vss`` (23.2 fF)
+     - 40.64
+   * - all but ``cz`` to ``m2``, the mirror gate (22.5 fF)
+     - 40.57
+   * - all but both of these
+     - 42.55
+   * - all but every coupling between two nodes of the op-amp other than the supplies
+     - 41.83
+   * - every coupling of ``cz`` but those to ``gate`` and ``vdd`` at a quarter, as a bottom plate on metal4 would give
+     - 39.84
+
+The loop gain at 10 kHz sets the rejection, so the compensation alone cannot mend it within the phase margin, and a bigger op-amp current alone costs phase margin. Scaling the op-amp's current and its capacitor up together keeps the crossover and makes the fixed wiring small against both. The attempts are listed below, each at the corner where the first extraction was worst. Those marked as edits changed the extracted netlist of the failing run (MIM devices added or removed, zero resistor units added, bias units shorted), and the last two are drawn layouts run through ``signoff sim signoff/bg_por.toml psrr`` and ``loop``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - PSRR at ss, 125 C (dB)
+     - phase margin at ff, -40 C (deg)
+   * - first drawn op-amp: 8 MIM units, zero resistor of 2 units, 60 bias units
+     - 39.01
+     - 56.95
+   * - edit: 6 MIM units
+     - 40.06
+     - 41.78
+   * - edit: zero resistor of 3 units
+     - 38.96
+     - 59.90
+   * - edit: 50 bias units
+     - 40.38
+     - 53.69
+   * - edit: 45 bias units, zero resistor of 3 units
+     - 41.10
+     - 49.41
+   * - edit: 10 MIM units, 40 bias units
+     - 41.05
+     - 60.74
+   * - edit: 12 MIM units, 30 bias units
+     - 42.10
+     - 62.36
+   * - drawn: 10 MIM units in 5 columns, 40 bias units
+     - 39.58
+     - 60.12
+   * - drawn: 12 MIM units in 4 columns and 3 rows, 30 bias units (kept)
+     - 41.79
+     - 62.92
+
+The drawn 10-unit array needs 5 columns, wider than the op-amp's devices. It ran over the spines until the spines were moved right of it (a change to the op-amp script that was not kept), and then ``gate`` to ``vss`` rose to 30.08 fF, past the 30 fF budget, and the rejection to 39.58 dB. The 12-unit array of 4 columns and 3 rows keeps to the devices' width and was kept. Its costs are the op-amp's area (8,942 um2 to 13,412 um2), its supply current (3.19 uA to 5.83 uA at tt and 27 C in ``tapsor.opamp``) and the start-up time, whose worst case moves from 13.1 us (sf, -40 C) to 16.7 us on the schematic and 16.4 us after extraction (1 us ramp), still within 20 us. The slower start-up will lengthen the settle timer of the POR.
+
+The other rows move little. The extracted wiring capacitance at VREF (41.7 fF to ``vss`` beside the 2 pF load) and at the tap lines does not move the DC figures, and the extraction carries no wiring resistance, whose effect on the ratios is bounded by the chain check of section 7.3. The 3-sigma spread after extraction is larger than on the schematic at every corner. Each finger of the input pair, the mirror and the sources is a device of its own in the extraction and draws its own mismatch, where the schematic has one device per instance. This was seen and not analysed further. The side-by-side tables are in section 4.
