@@ -32,13 +32,13 @@ The findings of the design review of the TAPSOR architecture are tracked below. 
      - sf, -40 C, VDD = 1.45 V: a simple NMOS pair leaves saturation below 1.44 V to 1.51 V.
      - high
      - Folded-cascode first stage whose output reaches within 0.3 V of ground.
-     - The row ``vref_line`` holds on the schematic in ``signoff run`` at every corner and temperature (greatest 0.0133 % at sf and -40 C, the bandgap datasheet, section 4). The line bench powers up to 1.8 V and then lowers VDD to 1.45 V, and its guard prints a failing figure for a plateau outside 1.0 V to 1.4 V or one that still moves (``tests/test_measure.py::test_line_plateau_without_a_started_reference_fails_on_its_figure``). Its run on the extracted ``bandgap`` comes with step 5.
+     - The row ``vref_line`` holds at every corner and temperature on the schematic and on the extracted ``bandgap`` (greatest 0.016 % and 0.015 %, both at ss and -40 C, the bandgap datasheet, section 4). The line bench powers up to 1.8 V and then lowers VDD to 1.45 V, and its guard prints a failing figure for a plateau outside 1.0 V to 1.4 V or one that still moves (``tests/test_measure.py::test_line_plateau_without_a_started_reference_fails_on_its_figure``).
    * - R3
      - A start-up that feeds the bias branch leaves a cold start to the offset.
      - -40 C: a start signal of 0.08 mV to 0.41 mV, so a part with an opposing offset of 1 to 2 sigma rests at 0.60 V.
      - high
      - The start-up device pulls the driver gate down.
-     - The row ``mismatch_startup`` (20 samples at ss, -40 C and the 100 us ramp) holds on the schematic in ``signoff run``. The bench ``startup_offset``, run with ``signoff sim`` at ss and -40 C with 0.96 mV in series with the op-amp input in both senses, settles before VDD reaches 1.62 V on the 100 us ramp and within 12.2 us on the 1 us ramp (the bandgap datasheet, section 5).
+     - The row ``mismatch_startup`` (20 samples at ss, -40 C and the 100 us ramp) holds on the extracted ``bandgap`` in ``signoff run``, every sample settling before VDD reaches 1.62 V. The bench ``startup_offset``, run with ``signoff sim`` at ss and -40 C with 0.96 mV in series with the op-amp input in both senses, settles before VDD reaches 1.62 V on the 100 us ramp and within 12.2 us on the 1 us ramp (the bandgap datasheet, section 5).
    * - R4
      - ``bg_ready`` means that the start-up is off, not that VREF is valid.
      - 1 us ramp at ss: the reset is released 2 us after ``bg_ready`` on a rising reference.
@@ -68,7 +68,7 @@ The findings of the design review of the TAPSOR architecture are tracked below. 
      - ``vref_spread`` with 0.5 mV offset sigma: 3 sigma over mean of 1.97 % to 2.05 %.
      - high
      - Gain 1/((1 - f) β) in the budget, offset sigma of 0.36 mV or less.
-     - ``tests/test_prediction.py::test_offset_gain_against_ngspice`` (ideal-amplifier core, 14.40 against a predicted 14.38 at f = 0.174), ``tests/test_opamp.py::test_offset_gain_within_10_percent`` (the transistor-level op-amp, plus and minus 1 mV in series with its input, 14.42 against 14.38) and ``tests/test_opamp.py::test_offset_sigma_against_monte_carlo`` (predicted input sigma 0.293 mV against 0.285 mV from 40 samples). The row ``vref_spread`` holds on the schematic in ``signoff run`` (the bandgap datasheet, section 4). ``tapsor check --mc 40 --seed 7`` over every corner gives a worst 3 sigma spread of 1.22 % (sf) for the committed design (the sizing study report, section 4), and ``tests/test_check.py`` holds its tt figure within 15 % of the one of ``signoff sim``.
+     - ``tests/test_prediction.py::test_offset_gain_against_ngspice`` (ideal-amplifier core, 14.40 against a predicted 14.38 at f = 0.174), ``tests/test_opamp.py::test_offset_gain_within_10_percent`` (the transistor-level op-amp, plus and minus 1 mV in series with its input, 14.42 against 14.38) and ``tests/test_opamp.py::test_offset_sigma_against_monte_carlo`` (predicted input sigma 0.293 mV against 0.285 mV from 40 samples). The figures of these three tests were measured before the op-amp was rescaled (section 4, L5). The row ``vref_spread`` holds on the extracted ``bandgap`` in ``signoff run`` (worst 3 sigma over mean 1.24 % at sf, against 0.85 % on the schematic, the bandgap datasheet, section 4). ``tapsor check --mc 40 --seed 7`` over every corner gave a worst 3 sigma spread of 1.22 % (sf) for the design before the rescaling (the sizing study report, section 4), and ``tests/test_check.py`` holds its tt figure within 15 % of the one of ``signoff sim``.
    * - R9
      - R2/R3 solved with the slope of VBE2 is 9 % low.
      - R2/R3 = 9.0 gives 129 to 132 ppm/K, against 21 to 23 ppm/K near 9.875.
@@ -80,7 +80,7 @@ The findings of the design review of the TAPSOR architecture are tracked below. 
      - ``loop`` on the extracted ``bandgap``: the driver drain and ``vref`` are one net.
      - medium
      - ``bandgap`` has the pins ``vdrv`` and ``vref``, joined in ``bg_por``.
-     - ``bandgap`` has the pins ``vdrv`` and ``vref``, and every bench but loop joins them by node name. The loop bench places Tian's probe between them. ``tests/test_loop.py::test_probe_gives_the_hand_margin`` holds it against a two-pole macro model within 2° of the hand figure, ``test_reversed_probe_is_refused`` shows that the probe turned round fails, and ``test_core_margin_within_10_degrees_of_prediction`` holds the core's 68.1° at tt and 27 C against the 76.7° of ``tapsor.opamp``. The row ``phase_margin`` is printed on the schematic (least 60.4° at ff and -40 C). The run on the extracted ``bandgap`` comes with step 5.
+     - ``bandgap`` has the pins ``vdrv`` and ``vref``, and every bench but loop joins them by node name. The loop bench places Tian's probe between them. ``tests/test_loop.py::test_probe_gives_the_hand_margin`` holds it against a two-pole macro model within 2° of the hand figure, ``test_reversed_probe_is_refused`` shows that the probe turned round fails, and ``test_core_margin_within_10_degrees_of_prediction`` holds the core's 68.1° at tt and 27 C against the 76.7° of ``tapsor.opamp``. The row ``phase_margin`` is printed on the extraction of the drawn ``bandgap``, with the probe between its two pins: least 62.9° at ff and -40 C, against 66.8° on the schematic (the bandgap datasheet, section 4).
    * - R11
      - The start-up figure goes negative on the slow ramp.
      - 100 us ramp: VREF settles before VDD reaches 1.62 V, so the figure is -5 us to -10 us.
@@ -149,7 +149,7 @@ The review of the revised POR read the requirements and sections 1.2 and 3 of th
 4. Findings of the layout plan review
 -------------------------------------
 
-The review of the layout plan read the layout, area and extraction parts of the architecture against the built schematic of the core, and ran ngspice on copies that carried the resistor array as sign-off extracts it. Its figures are the review's unless a run of this project is named. The bandgap top cell is not drawn yet, so L1 waits for it.
+The review of the layout plan read the layout, area and extraction parts of the architecture against the built schematic of the core, and ran ngspice on copies that carried the resistor array as sign-off extracts it. Its figures are the review's unless a run of this project is named. Every finding is covered by the drawn bandgap top cell and the runs named below.
 
 .. list-table::
    :header-rows: 1
@@ -162,11 +162,11 @@ The review of the layout plan read the layout, area and extraction parts of the 
    * - L1
      - A floorplan that joins ``vdrv`` to ``vref`` inside ``bandgap`` fails LVS against a schematic that keeps them apart, and leaves the loop bench nothing to break.
      - ``vdrv`` is a pin of its own that ends beside ``vref`` at the top of R1 and R2, and the join stays in ``bg_por``.
-     - Not drawn yet. The bandgap top cell adds it, and ``unbuilt:cell:bandgap`` stands in ``signoff/pending``.
+     - ``layout/bandgap.tcl`` ends ``vdrv`` 0.7 um beside the ``vref`` port below the resistor array, where both are labelled on metal2. The lvs item of ``bandgap`` matches 442 devices and the five ports in order (``signoff run --only drc,lvs,pex,rebuilt`` at commit f12126f), so the two stay apart. The loop bench breaks the loop between them on the extracted cell and gives a least phase margin of 62.9° at ff and -40 C (``signoff run --only spec`` at commit 69f4d66).
    * - L2
      - The rows run on the flat extraction of ``bandgap``, which has one parasitics setting. An "rc" extraction fails there on the PNP array's dummy emitters, and the resistor array's own "rc" item feeds no row.
-     - ``bandgap`` will be extracted with capacitance only, and the project's own check bounds the DC wiring of the resistor chains.
-     - ``layout/chain_resistance.py`` in ``make check``: from Magic's resistance extraction of ``res_array``, the wiring in series with each of R1a, R1b, R2a, R2b and R3 with that chain's units shorted, and the error it puts on R2/R3 and on R1/R2, each held to 0.1 %. The figures are in the resistor array report, section 5. The check is held against ngspice on its own extraction and, once, on the "rc" extraction that ``signoff extract`` writes (within 0.51 % for every chain). Its cases are in ``tests/test_chain_resistance.py``. The wiring of ``e1``, ``e2`` and ``vref`` between the cells comes with the bandgap top cell.
+     - ``bandgap`` is extracted with capacitance only, and the project's own check bounds the DC wiring of the resistor chains.
+     - ``layout/chain_resistance.py`` in ``make check``: from Magic's resistance extraction of ``res_array``, the wiring in series with each of R1a, R1b, R2a, R2b and R3 with that chain's units shorted, and the error it puts on R2/R3 and on R1/R2, each held to 0.1 %. The figures are in the resistor array report, section 5. The check is held against ngspice on its own extraction and, once, on the "rc" extraction that ``signoff extract`` writes (within 0.51 % for every chain). Its cases are in ``tests/test_chain_resistance.py``. The same check on the top cell (``--top bandgap``) measures each path from the ``vref`` port to the emitters and adds the wiring of ``vref``, ``e1`` and ``e2`` between the cells: -0.0750 % on R2/R3 and +0.0338 % on R1/R2 (``make check`` at commit f12126f, the bandgap datasheet, section 7.3). ngspice drives the three whole paths with 1 uA on the check's own resistance extraction of the top cell and agrees within 0.08 ohm. Its cases are in ``tests/test_chain_resistance_top.py``.
    * - L3
      - With the resistor array as "rc", one dc run took 29.8 s against 4.6 s on the schematic and one 1 us start-up 171 s against 13.6 s, on 2 cores. The dc Monte Carlo and the start-up rows alone would take about two hours.
      - Capacitance-only extraction of ``bandgap``, with the chain wiring bounded apart as in L2.
@@ -174,8 +174,8 @@ The review of the layout plan read the layout, area and extraction parts of the 
    * - L4
      - The area table put the 1.41 um unit at a third of the array. The kit's 1.41 um unit of the same resistance gives about 46 % of it, at a 3-sigma spread near 1.37 %.
      - The narrow unit is taken only if the spread stays at or below 1.5 % at every corner and the whole bandgap comes to 40,000 um2 or less.
-     - The unit study of the resistor array report, section 2: ``signoff sim signoff/bg_por.toml dc --schematic --samples 40`` of both units. The 1.41 um unit (7.23 um long) reached 1.503 % at ss before the dummies of the op-amp and the bias string entered the schematic and 1.389 % after them, 1.447 % over the 80 samples of both. The 2.85 um unit stays for the spread row's margin (0.97 % against 1.39 %), its array is packed from 37,960 um2 to 26,366 um2, and the bandgap's cells add up to 40,228 um2.
+     - The unit study of the resistor array report, section 2: ``signoff sim signoff/bg_por.toml dc --schematic --samples 40`` of both units. The 1.41 um unit (7.23 um long) reached 1.503 % at ss before the dummies of the op-amp and the bias string entered the schematic and 1.389 % after them, 1.447 % over the 80 samples of both. The 2.85 um unit stays for the spread row's margin (0.97 % against 1.39 %), and its array is packed from 37,960 um2 to 26,366 um2 (26,867 um2 with the pins of the top cell). The drawn bandgap is 62,135 um2, and its cells add up to 44,551 um2 since the op-amp was rescaled (L5). The unit is chosen again on 200 samples when ``bg_por`` is assembled.
    * - L5
      - Capacitance from the driver gate or from ``cz`` to ``vss`` costs PSRR (at ss and 125 C, 100 fF from the gate takes the 10 kHz figure from 45.9 dB to 37.5 dB in the runs of the bandgap datasheet, section 6).
      - The layout keeps the extracted capacitance of ``gate`` to ``vss`` below 30 fF and of ``cz`` to ``vss`` below 1 pF.
-     - ``layout/net_capacitance.py`` in ``make check``, on a capacitance-only Magic extraction of ``opamp``: 19.5 fF and 116.7 fF (``make check`` on 2026-12-26). Its cases are in ``tests/test_net_capacitance.py``. The psrr row after extraction comes with the bandgap top cell.
+     - ``layout/net_capacitance.py`` in ``make check``, on capacitance-only Magic extractions of ``opamp`` and of the flat ``bandgap``: 24.39 fF and 174.32 fF on the top cell (``make check`` at commit f12126f). Its cases are in ``tests/test_net_capacitance.py``. The budget was not enough. With 23.2 fF on ``gate`` the first extracted bandgap gave 38.99 dB at ss and 125 C, because ``cz`` follows ``vdd`` at 10 kHz and couples to the NMOS side of the op-amp, and its nodes couple to each other. The op-amp's bias current and capacitor were scaled up together (30 bias units instead of 60, 12 MIM units instead of 8), and the psrr row now holds after extraction with 41.79 dB at ss and 125 C (``signoff run --only spec`` at commit 69f4d66). The analysis and the attempts are in the bandgap datasheet, section 8.

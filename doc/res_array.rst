@@ -43,7 +43,7 @@ The unit is drawn by the PDK's generator for the device of ``[resistor]`` in the
 
 The schematic ``cells/res_array.spice`` and the layout parameters ``build/layout/res_array.params.tcl`` are written by ``tapsor.netlist`` from ``designs/bg_por.toml``, and ``layout/res_array.tcl`` draws the layout in Magic. Each unit is a separate instance without a multiplier, and the dummies have both terminals and the body on ``vss``. The renderer refuses a design with an odd count, t not below b, a width that is not one of the kit's five fixed widths, a device that does not match the width, or a length below 0.51 um or off the 0.005 um grid. The generator draws the body 0.16 um shorter than l, and rule P+ poly.1a needs 0.35 um.
 
-The ports are listed below. Each is labelled on metal in the top cell.
+The ports are listed below. Each is labelled on metal in the top cell. Every strap but that of ``y`` runs on past the guard ring to a pin at the cell's edge, where the label stands, so the bandgap top cell meets it on metal2.
 
 .. list-table::
    :header-rows: 1
@@ -52,22 +52,22 @@ The ports are listed below. Each is labelled on metal in the top cell.
      - layer
      - connects
    * - ``vref``
-     - metal2, strap left of row 0
+     - metal2, strap left of row 0, pin below the ring
      - start of R1a and R2a
    * - ``tap1``
-     - metal2, strap at the end of the last row
+     - metal2, strap at the end of the last row, pin above the ring
      - end of R1a and R1b
    * - ``e1``
-     - metal2, strap left of row 0
+     - metal2, strap left of row 0, pin below the ring
      - start of R1b
    * - ``tap2``
-     - metal2, strap at the end of the last row
+     - metal2, strap at the end of the last row, pin above the ring
      - end of R2a and R2b
    * - ``y``
      - metal2, strap left of row 0
      - start of R2b and R3
    * - ``e2``
-     - metal2, strap at the end of the last row
+     - metal2, strap at the end of the last row, widened to the edge of the lane band, pin above the ring
      - end of R3
    * - ``vss``
      - metal1, on the guard ring
@@ -257,6 +257,8 @@ The figures below come from ``make check`` on 2026-12-26 at commit cdce7fc, afte
      - 0.669
 
 The error is -0.052 % on R2/R3 and -0.004 % on R1/R2. Every chain carries 11.5 to 14.5 ohm of wiring per unit, so most of the wiring cancels in the ratios. The earlier array of 37,960 um2 (commit e06de5c) gave -0.058 % and -0.037 % in the same check. Metal4 on the tracks of R3 alone left R2/R3 at -0.19 % in a trial build of the dense array (not kept), so R3 also has its lane on metal3 and metal4 and every head has its wide via array.
+
+Since the straps run on to pins at the cell's edge (commit 85c76d9), the wiring is measured from the pins. ``make check`` at commit f12126f gives 1312.06, 340.00, 1311.53, 345.04 and 183.14 ohm for R1a, R1b, R2a, R2b and R3, and an error of -0.0550 % on R2/R3 and -0.0017 % on R1/R2. The ``e2`` pin, widened to the edge of the lane band, adds about 1 ohm to R3. The check sums R1a and R1b, and R2a and R2b, each measured from its own pair of ports, so the strap of a tap enters both halves of its resistor although no current runs in it. The check on the top cell measures whole paths from the ``vref`` port to the emitters instead (the bandgap datasheet, section 7.3).
 
 With ``--cross-check`` each chain is simulated a second time in ngspice at tt and 27 C. A current of 1 uA is forced from one port of the chain to the other, and the wiring is V/I of the extraction less V/I of the schematic. The result must agree with the check's figure within 10 %. ``make check`` simulates the check's own extraction, and ``--extracted`` takes another one. The table below gives both for the build of section 5, the second with the netlist of ``signoff extract signoff/bg_por.toml res_array`` (``parasitics = "rc"``).
 
