@@ -12,7 +12,7 @@ from pathlib import Path
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from design_inputs import PORTS, RESISTORS, emitter_ratio, plural, resistor_counts, unit_resistance  # noqa: E402
-from emitter_resistance import (MeasureError, extract, on_net, reached_from, read_network,  # noqa: E402
+from emitter_resistance import (MeasureError, extract, on_net, reached_from, read_layout, read_network,  # noqa: E402
                                 solve_resistance)
 
 LIMIT_PCT      = 0.1
@@ -332,21 +332,7 @@ class Resistor:
 
 
 def reduce_top(gds, top, out_gds):
-    if not Path(gds).is_file():
-        raise MeasureError(f"{gds}: file not found")
-    try:
-        import klayout.db as db
-    except ImportError as error:
-        raise MeasureError(f"cannot import klayout.db ({error})")
-
-    layout = db.Layout()
-    try:
-        layout.read(str(gds))
-    except Exception as error:
-        raise MeasureError(f"{gds}: cannot read layout ({str(error).splitlines()[0]})")
-    cell = layout.cell(top)
-    if cell is None:
-        raise MeasureError(f"{gds}: no cell {top}")
+    db, layout, cell = read_layout(gds, top)
 
     # Only the two arrays stay under the top cell's own shapes. The other
     # cells hold no wiring of the divider, and they would add nets that
@@ -591,6 +577,14 @@ def main(argv=None):
         return 1
 
 
+def report_verdict(args, report, summary, passed):
+    written = f"Written by chain_resistance.py from {args.gds} and {args.design}"
+    (Path(args.work) / "chain_resistance.txt").write_text(f"{written}\n{report}\n{summary}\n")
+    print(report)
+    print(f"{args.gds}: {'PASS' if passed else 'FAIL'} {summary}")
+    return 0 if passed else 1
+
+
 def check(args):
     try:
         counts = resistor_counts(args.design)
@@ -620,11 +614,7 @@ def check(args):
         print(f"{args.gds}: FAIL {error}")
         return 1
 
-    written = f"Written by chain_resistance.py from {args.gds} and {args.design}"
-    (Path(args.work) / "chain_resistance.txt").write_text(f"{written}\n{report}\n{summary}\n")
-    print(report)
-    print(f"{args.gds}: {'PASS' if passed else 'FAIL'} {summary}")
-    return 0 if passed else 1
+    return report_verdict(args, report, summary, passed)
 
 
 
@@ -651,11 +641,8 @@ def check_top(args, counts, unit_ohm, q2_units):
         print(f"{args.gds}: FAIL {error}")
         return 1
 
-    written = f"Written by chain_resistance.py from {args.gds} and {args.design}"
-    (work / "chain_resistance.txt").write_text(f"{written}\n{report}\n{summary}\n")
-    print(report)
-    print(f"{args.gds}: {'PASS' if passed else 'FAIL'} {summary}")
-    return 0 if passed else 1
+    return report_verdict(args, report, summary, passed)
+
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -37,7 +37,8 @@ class Unit:
 # Extraction
 # ------------------------------------------------------------------------------
 
-def flatten(gds, top, out_gds):
+def read_layout(gds, top):
+    """The klayout.db module, the layout of gds and its cell top."""
     if not Path(gds).is_file():
         raise MeasureError(f"{gds}: file not found")
 
@@ -54,6 +55,11 @@ def flatten(gds, top, out_gds):
     cell = layout.cell(top)
     if cell is None:
         raise MeasureError(f"{gds}: no cell {top}")
+    return db, layout, cell
+
+
+def flatten(gds, top, out_gds):
+    db, layout, cell = read_layout(gds, top)
 
     # Labels of the kit's unit cell would become ports of the flat cell.
     for other in layout.each_cell():
