@@ -216,7 +216,7 @@ set array_right [edge Xres right]
 set array_top   [edge Xres top]
 
 set e2_level [expr {$array_top + $cell_gap + $e2_wire / 2.0}]
-lassign [size_of Xamp] amp_width amp_height
+set amp_width [lindex [size_of Xamp] 0]
 set amp_right [expr {[pin Xres tap1 left] - $cell_gap}]
 set amp_bottom [expr {$e2_level + $e2_wire / 2.0 + $cell_gap}]
 place Xamp [expr {$amp_right - $amp_width}] $amp_bottom
@@ -235,9 +235,8 @@ set column_left [expr {$x - $wire_space + $cell_gap}]
 # The column right of the channel holds, from the top, the start-up level
 # with the op-amp's top, the PNP array below it and the bias string on the
 # array's bottom line.
-lassign [size_of Xstart] start_width start_height
-lassign [size_of Xpnp] pnp_width pnp_height
-lassign [size_of Xbias] bias_width bias_height
+set start_height [lindex [size_of Xstart] 1]
+set pnp_height [lindex [size_of Xpnp] 1]
 place Xstart $column_left [expr {$amp_top - $start_height}]
 place Xpnp $column_left [expr {[edge Xstart bottom] - $cell_gap - $pnp_height}]
 place Xbias $column_left 0.0
