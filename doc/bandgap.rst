@@ -145,7 +145,7 @@ The devices of ``opamp``, ``startup`` and ``bias`` are listed below, from the si
      - 30
      - 30
      -
-     - 8 in parallel
+     - 12 in parallel
    * - XRZ
      - zero resistor, ``cz`` to ``vdd``
      - res_high_po_0p35
@@ -159,7 +159,7 @@ The devices of ``opamp``, ``startup`` and ``bias`` are listed below, from the si
      - 0.35
      - 20
      -
-     - 60 in series
+     - 30 in series
    * - XRPU
      - detector pull-up
      - res_xhigh_po_0p35
@@ -199,7 +199,7 @@ The devices of ``opamp``, ``startup`` and ``bias`` are listed below, from the si
 3. Operating point
 ------------------
 
-The operating point at tt, 27 C and 1.8 V is given below. It was printed by ``signoff sim signoff/bg_por.toml op --schematic --corner tt`` at commit ce8d8f2 for the node voltages and at commit 50fb5f5 for the branch currents.
+The operating point at tt, 27 C and 1.8 V is given below. It was printed by ``signoff sim signoff/bg_por.toml op --schematic --corner tt`` at commit f12126f.
 
 The node voltages are listed below.
 
@@ -217,29 +217,29 @@ The node voltages are listed below.
    * - ``tap1``, ``tap2`` (op-amp inputs)
      - 0.7911
    * - ``ibias``
-     - 0.6567
+     - 0.7050
    * - ``gate`` (driver gate)
-     - 0.7342
+     - 0.7289
    * - ``pbias``
-     - 0.5850
+     - 0.5151
    * - ``tail``
-     - 0.2491
+     - 0.2278
    * - ``a1`` (fold)
-     - 1.4565
+     - 1.3512
    * - ``bpc`` (PMOS cascode bias)
-     - 0.4144
+     - 0.2495
    * - ``bnc`` (NMOS cascode bias)
-     - 0.8097
+     - 0.9095
    * - ``m2`` (mirror gate)
-     - 0.5625
+     - 0.5952
    * - ``c1`` (mirror drain, output side)
-     - 0.2377
+     - 0.2976
    * - ``det`` (detector)
      - 0.1669
    * - ``bg_ready``
      - 1.8000
 
-The branch currents are listed below at tt, 27 C and 1.8 V, and at ff, 125 C and 1.98 V, where the cell draws the most. The second column was printed by ``signoff sim signoff/bg_por.toml op --schematic --corner ff --at temp=125`` at commit 50fb5f5, and both columns add up to the supply current within 0.01 uA.
+The branch currents are listed below at tt, 27 C and 1.8 V, and at ff, 125 C and 1.98 V, where the cell draws the most. The second column was printed by ``signoff sim signoff/bg_por.toml op --schematic --corner ff --at temp=125`` at commit f12126f, and both columns add up to the supply current within 0.01 uA.
 
 .. list-table::
    :header-rows: 1
@@ -248,327 +248,493 @@ The branch currents are listed below at tt, 27 C and 1.8 V, and at ff, 125 C and
      - tt, 27 C (uA)
      - ff, 125 C (uA)
    * - supply of the cell
-     - 8.00
-     - 10.56
+     - 11.03
+     - 13.98
    * - driver, all of it
-     - 4.46
-     - 6.40
+     - 4.85
+     - 6.84
    * - Q1 branch (R1)
      - 2.00
      - 2.94
    * - bias branch, ``ibias``
-     - 0.46
-     - 0.53
+     - 0.85
+     - 0.96
    * - PMOS source bias, ``pbias``
-     - 0.46
-     - 0.54
+     - 0.84
+     - 0.97
    * - PMOS cascode bias, ``bpc``
-     - 0.46
-     - 0.53
+     - 0.83
+     - 0.96
    * - NMOS cascode bias, ``bnc``
-     - 0.46
-     - 0.54
+     - 0.84
+     - 0.96
    * - PMOS sources, each side
-     - 0.91
-     - 1.06
+     - 1.66
+     - 1.92
    * - tail
-     - 1.36
-     - 1.55
+     - 2.48
+     - 2.63
    * - each input device
-     - 0.68
-     - 0.77
+     - 1.24
+     - 1.31
    * - each folded branch and the mirror
-     - 0.23
-     - 0.29
+     - 0.42
+     - 0.60
    * - detector pull-up
      - 0.35
      - 0.42
 
-The Q2 branch carries the rest of the driver current, 2.00 uA at tt and 2.94 uA at ff, 125 C. The op-amp draws the three bias branches from ``vdd`` (``pbias``, ``bpc`` and ``bnc``) and both PMOS sources, 3.19 uA at tt.
+The Q2 branch carries the rest of the driver current, 2.00 uA at tt and 2.94 uA at ff, 125 C. The op-amp draws the three bias branches from ``vdd`` (``pbias``, ``bpc`` and ``bnc``) and both PMOS sources, 5.83 uA at tt.
 
-The design equations of ``tapsor.opamp`` (``python -m tapsor.opamp designs/bg_por.toml``) predict a loop DC gain of 89.0 dB, a loop crossover of 113 kHz (135 kHz from the loop model, which adds the tap divider, the mirror doublet and the bias path from VREF), a phase margin of 77° and an input-referred offset sigma of 0.293 mV at tt and 27 C. The runs of ``tests/test_opamp.py`` at commit ce8d8f2 give a loop gain of 88.9 dB, a crossover of 123 kHz and a phase margin of 68° from a double-injection probe between ``vdrv`` and ``vref``, an offset gain of 14.42 against the predicted 14.38 with 1 mV in series with the input, and an input sigma of 0.285 mV from 40 mismatch samples.
+The design equations of ``tapsor.opamp`` (``python -m tapsor.opamp designs/bg_por.toml``) predict a loop DC gain of 89.9 dB, a loop crossover of 130 kHz (217 kHz from the loop model, which adds the tap divider, the mirror doublet and the bias path from VREF), a phase margin of 87° from the loop model and an input-referred offset sigma of 0.265 mV at tt and 27 C. The run of ``tests/test_opamp.py`` at commit f12126f gives a loop gain of 89.6 dB, a crossover of 176 kHz and a phase margin of 78° from a double-injection probe between ``vdrv`` and ``vref``, an offset gain of 14.42 against the predicted 14.38 with 1 mV in series with the input, and an input sigma of 0.226 mV from 40 mismatch samples. The two predicted crossovers are 0.74 and 1.23 times that of the probe, outside the 20 % that the test allows, so its crossover test fails at that commit.
 
 4. Figures over corners
 -----------------------
 
-The tables of this section come from the ``signoff run signoff/bg_por.toml`` of ``.ci/run`` on a clean clone of commit ce8d8f2, which ended in 756 s with SIGNOFF OPEN (run folders under ``build/signoff/bg_por/spec``). The PSRR and loop tables come from the same run on a clean clone of commit 50fb5f5, and the line table from the same run on a clean clone of commit e5f29b7, where the benches start from a power-up. Both gave the same tc, dc and startup figures as commit ce8d8f2. Every figure is on the schematic, because the layout is not drawn yet. Each corner keeps its own supply (tt 1.8 V, ss, sf and fs 1.62 V, ff 1.98 V).
+Every bandgap row is given below on the schematic and after extraction, side by side, from two sets of runs at commit 69f4d66, whose design is the present one. The extracted figures come from ``signoff run signoff/bg_por.toml --only spec -v``, which judges every row on the capacitance-only extraction of ``bandgap`` and finished its spec stage in 10 min 51 s on two cores. Every bandgap row was met there, and the rows of the POR and of the whole block have no bench yet. The schematic figures come from ``signoff sim signoff/bg_por.toml BENCH --schematic``, one run for each of the benches tc, dc, startup, psrr, line, loop and noise. Both sets run with ngspice's KLU solver, except for the noise analysis (section 6). Each corner keeps its own supply (tt 1.8 V, ss, sf and fs 1.62 V, ff 1.98 V).
 
-VREF, its box TC from the tc bench and its 3 sigma spread from the 40 mismatch samples of the dc bench are listed below.
+VREF and its box TC are listed below, from ``signoff sim signoff/bg_por.toml tc --schematic`` and from the sign-off run after extraction.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - VREF at 27 C (V)
-     - least VREF (V)
-     - greatest VREF (V)
-     - box TC (ppm/K)
-     - 3 sigma over mean (%)
+     - VREF at 27 C, schematic (V)
+     - VREF at 27 C, extracted (V)
+     - VREF over temperature, schematic (V)
+     - VREF over temperature, extracted (V)
+     - box TC, schematic (ppm/K)
+     - box TC, extracted (ppm/K)
    * - tt
      - 1.2345
-     - 1.2301
-     - 1.2346
-     - 22.4
-     - 1.04
+     - 1.2345
+     - 1.2301 to 1.2346
+     - 1.2301 to 1.2346
+     - 22.31
+     - 22.31
    * - ss
      - 1.2354
-     - 1.2311
-     - 1.2356
-     - 22.0
-     - 1.05
+     - 1.2354
+     - 1.2311 to 1.2355
+     - 1.2311 to 1.2355
+     - 21.91
+     - 21.90
    * - ff
      - 1.2337
-     - 1.2292
-     - 1.2339
-     - 23.1
-     - 1.03
+     - 1.2337
+     - 1.2292 to 1.2339
+     - 1.2292 to 1.2338
+     - 23.03
+     - 23.03
    * - sf
      - 1.2325
-     - 1.2279
-     - 1.2327
-     - 24.0
-     - 1.07
+     - 1.2325
+     - 1.2279 to 1.2327
+     - 1.2279 to 1.2327
+     - 23.93
+     - 23.93
    * - fs
      - 1.2350
-     - 1.2307
-     - 1.2352
-     - 22.1
-     - 1.02
+     - 1.2350
+     - 1.2307 to 1.2352
+     - 1.2307 to 1.2352
+     - 22.03
+     - 22.03
 
-The supply current of the cell, printed by the tc bench at three temperatures, is listed below.
+The extraction moves VREF by at most 3 uV and the box TC by at most 0.005 ppm/K. It is capacitance-only and adds no wiring resistance, so the DC figures stay within microvolts of the schematic's (section 6 gives the wiring resistance of R1, R2 and R3).
+
+The supply current of the cell, printed by the same two tc runs at three temperatures, is listed below. The extraction moves no figure by more than 0.0001 uA.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - -40 C (uA)
-     - 27 C (uA)
-     - 125 C (uA)
+     - -40 C, schematic (uA)
+     - -40 C, extracted (uA)
+     - 27 C, schematic (uA)
+     - 27 C, extracted (uA)
+     - 125 C, schematic (uA)
+     - 125 C, extracted (uA)
    * - tt
-     - 7.03
-     - 8.00
-     - 9.07
+     - 9.99
+     - 9.99
+     - 11.03
+     - 11.03
+     - 12.06
+     - 12.06
    * - ss
-     - 6.17
-     - 7.04
-     - 8.00
+     - 8.69
+     - 8.69
+     - 9.64
+     - 9.64
+     - 10.61
+     - 10.61
    * - ff
-     - 8.23
-     - 9.33
-     - 10.56
+     - 11.63
+     - 11.63
+     - 12.80
+     - 12.80
+     - 13.98
+     - 13.98
    * - sf
-     - 6.29
-     - 7.15
-     - 8.10
+     - 8.89
+     - 8.89
+     - 9.84
+     - 9.84
+     - 10.82
+     - 10.82
    * - fs
-     - 7.91
-     - 9.03
+     - 10.99
+     - 10.99
+     - 12.19
+     - 12.19
+     - 13.45
+     - 13.45
+
+The mean, sigma and 3 sigma spread of VREF over the 40 mismatch samples of the dc bench are listed below, from ``signoff sim signoff/bg_por.toml dc --schematic`` and from the sign-off run after extraction, both with the seeds 1 to 40.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - mean VREF, schematic (V)
+     - mean VREF, extracted (V)
+     - sigma, schematic (mV)
+     - sigma, extracted (mV)
+     - 3 sigma over mean, schematic (%)
+     - 3 sigma over mean, extracted (%)
+   * - tt
+     - 1.2337
+     - 1.2342
+     - 3.40
+     - 5.06
+     - 0.83
+     - 1.23
+   * - ss
+     - 1.2346
+     - 1.2351
+     - 3.43
+     - 5.11
+     - 0.83
+     - 1.24
+   * - ff
+     - 1.2329
+     - 1.2334
+     - 3.37
+     - 5.00
+     - 0.82
+     - 1.22
+   * - sf
+     - 1.2318
+     - 1.2322
+     - 3.48
+     - 5.10
+     - 0.85
+     - 1.24
+   * - fs
+     - 1.2343
+     - 1.2347
+     - 3.38
+     - 5.03
+     - 0.82
+     - 1.22
+
+The spread is largest at sf, 0.85 % on the schematic and 1.24 % after extraction, against the 2 % allowed. After extraction the sigma is 1.46 to 1.49 times that of the schematic at every corner and the mean is 0.4 mV to 0.5 mV higher, while the tc bench, which draws no mismatch, moves by microvolts only. The extracted netlist gives the input pair as 16 single-finger devices of W = 5 um a side, each with its own mismatch draw, where the schematic holds one 16-finger instance a side, and it splits the other multi-finger devices in the same way. Whether that accounts for the larger spread was not analysed.
+
+The start-up time on the 1 us ramp, from all nodes at 0 V to VREF within 1 % of final after VDD reaches 1.62 V, is listed below in microseconds, from ``signoff sim signoff/bg_por.toml startup --schematic`` and from the sign-off run after extraction. On the 100 us ramp VREF settles before VDD reaches 1.62 V at every corner and temperature in both runs, so those cases print 0 us and are left out of the table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - -40 C, schematic (us)
+     - -40 C, extracted (us)
+     - 27 C, schematic (us)
+     - 27 C, extracted (us)
+     - 125 C, schematic (us)
+     - 125 C, extracted (us)
+   * - tt
+     - 12.09
+     - 12.12
+     - 11.16
+     - 11.85
+     - 12.59
+     - 11.89
+   * - ss
+     - 14.54
+     - 15.72
+     - 14.90
+     - 15.96
+     - 16.74
+     - 16.23
+   * - ff
      - 10.29
-
-The start-up time of the startup bench, from all nodes at 0 V to VREF within 1 % of final after VDD reaches 1.62 V, is listed below in microseconds. On the 100 us ramp VREF settles before VDD reaches 1.62 V at every corner and temperature.
-
-.. list-table::
-   :header-rows: 1
-
-   * - corner
-     - 1 us, -40 C
-     - 1 us, 27 C
-     - 1 us, 125 C
-     - 100 us, -40 C
-     - 100 us, 27 C
-     - 100 us, 125 C
-   * - tt
-     - 9.1
-     - 9.1
-     - 7.7
-     - 0.0
-     - 0.0
-     - 0.0
-   * - ss
-     - 11.7
-     - 10.9
-     - 11.1
-     - 0.0
-     - 0.0
-     - 0.0
-   * - ff
-     - 6.9
-     - 7.5
-     - 8.0
-     - 0.0
-     - 0.0
-     - 0.0
+     - 10.44
+     - 8.97
+     - 9.62
+     - 9.00
+     - 8.38
    * - sf
-     - 13.1
-     - 11.9
-     - 12.3
-     - 0.0
-     - 0.0
-     - 0.0
+     - 15.00
+     - 14.69
+     - 15.13
+     - 16.36
+     - 16.59
+     - 16.21
    * - fs
-     - 5.8
-     - 7.8
-     - 9.4
-     - 0.0
-     - 0.0
-     - 0.0
+     - 9.00
+     - 8.96
+     - 9.09
+     - 8.82
+     - 10.64
+     - 10.46
 
-The 20 mismatch samples of the row ``mismatch_startup`` (ss, -40 C, 100 us ramp) all print 0 us, because each settles before VDD reaches 1.62 V.
+The slowest is 16.74 us at ss and 125 C on the schematic and 16.36 us at sf and 27 C after extraction, against the 20 us allowed. The extraction moves each case by -0.70 us to +1.23 us, with no common sign. The 20 mismatch samples of the row ``mismatch_startup`` (ss, -40 C, 100 us ramp) all print 0 us in both runs, because each settles before VDD reaches 1.62 V.
 
-The rejection from VDD to VREF at 10 kHz, from an AC run of the psrr bench with 2 pF on VREF, is listed below. The least is 45.9 dB at ss and 125 C against the 40 dB required. At every corner the rejection falls as the temperature rises.
+The rejection from VDD to VREF at 10 kHz, from an AC run of the psrr bench with 2 pF on VREF, is listed below, from ``signoff sim signoff/bg_por.toml psrr --schematic`` and from the sign-off run after extraction.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - -40 C (dB)
-     - 27 C (dB)
-     - 125 C (dB)
+     - -40 C, schematic (dB)
+     - -40 C, extracted (dB)
+     - 27 C, schematic (dB)
+     - 27 C, extracted (dB)
+     - 125 C, schematic (dB)
+     - 125 C, extracted (dB)
    * - tt
-     - 62.1
-     - 57.5
-     - 51.7
+     - 63.9
+     - 52.7
+     - 59.2
+     - 49.9
+     - 52.6
+     - 45.1
    * - ss
-     - 56.9
-     - 51.9
-     - 45.9
+     - 59.4
+     - 50.7
+     - 53.7
+     - 47.1
+     - 46.8
+     - 41.8
    * - ff
-     - 66.7
-     - 62.1
-     - 56.3
+     - 68.3
+     - 54.8
+     - 63.8
+     - 52.1
+     - 57.0
+     - 47.6
    * - sf
-     - 58.5
-     - 52.9
-     - 46.7
+     - 62.9
+     - 52.5
+     - 55.2
+     - 48.1
+     - 48.0
+     - 42.9
    * - fs
-     - 60.1
-     - 55.1
-     - 48.6
+     - 62.4
+     - 52.7
+     - 56.8
+     - 49.3
+     - 49.0
+     - 43.4
 
-The change of VREF when VDD falls from 1.8 V to 1.45 V, from the line bench, is listed below. The greatest is 0.0133 % at sf and -40 C against the 1 % allowed.
+The least is 46.8 dB on the schematic and 41.8 dB after extraction, both at ss and 125 C, against the 40 dB required. At every corner the rejection falls as the temperature rises. The extraction costs 5.0 dB to 13.5 dB, at each corner least at 125 C and most at -40 C. Copies of the schematic run at ss and 125 C with the extracted capacitance from ``gate`` and ``cz`` to ``vss`` added give 44.8 dB, so these two account for 2.0 dB of the 5.0 dB lost there (section 6).
+
+The change of VREF when VDD falls from 1.8 V to 1.45 V, from the line bench, is listed below, from ``signoff sim signoff/bg_por.toml line --schematic`` and from the sign-off run after extraction.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - -40 C (%)
-     - 27 C (%)
-     - 125 C (%)
+     - -40 C, schematic (%)
+     - -40 C, extracted (%)
+     - 27 C, schematic (%)
+     - 27 C, extracted (%)
+     - 125 C, schematic (%)
+     - 125 C, extracted (%)
    * - tt
-     - 0.0121
+     - 0.0107
+     - 0.0126
+     - 0.0127
+     - 0.0106
+     - 0.0126
+     - 0.0123
+   * - ss
+     - 0.0160
+     - 0.0150
      - 0.0116
-     - 0.0115
-   * - ss
+     - 0.0110
      - 0.0125
-     - 0.0093
-     - 0.0112
+     - 0.0125
    * - ff
-     - 0.0103
-     - 0.0119
-     - 0.0109
-   * - sf
-     - 0.0133
-     - 0.0109
-     - 0.0115
-   * - fs
+     - 0.0143
+     - 0.0111
      - 0.0104
+     - 0.0106
+     - 0.0130
+     - 0.0126
+   * - sf
+     - 0.0120
+     - 0.0134
+     - 0.0105
      - 0.0111
-     - 0.0111
+     - 0.0120
+     - 0.0119
+   * - fs
+     - 0.0096
+     - 0.0115
+     - 0.0112
+     - 0.0106
+     - 0.0138
+     - 0.0138
 
-The loop gain, crossover and phase margin, from the loop bench with Tian's probe between ``vdrv`` and ``vref`` and 2 pF on VREF, are listed below. The least phase margin is 60.4° at ff and -40 C, where the crossover is highest. The row ``phase_margin`` is a stretch row with 55° as its goal, and the design aims at 60° or more.
+The greatest is 0.0160 % on the schematic and 0.0150 % after extraction, both at ss and -40 C, against the 1 % allowed. The extraction moves each figure by at most 0.0032 %.
+
+The loop gain, crossover and phase margin, from the loop bench with Tian's probe between ``vdrv`` and ``vref`` and 2 pF on VREF, are listed below, from ``signoff sim signoff/bg_por.toml loop --schematic`` and from the sign-off run after extraction.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
      - temperature (C)
-     - loop gain (dB)
-     - crossover (kHz)
-     - phase margin (deg)
+     - loop gain, schematic (dB)
+     - loop gain, extracted (dB)
+     - crossover, schematic (kHz)
+     - crossover, extracted (kHz)
+     - phase margin, schematic (deg)
+     - phase margin, extracted (deg)
    * - tt
      - -40
-     - 89.5
-     - 145
-     - 64.8
-   * - 
+     - 90.8
+     - 90.9
+     - 231
+     - 209
+     - 70.3
+     - 66.9
+   * -
      - 27
-     - 88.9
-     - 123
-     - 68.1
-   * - 
+     - 89.6
+     - 89.7
+     - 176
+     - 165
+     - 78.0
+     - 73.7
+   * -
      - 125
-     - 86.9
-     - 95
-     - 71.7
+     - 85.8
+     - 85.9
+     - 115
+     - 109
+     - 85.7
+     - 82.5
    * - ss
      - -40
-     - 88.9
-     - 118
-     - 68.8
-   * - 
+     - 89.5
+     - 89.7
+     - 188
+     - 172
+     - 75.1
+     - 71.5
+   * -
      - 27
-     - 88.5
-     - 99
-     - 72.2
-   * - 
-     - 125
-     - 86.6
-     - 76
-     - 75.7
-   * - ff
-     - -40
-     - 89.4
-     - 182
-     - 60.4
-   * - 
-     - 27
-     - 88.8
-     - 154
-     - 63.7
-   * - 
-     - 125
-     - 86.7
-     - 121
-     - 67.3
-   * - sf
-     - -40
-     - 88.2
-     - 126
-     - 68.3
-   * - 
-     - 27
-     - 88.1
-     - 105
-     - 71.9
-   * - 
-     - 125
-     - 86.6
-     - 81
-     - 75.3
-   * - fs
-     - -40
-     - 88.7
-     - 169
-     - 60.5
-   * - 
-     - 27
-     - 88.1
-     - 144
-     - 64.0
-   * - 
+     - 89.0
+     - 89.1
+     - 143
+     - 134
+     - 82.4
+     - 78.5
+   * -
      - 125
      - 85.7
-     - 110
-     - 69.0
+     - 85.9
+     - 91
+     - 86
+     - 89.4
+     - 86.4
+   * - ff
+     - -40
+     - 90.7
+     - 90.8
+     - 276
+     - 253
+     - 66.8
+     - 62.9
+   * -
+     - 27
+     - 89.5
+     - 89.6
+     - 218
+     - 203
+     - 73.4
+     - 69.3
+   * -
+     - 125
+     - 85.6
+     - 85.6
+     - 144
+     - 136
+     - 81.8
+     - 78.5
+   * - sf
+     - -40
+     - 88.9
+     - 89.1
+     - 215
+     - 193
+     - 71.0
+     - 67.9
+   * -
+     - 27
+     - 88.7
+     - 88.8
+     - 162
+     - 150
+     - 80.1
+     - 76.1
+   * -
+     - 125
+     - 86.3
+     - 86.4
+     - 106
+     - 101
+     - 88.1
+     - 84.6
+   * - fs
+     - -40
+     - 89.3
+     - 89.5
+     - 245
+     - 225
+     - 69.1
+     - 65.6
+   * -
+     - 27
+     - 88.4
+     - 88.5
+     - 192
+     - 179
+     - 75.4
+     - 71.8
+   * -
+     - 125
+     - 84.1
+     - 84.2
+     - 119
+     - 112
+     - 84.4
+     - 82.1
 
-The output noise density at 1 kHz at 27 C is given in section 5 with the other temperatures. The row ``noise_1k`` is a stretch row with no limit, run at 27 C only, and prints 1985 nV/rtHz at tt, from 1687 at fs to 2656 at sf.
+The least phase margin is 66.8° on the schematic and 62.9° after extraction, both at ff and -40 C, where the crossover is highest. The row ``phase_margin`` is a stretch row with 55° as its goal, and the design aims at 60° or more. The extraction lowers the crossover by 5 % to 10 % and the phase margin by 2.4° to 4.3° at every corner and temperature, and raises the loop gain by less than 0.2 dB. The extracted netlist holds 1001 fF of wiring between ``gate`` and ``cz`` beside the twelve MIM units. That adds 4.6 % to the 21.8 pF that ``tapsor.opamp`` gives for them and alone would lower the crossover by about 4.4 %. What costs the phase margin was not separated.
+
+The output noise density at 1 kHz is given in section 5 at three temperatures. The row ``noise_1k`` is a stretch row with no limit, run at 27 C only, and prints 1860.3 nV/rtHz on the schematic and 1859.0 nV/rtHz after extraction at tt, from 1552.8 and 1551.7 nV/rtHz at fs to 2557.5 and 2556.6 nV/rtHz at sf.
 
 5. Runs outside sign-off
 ------------------------
 
-The runs below were made with ``signoff sim`` on the schematic after ``make build``, which renders the bench-only copy ``bandgap_offset``. The offset, leakage, tail and supply-end runs were made at commit ce8d8f2, and the noise and ramp runs at commit 50fb5f5.
+The runs below were made at commit f12126f with ``signoff sim`` on the schematic after ``make build``, which renders the bench-only copy ``bandgap_offset``. The startup, noise and ramp runs were repeated on the extracted ``bandgap`` by the same commands without ``--schematic``. The op and leakage benches read device currents by their instance names in the schematic, and the offset bench uses the bench-only copy, so these three run on the schematic only.
 
-The start-up with an offset in series with the op-amp input is listed below. The offset of 0.96 mV is 3 sigma if the whole VREF sigma of the dc bench at ss (4.6 mV) is taken as op-amp offset through the offset gain of 14.38, which is more than the 0.88 mV of 3 times the predicted input sigma. The command was ``signoff sim signoff/bg_por.toml startup_offset --schematic --corner ss --at temp=-40 --at ramp=100u,1u --at cload=2p --at vos=-0.96m,0.96m``.
+The start-up with an offset in series with the op-amp input is listed below. An offset of 0.96 mV is more than 3 times the predicted input sigma (0.80 mV), and more than 3 sigma if the whole VREF sigma of the dc bench at ss on the schematic (3.43 mV) is taken as op-amp offset through the offset gain of 14.38 (0.71 mV). The VREF sigma at ss after extraction (5.11 mV) gives 1.07 mV in the same way, so the bench was also run with that offset. The commands were ``signoff sim signoff/bg_por.toml startup_offset --schematic --corner ss --at temp=-40 --at ramp=100u,1u --at cload=2p --at vos=-0.96m,0.96m`` and the same with ``--at vos=-1.07m,1.07m``.
 
 .. list-table::
    :header-rows: 1
@@ -585,104 +751,160 @@ The start-up with an offset in series with the op-amp input is listed below. The
      - 100 us
      - 0
      - 1.2449
+   * - -1.07 mV
+     - 100 us
+     - 0
+     - 1.2156
+   * - +1.07 mV
+     - 100 us
+     - 0
+     - 1.2464
    * - -0.96 mV
      - 1 us
-     - 12.15
+     - 14.84
      - 1.2172
    * - +0.96 mV
      - 1 us
-     - 11.20
+     - 14.20
      - 1.2449
+   * - -1.07 mV
+     - 1 us
+     - 14.88
+     - 1.2156
+   * - +1.07 mV
+     - 1 us
+     - 14.15
+     - 1.2464
 
 The start devices of a started reference at ff, 125 C and 1.98 V conduct 2.2 pA each (start device into the driver gate, and the kick into ``pbias``), against the 1 nA allowed. The command was ``signoff sim signoff/bg_por.toml leakage --schematic --corner ff --at temp=125``.
 
-The tail of the input pair keeps 0.172 V at fs, 125 C and 1.62 V, where the NMOS pair needs the most gate voltage, against the 0.15 V that the tap was chosen for. The command was ``signoff sim signoff/bg_por.toml op --schematic --corner fs --at temp=125``. The pair is 80 um wide because at 40 um, with the source lifted above the body and eight fingers, it left only 0.143 V there.
+The tail of the input pair keeps 0.150 V (0.1504 V) at fs, 125 C and 1.62 V, where the NMOS pair needs the most gate voltage. That is only 0.4 mV above the 0.15 V that the tap was chosen for. The command was ``signoff sim signoff/bg_por.toml op --schematic --corner fs --at temp=125``, and the same bench with ``--corner tt,ss,ff,sf,fs --at temp=-40,27,125`` gives no lower tail voltage. The pair is 80 um wide because at 40 um, with the source lifted above the body and eight fingers, it left only 0.143 V there on an earlier design with the 60-unit bias string.
 
-The startup bench was also run at the other end of the supply range, with ``signoff sim signoff/bg_por.toml startup --schematic --corner C --at vdd=V --samples 0``. The worst start-up of each corner is listed below. Every case stays within 20 us, and the slowest is the 1 us ramp at sf, -40 C and 1.98 V.
+The startup bench was also run at the other end of the supply range, with ``signoff sim signoff/bg_por.toml startup --schematic --corner C --at vdd=V --samples 0``. The worst start-up of each corner is listed below. It is on the 1 us ramp in every case, and at the same temperature on the schematic and after extraction.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
      - VDD (V)
-     - worst start-up (us)
-     - where
+     - temperature (C)
+     - schematic (us)
+     - extracted (us)
    * - ss
      - 1.98
-     - 13.34
-     - 1 us ramp, -40 C
+     - -40
+     - 17.68
+     - 17.26
    * - sf
      - 1.98
-     - 14.68
-     - 1 us ramp, -40 C
+     - -40
+     - 19.00
+     - 18.21
    * - fs
      - 1.98
-     - 8.66
-     - 1 us ramp, 125 C
+     - -40
+     - 9.65
+     - 9.81
    * - ff
      - 1.62
-     - 8.80
-     - 1 us ramp, 125 C
+     - 125
+     - 10.60
+     - 10.56
    * - tt
      - 1.62
-     - 8.25
-     - 1 us ramp, -40 C
+     - 125
+     - 12.35
+     - 14.77
 
-The noise bench was run at three temperatures with ``signoff sim signoff/bg_por.toml noise --schematic --at temp=-40,27,125`` at commit 50fb5f5. The output noise density at 1 kHz is listed below. The bench has no load on VREF, because the row names none. A run of the deck with 2 pF added, outside the repository, gave 1985.26 nV/rtHz against 1985.23 nV/rtHz at tt and 27 C. The hand calculation of ``tests/test_noise.py`` at tt and 27 C gives 1981 nV/rtHz against the bench's 1985 nV/rtHz. It takes the device noise from the operating point, the PNP flicker parameters of the kit and single-branch noise runs of the op-amp devices, and refers each source to VREF with a gain derived from the taps (14.38 for the op-amp input, 11.33 below the Q1 tap, 10.33 below the Q2 tap). Its parts of the noise power are Q1 30.5 % (nearly all of it 1/f noise), the input pair 29.8 %, the eight Q2 units 14.6 %, the NMOS mirror 10.9 %, the PMOS sources 6.0 % and the five sections of R1, R2 and R3 8.2 % together. The input pair alone would give 1081 nV/rtHz.
+Every case stays within 20 us. The slowest is at sf, -40 C and 1.98 V, with 19.00 us on the schematic and 18.21 us after extraction, 1.0 us and 1.8 us below the 20 us of the row ``startup``.
+
+The noise bench was run at three temperatures with ``signoff sim signoff/bg_por.toml noise --schematic --at temp=-40,27,125``. The output noise density at 1 kHz is listed below.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - -40 C (nV/rtHz)
-     - 27 C (nV/rtHz)
-     - 125 C (nV/rtHz)
+     - -40 C, schematic (nV/rtHz)
+     - -40 C, extracted (nV/rtHz)
+     - 27 C, schematic (nV/rtHz)
+     - 27 C, extracted (nV/rtHz)
+     - 125 C, schematic (nV/rtHz)
+     - 125 C, extracted (nV/rtHz)
    * - tt
-     - 1928
-     - 1985
-     - 2215
+     - 1850
+     - 1849
+     - 1860
+     - 1859
+     - 2060
+     - 2056
    * - ss
-     - 1874
-     - 1958
-     - 2229
+     - 1785
+     - 1785
+     - 1819
+     - 1818
+     - 2062
+     - 2059
    * - ff
-     - 1958
-     - 1993
-     - 2185
+     - 1889
+     - 1888
+     - 1882
+     - 1880
+     - 2046
+     - 2042
    * - sf
-     - 2681
-     - 2656
-     - 2746
+     - 2622
+     - 2622
+     - 2558
+     - 2557
+     - 2595
+     - 2592
    * - fs
-     - 1571
-     - 1687
-     - 2004
+     - 1481
+     - 1480
+     - 1553
+     - 1552
+     - 1893
+     - 1891
 
-VREF against VDD on a slow rising supply sets the low-supply hold of the POR. The ramp bench raises VDD from 0 V at 78 mV/ms, so that it takes 10 ms from 1.2 V to 1.98 V, with no load on VREF. The command was ``signoff sim signoff/bg_por.toml ramp --schematic --at temp=-40,27,125 --at vdd=1.98`` at commit 50fb5f5. The table below gives, at the three cases that bound the hold, the lowest VDD above which VREF stays within 1 % of its value at 1.8 V, and the highest VDD below 1.45 V at which VREF is still below 0.805 VDD.
+The extraction moves no figure by more than 4.6 nV/rtHz. The bench has no load on VREF, because the row names none. A copy of the tt, 27 C run folder with 2 pF added on VREF, run with ngspice outside the repository, gave 1860.33 nV/rtHz against 1860.30 nV/rtHz. The hand calculation of ``tests/test_noise.py``, run at commit f12126f at tt and 27 C, gives 1858 nV/rtHz against the bench's 1860 nV/rtHz. It takes the device noise from the operating point, the PNP flicker parameters of the kit and single-branch noise runs of the op-amp devices, and refers each source to VREF with a gain derived from the taps (14.38 for the op-amp input, 11.33 below the Q1 tap, 10.33 below the Q2 tap). Its parts of the noise power are Q1 34.7 % (nearly all of it 1/f noise), the input pair 26.6 %, the eight Q2 units 16.6 %, the NMOS mirror 9.0 %, the PMOS sources 3.7 % and the five sections of R1, R2 and R3 9.4 % together. The input pair alone would give 959 nV/rtHz. In the same run the sum without the PNPs (1297 nV/rtHz) lies 30.3 % below the bench figure, so the test that holds it within 30 % fails at that commit.
+
+VREF against VDD on a slow rising supply sets the low-supply hold of the POR. The ramp bench raises VDD from 0 V at 78 mV/ms, so that it takes 10 ms from 1.2 V to 1.98 V, with no load on VREF. The command was ``signoff sim signoff/bg_por.toml ramp --schematic --at temp=-40,27,125 --at vdd=1.98``. The table below gives, at the three cases that bound the hold, the lowest VDD above which VREF stays within 1 % of its value at 1.8 V, and the highest VDD below 1.45 V at which VREF is still below 0.805 VDD.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
      - temperature (C)
-     - VREF at 1.8 V (V)
-     - VREF within 1 % from (V)
-     - VREF below 0.805 VDD up to (V)
+     - VREF at 1.8 V, schematic (V)
+     - VREF at 1.8 V, extracted (V)
+     - within 1 % from, schematic (V)
+     - within 1 % from, extracted (V)
+     - below 0.805 VDD up to, schematic (V)
+     - below 0.805 VDD up to, extracted (V)
    * - sf
      - -40
      - 1.2279
-     - 1.367
-     - 1.340
-   * - ss
+     - 1.2279
+     - 1.434
+     - 1.436
+     - 1.410
+     - 1.409
+   * - ff
      - -40
-     - 1.2311
-     - 1.332
-     - 1.301
+     - 1.2291
+     - 1.2291
+     - 1.413
+     - 1.425
+     - 1.378
+     - 1.425
    * - fs
      - 125
-     - 1.2313
-     - 1.239
-     - 0.796
+     - 1.2312
+     - 1.2312
+     - 1.240
+     - 1.240
+     - 0.799
+     - 0.798
 
 The same two supplies at every corner and temperature are listed below, as "within 1 % from / below 0.805 VDD up to". At 125 C the second figure lies below 1.2 V. It is read from the same ramp, which starts at 0 V.
 
@@ -690,40 +912,60 @@ The same two supplies at every corner and temperature are listed below, as "with
    :header-rows: 1
 
    * - corner
-     - -40 C (V)
-     - 27 C (V)
-     - 125 C (V)
+     - -40 C, schematic (V)
+     - -40 C, extracted (V)
+     - 27 C, schematic (V)
+     - 27 C, extracted (V)
+     - 125 C, schematic (V)
+     - 125 C, extracted (V)
    * - tt
-     - 1.337 / 1.302
-     - 1.260 / 1.199
-     - 1.237 / 0.834
+     - 1.406 / 1.371
+     - 1.415 / 1.373
+     - 1.335 / 1.284
+     - 1.342 / 1.285
+     - 1.236 / 0.838
+     - 1.236 / 0.838
    * - ss
-     - 1.332 / 1.301
-     - 1.258 / 1.200
-     - 1.237 / 0.836
+     - 1.396 / 1.368
+     - 1.403 / 1.366
+     - 1.331 / 1.277
+     - 1.332 / 1.276
+     - 1.236 / 0.840
+     - 1.236 / 0.841
    * - ff
-     - 1.341 / 1.304
-     - 1.265 / 1.211
-     - 1.239 / 0.833
+     - 1.413 / 1.378
+     - 1.425 / 1.425
+     - 1.352 / 1.290
+     - 1.351 / 1.292
+     - 1.236 / 0.838
+     - 1.236 / 0.837
    * - sf
-     - 1.367 / 1.340
-     - 1.288 / 1.243
-     - 1.236 / 0.873
+     - 1.434 / 1.410
+     - 1.436 / 1.409
+     - 1.370 / 1.325
+     - 1.371 / 1.326
+     - 1.250 / 1.164
+     - 1.251 / 1.165
    * - fs
-     - 1.305 / 1.259
-     - 1.238 / 1.162
-     - 1.239 / 0.796
+     - 1.386 / 1.330
+     - 1.383 / 1.330
+     - 1.308 / 1.238
+     - 1.308 / 1.235
+     - 1.240 / 0.799
+     - 1.240 / 0.798
 
-At sf and -40 C VREF rests near 0.84 V between VDD = 1.13 V and 1.29 V and reaches its value only near 1.36 V. The POR's hold must therefore last until VDD is above 1.34 V at that corner, which is below the 1.45 V at which the reset may first be released.
+At sf and -40 C VREF rests near 0.84 V between VDD = 1.14 V and 1.33 V and reaches its value only near 1.43 V, on the schematic and after extraction. The POR's hold must therefore last until VDD is above 1.41 V at that corner, and VREF is within 1 % of its value only from 1.434 V on the schematic and 1.436 V after extraction. That is 16 mV and 14 mV below the 1.45 V at which the reset may first be released. After extraction at ff and -40 C, VREF reaches its value near VDD = 1.41 V, then stands near 1.30 V (5.5 % high) between VDD = 1.414 V and 1.425 V, and falls back with a ringing of about 13 us whose lowest sample (1.135 V) lies below 0.805 VDD. That step sets both figures of this case after extraction. The schematic rises at most 1.4 % above its value there, and the cause of the step was not analysed.
 
 6. Limits
 ---------
 
 The tc bench sweeps temperature in one DC analysis from an operating point with VREF set near 1.23 V, not from a power-up transient. Its guard prints a failing figure when VREF leaves 1.0 V to 1.4 V at any temperature, so a sweep that lands in another state fails. The dc and startup benches reach their started reference by a transient from such an operating point and refuse one that is not still.
 
-The psrr, loop and noise benches power the cell up from all nodes at 0 V (VDD rises in 1 us, 60 us in all) and take the operating point of the AC or noise analysis from the node set. The measure refuses an operating point more than 1 mV from the last VREF of the power-up, or a power-up that does not end still within 1.0 V to 1.4 V, and then prints a failing figure (0 dB, 0°) where the row has a limit. The noise analysis solves its own operating point from the same node set, so the point held against the power-up is that of a separate ``op`` run in the same deck. The line bench powers up to 1.8 V, lowers VDD to the row's supply, and prints a failing figure when either plateau is outside 1.0 V to 1.4 V or still moves.
+The psrr, loop and noise benches power the cell up from all nodes at 0 V (VDD rises in 1 us, 60 us in all) and take the operating point of the AC or noise analysis from the node set. The measure refuses an operating point more than 1 mV from the last VREF of the power-up, or a power-up that does not end still within 1.0 V to 1.4 V, and then prints a failing figure (0 dB, 0°) where the row has a limit. The noise analysis solves its own operating point from the same node set, so the point held against the power-up is that of a separate ``op`` run in the same deck. It runs with ngspice's default solver, because KLU, which sign-off sets for every run, has no noise analysis. The line bench powers up to 1.8 V, lowers VDD to the row's supply, and prints a failing figure when either plateau is outside 1.0 V to 1.4 V or still moves.
 
-The PSRR is an AC figure at one load of 2 pF with the driver gate as drawn on the schematic. The layout adds capacitance from the driver gate and from ``cz`` to ``vss``, which lowers it. Copies of the psrr run at ss and 125 C with a capacitor added inside the bandgap cell (run with ngspice outside the repository, in the compatibility mode that ``signoff`` sets) are listed below. The budget of the layout plan (30 fF from the gate to ``vss`` and 1 pF from ``cz``) leaves 1.3 dB, so the layout must keep both well under it, and the row must be checked on the extracted netlist.
+The extraction of ``bandgap`` is capacitance-only, so no figure of section 4 includes wiring resistance. ``layout/chain_resistance.py`` in ``make check`` at commit f12126f gives 101.6 ohm of wiring added to R1 in the top cell, most of it at the ``e1`` end, and an error of the ratios R2/R3 and R1/R2 of -0.075 % and +0.034 % against its limit of 0.10 %.
+
+The PSRR is an AC figure at one load of 2 pF. The extraction adds capacitance from the driver gate and from ``cz`` to ``vss``, 24.39 fF and 174.32 fF on the bandgap top cell by ``layout/net_capacitance.py`` in ``make check`` at commit f12126f, against its limits of 30 fF and 1 pF. Copies of the schematic psrr run at ss and 125 C of section 4, with a capacitor added to the copy's netlist and run with ngspice outside the repository in the compatibility mode and with the KLU solver that ``signoff`` sets, are listed below with the extracted figure of the same case.
 
 .. list-table::
    :header-rows: 1
@@ -731,23 +973,33 @@ The PSRR is an AC figure at one load of 2 pF with the driver gate as drawn on th
    * - added capacitance
      - PSRR at 10 kHz (dB)
    * - none
-     - 45.9
+     - 46.8
+   * - 24.39 fF, gate to ``vss`` (extracted)
+     - 44.8
    * - 30 fF, gate to ``vss``
-     - 42.4
+     - 44.4
    * - 50 fF, gate to ``vss``
-     - 40.7
+     - 43.1
    * - 100 fF, gate to ``vss``
-     - 37.5
+     - 40.5
+   * - 174.32 fF, ``cz`` to ``vss`` (extracted)
+     - 46.8
    * - 1 pF, ``cz`` to ``vss``
-     - 43.8
+     - 44.9
+   * - 24.39 fF and 174.32 fF (extracted)
+     - 44.8
    * - 30 fF and 1 pF
-     - 41.3
+     - 43.1
    * - 50 fF and 1 pF
-     - 39.9
+     - 42.1
    * - 100 fF and 1 pF
-     - 37.0
+     - 39.8
+   * - the extracted cell (section 4)
+     - 41.8
 
-The bandgap top cell is not drawn yet, so no row is checked after extraction. The extracted capacitance of the op-amp's gate and ``cz`` to ``vss`` stays inside the budget (section 7). On the 1 us ramp VREF overshoots nearly to VDD for a few microseconds before it settles, which the POR must allow for.
+The extracted capacitance to ``vss`` costs 2.0 dB at this case, and the other 3.0 dB lost after extraction come from the rest of the extracted netlist, which these copies do not hold. At the limits of ``make check`` (30 fF and 1 pF) the schematic keeps 43.1 dB. The row is judged on the extracted cell, where it keeps 1.8 dB above the 40 dB required.
+
+On the 1 us ramp VREF overshoots to about 0.98 VDD for a few microseconds before it settles, on the schematic and after extraction, which the POR must allow for.
 
 7. Layout
 ---------
