@@ -1200,6 +1200,6 @@ The loop gain at 10 kHz sets the rejection, so the compensation alone cannot men
      - 41.79
      - 62.92
 
-The drawn 10-unit array needs 5 columns, wider than the op-amp's devices. It ran over the spines until the spines were moved right of it (a change to the op-amp script that was not kept), and then ``gate`` to ``vss`` rose to 30.08 fF, past the 30 fF budget, and the rejection to 39.58 dB. The 12-unit array of 4 columns and 3 rows keeps to the devices' width and was kept. Its costs are the op-amp's area (8,942 um2 to 13,412 um2), its supply current (3.19 uA to 5.83 uA at tt and 27 C in ``tapsor.opamp``) and the start-up time, whose worst case moves from 13.1 us (sf, -40 C) to 16.7 us on the schematic and 16.4 us after extraction (1 us ramp), still within 20 us. The slower start-up will lengthen the settle timer of the POR.
+The drawn 10-unit array needs 5 columns, wider than the op-amp's devices. It ran over the spines until the spines were moved right of it (a change to the op-amp script that was not kept), and then ``gate`` to ``vss`` rose to 30.08 fF, past the 30 fF budget, and the rejection to 39.58 dB. The 12-unit array of 4 columns and 3 rows keeps to the devices' width and was kept. Its costs are the op-amp's area (8,942 um2 to 13,412 um2), its supply current (3.19 uA to 5.83 uA at tt and 27 C in ``tapsor.opamp``) and the start-up time, whose worst case moves from 13.1 us (sf, -40 C) to 16.7 us on the schematic and 16.4 us after extraction (1 us ramp), still within 20 us. The doubled current also takes headroom. The tail of the input pair keeps 0.150 V at fs, 125 C and 1.62 V (0.172 V before), the start-up at the other supply end takes up to 19.0 us (sf, -40 C, 1.98 V), and on the slow ramp VREF enters its 1 % band only at 1.434 V at sf and -40 C (1.367 V before), 16 mV below the supply at which the reset may first be released (section 5). The slower start-up will lengthen the settle timer of the POR, and the later band entry narrows the window of its low-supply hold.
 
 The other rows move little. The extracted wiring capacitance at VREF (41.7 fF to ``vss`` beside the 2 pF load) and at the tap lines does not move the DC figures, and the extraction carries no wiring resistance, whose effect on the ratios is bounded by the chain check of section 7.3. The 3-sigma spread after extraction is larger than on the schematic at every corner. Each finger of the input pair, the mirror and the sources is a device of its own in the extraction and draws its own mismatch, where the schematic has one device per instance. This was seen and not analysed further. The side-by-side tables are in section 4.
