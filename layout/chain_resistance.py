@@ -617,7 +617,6 @@ def check(args):
     return report_verdict(args, report, summary, passed)
 
 
-
 def check_top(args, counts, unit_ohm, q2_units):
     work = Path(args.work)
     try:
