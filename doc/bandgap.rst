@@ -1203,3 +1203,53 @@ The loop gain at 10 kHz sets the rejection, so the compensation alone cannot men
 The drawn 10-unit array needs 5 columns, wider than the op-amp's devices. It ran over the spines until the spines were moved right of it (a change to the op-amp script that was not kept), and then ``gate`` to ``vss`` rose to 30.08 fF, past the 30 fF budget, and the rejection to 39.58 dB. The 12-unit array of 4 columns and 3 rows keeps to the devices' width and was kept. Its costs are the op-amp's area (8,942 um2 to 13,412 um2), its supply current (3.19 uA to 5.83 uA at tt and 27 C in ``tapsor.opamp``) and the start-up time, whose worst case moves from 13.1 us (sf, -40 C) to 16.7 us on the schematic and 16.4 us after extraction (1 us ramp), still within 20 us. The doubled current also takes headroom. The tail of the input pair keeps 0.150 V at fs, 125 C and 1.62 V (0.172 V before), the start-up at the other supply end takes up to 19.0 us (sf, -40 C, 1.98 V), and on the slow ramp VREF enters its 1 % band only at 1.434 V at sf and -40 C (1.367 V before), 16 mV below the supply at which the reset may first be released (section 5). The slower start-up will lengthen the settle timer of the POR, and the later band entry narrows the window of its low-supply hold.
 
 The other rows move little. The extracted wiring capacitance at VREF (41.7 fF to ``vss`` beside the 2 pF load) and at the tap lines does not move the DC figures, and the extraction carries no wiring resistance, whose effect on the ratios is bounded by the chain check of section 7.3. The 3-sigma spread after extraction is larger than on the schematic at every corner. Each finger of the input pair, the mirror and the sources is a device of its own in the extraction and draws its own mismatch, where the schematic has one device per instance. This was seen and not analysed further. The side-by-side tables are in section 4.
+
+8.1 The ratio-one fault after extraction
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The fault ``pnp_ratio_one`` (Q2 cut to one unit in the sized design) is not caught by sign-off after extraction, and it stands in ``signoff/pending``. In the whole ``.ci/run`` on a clean clone at commit 6c10897, its copy of the tc bench gave failing figures at four corners and no figure at ff. With one unit on each side the core has no ratio, and ngspice finds no operating point of it at ff above 30 C. Each temperature of the sweep is a fresh operating point. There, gmin stepping drove the body expression of one res_xhigh_po resistor of the bias string out of range, ngspice printed ``Error: 1.10798e+192, 2 out of range for ^`` and went on to a transient operating point. Sign-off counts a run whose log holds an error as giving no value, and a run without a value is no catch. VREF at -40 C in that run, and its range over the sweep:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - VREF at -40 C (V)
+     - VREF over -40 C to 125 C (V)
+   * - tt
+     - 0.9310
+     - 0.9310 to 1.7400
+   * - ss
+     - 0.9204
+     - 0.9093 to 1.5396
+   * - ff
+     - 0.9487
+     - no value (ngspice error)
+   * - sf
+     - 0.8691
+     - 0.8691 to 0.9117
+   * - fs
+     - 0.9662
+     - 0.8821 to 1.2828
+
+The error comes back when that ff deck is run again with the kit's ngspice start-up file, which sets the hsa compatibility mode that the logs of sign-off's runs show, and not without it. Four changes to the bench were tried on copies of the five faulted decks and of the five good ones (ngspice 45 outside the repository). None was kept.
+
+.. list-table::
+   :header-rows: 1
+
+   * - change to the tc bench
+     - faulted core
+     - good core
+   * - no gmin stepping (``gminsteps=0``)
+     - no error at any corner
+     - VREF wanders by up to 0.16 V from the sweep of the default settings, so the good core is no longer judged
+   * - dynamic gmin stepping only (``gminsteps=1``)
+     - the same error at ff
+     - the same figures as the default settings
+   * - a 2.5 C temperature step in place of 5 C
+     - no error at ff, an error at fs
+     - not run
+   * - a 1 Tohm shunt at every node (``rshunt=1e12``)
+     - no error at any corner
+     - VREF moves by 30 uV to 46 uV, from an ideal element at every node of the signed-off block
+
+The last would pass the fault, but it puts an ideal resistor on every node of the block that sign-off judges, so it was not taken. A temperature sweep that starts each point from the one before would stay on the branch that the faulted core follows up to 30 C, but ngspice restarts the operating point at each temperature of a ``dc temp`` sweep. The fault is still caught by the matching check of ``make check`` (``pnp_ratio_one_matching``), and on the schematic it failed ``vref_tc`` before the layout existed (design review R12).

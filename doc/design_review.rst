@@ -92,7 +92,7 @@ The findings of the design review of the TAPSOR architecture are tracked below. 
      - The ideal-amplifier core converges to about 0.52 V at -40 C from node sets alone.
      - medium
      - Every DC bench starts from a started reference and fails outside 1.0 V to 1.4 V.
-     - The ideal-amplifier test core (``tests/cases/ideal_core.py``) refuses VREF outside 1.0 V to 1.4 V (``tests/test_prediction.py::test_core_started_low_is_refused``). The tc guard prints a failing figure for a sweep that leaves the window (``tests/test_measure.py::test_tc_dead_operating_point_fails`` with 0.5 V at -40 C, and ``test_tc_flat_dead_sweep_fails`` with 0.52 V at every temperature), and the dc guard prints no figure for a dead or moving sample (``test_dc_valid_window``, ``test_dc_must_be_still``). The fault ``pnp_ratio_one`` leaves VREF near 0.89 V at -40 C and fails ``vref_tc/schematic`` through that guard. The line guard prints a failing figure for a plateau outside 1.0 V to 1.4 V (``tests/test_measure.py::test_line_plateau_without_a_started_reference_fails_on_its_figure``), and the psrr and loop guards do the same for an operating point more than 1 mV from the started transient (``test_psrr_without_a_started_reference_fails_on_its_figure``, ``test_loop_operating_point_off_the_started_value_fails``). The current guard comes with its bench.
+     - The ideal-amplifier test core (``tests/cases/ideal_core.py``) refuses VREF outside 1.0 V to 1.4 V (``tests/test_prediction.py::test_core_started_low_is_refused``). The tc guard prints a failing figure for a sweep that leaves the window (``tests/test_measure.py::test_tc_dead_operating_point_fails`` with 0.5 V at -40 C, and ``test_tc_flat_dead_sweep_fails`` with 0.52 V at every temperature), and the dc guard prints no figure for a dead or moving sample (``test_dc_valid_window``, ``test_dc_must_be_still``). The fault ``pnp_ratio_one`` left VREF near 0.89 V at -40 C and failed ``vref_tc/schematic`` through that guard before the layout existed. After extraction it leaves VREF between 0.87 V and 0.97 V at -40 C at four corners and gives no figure at ff, where ngspice finds no operating point above 30 C and prints an error, so sign-off counts no catch and the fault stands in ``signoff/pending`` (the bandgap datasheet, section 8.1). The line guard prints a failing figure for a plateau outside 1.0 V to 1.4 V (``tests/test_measure.py::test_line_plateau_without_a_started_reference_fails_on_its_figure``), and the psrr and loop guards do the same for an operating point more than 1 mV from the started transient (``test_psrr_without_a_started_reference_fails_on_its_figure``, ``test_loop_operating_point_off_the_started_value_fails``). The current guard comes with its bench.
 
 2. Cases of the second review
 -----------------------------
@@ -170,7 +170,7 @@ The review of the layout plan read the layout, area and extraction parts of the 
    * - L3
      - With the resistor array as "rc", one dc run took 29.8 s against 4.6 s on the schematic and one 1 us start-up 171 s against 13.6 s, on 2 cores. The dc Monte Carlo and the start-up rows alone would take about two hours.
      - Capacitance-only extraction of ``bandgap``, with the chain wiring bounded apart as in L2.
-     - The same check as L2. The extracted dc and start-up runs are timed with the bandgap top cell.
+     - The same check as L2. ngspice alone on the extracted top cell under ``taskset -c 0,1`` (commit 69f4d66): one dc run 1.70 s against 0.84 s on the schematic, and one 1 us start-up at tt and 27 C 7.84 s against 3.57 s with the KLU solver. With ngspice's default solver that start-up took 34.9 s against 5.7 s, so every bench runs with KLU (``[spice] options`` in ``signoff/bg_por.toml``), which gave the same start-up figures (8.0891 us, 1.234495 V). The whole ``.ci/run`` on a clean clone at commit 6c10897, under ``taskset -c 0,1`` with an empty HOME, took 37.6 minutes with every bandgap row on the extraction (the table after this list, whose sign-off checks overlap in time, so that their seconds add up to more than the whole).
    * - L4
      - The area table put the 1.41 um unit at a third of the array. The kit's 1.41 um unit of the same resistance gives about 46 % of it, at a 3-sigma spread near 1.37 %.
      - The narrow unit is taken only if the spread stays at or below 1.5 % at every corner and the whole bandgap comes to 40,000 um2 or less.
@@ -179,3 +179,37 @@ The review of the layout plan read the layout, area and extraction parts of the 
      - Capacitance from the driver gate or from ``cz`` to ``vss`` costs PSRR (at ss and 125 C, 100 fF from the gate takes the 10 kHz figure from 45.9 dB to 37.5 dB in the runs of the bandgap datasheet, section 6).
      - The layout keeps the extracted capacitance of ``gate`` to ``vss`` below 30 fF and of ``cz`` to ``vss`` below 1 pF.
      - ``layout/net_capacitance.py`` in ``make check``, on capacitance-only Magic extractions of ``opamp`` and of the flat ``bandgap``: 24.39 fF and 174.32 fF on the top cell (``make check`` at commit f12126f). Its cases are in ``tests/test_net_capacitance.py``. The budget was not enough. With 23.2 fF on ``gate`` the first extracted bandgap gave 38.99 dB at ss and 125 C, because ``cz`` follows ``vdd`` at 10 kHz and couples to the NMOS side of the op-amp, and its nodes couple to each other. The op-amp's bias current and capacitor were scaled up together (30 bias units instead of 60, 12 MIM units instead of 8), and the psrr row now holds after extraction with 41.79 dB at ss and 125 C (``signoff run --only spec`` at commit 69f4d66). The analysis and the attempts are in the bandgap datasheet, section 8.
+
+.. list-table:: Time of a whole ``.ci/run`` at commit 6c10897, every bandgap row extracted
+   :header-rows: 1
+
+   * - stage
+     - runs
+     - seconds
+   * - set-up
+     -
+     - 31
+   * - unit tests
+     - 1,284 tests
+     - 729
+   * - ``make build``
+     - 6 cells
+     - 5
+   * - ``make check``
+     - the project's own layout checks
+     - 54
+   * - sign-off as a whole
+     - lock, rebuilt, DRC, LVS, extraction, spec rows, faults
+     - 1,435
+   * - of which DRC, LVS, extraction
+     - 6 cells
+     - 85
+   * - of which spec rows
+     - tc 5, dc 200, startup 30, mismatch_startup 20, psrr 15, line 15, loop 15, noise 5, all on the extraction
+     - 859
+   * - of which faults
+     - 5
+     - 576
+   * - total
+     -
+     - 2,254
