@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import argparse
+import math
 import os
 import sys
 from fractions import Fraction
@@ -18,7 +19,9 @@ except ImportError:
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from design_inputs import (  # noqa: E402
     PORTS, RESISTORS, emitter_ratio, first_line, plural, positive_number, positive_whole, resistor_counts,
+    resistor_pattern,
 )
+from tapsor.res_pattern import DUMMY  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Layers
@@ -732,6 +735,81 @@ def check_rows(units, dbu):
     return rows, misses
 
 
+def column_pitch(rows):
+    # The lower median of the gaps is used so that a missing unit, which
+    # leaves a double gap, does not set the pitch.
+    gaps = sorted(right.x2 - left.x2 for row in rows for left, right in zip(row, row[1:]) if right.x2 > left.x2)
+    if not gaps:
+        return None
+    return gaps[(len(gaps) - 1) // 2]
+
+
+def unit_name(unit):
+    return "dummy" if unit.role == "dummy" else f"{unit.role or 'active'} unit"
+
+
+def check_dummies(rows, pattern, dbu, tolerance):
+    """Dummies of every row against the design's pattern, position by position.
+
+    Rows are numbered from the bottom as the pattern is drawn, and columns
+    are placed by the active units, whose span is centred on the pattern.
+    """
+    design_rows = len(pattern)
+    columns = len(pattern[0])
+    design_total = sum(names.count(DUMMY) for names in pattern)
+    found_total = sum(unit.role == "dummy" for row in rows for unit in row)
+    counts = f"{found_total} (design {design_total})"
+    if len(rows) != design_rows:
+        return [f"dummies not placed, {len(rows)} rows of units against {design_rows} in the design, "
+                f"dummies {counts}"]
+
+    active = [unit for row in rows for unit in row if unit.role != "dummy"]
+    pitch2 = column_pitch(rows)
+    if not active or pitch2 is None:
+        reason = "no active unit" if not active else "no row holds two units"
+        return [f"dummies not placed, {reason} to set the design's columns by, dummies {counts}"]
+    centre2 = min(unit.box.left for unit in active) + max(unit.box.right for unit in active)
+
+    faults = []
+    for row, units in enumerate(reversed(rows)):
+        names = pattern[row]
+        phrases = []
+        placed = {}
+        for unit in units:
+            steps = Fraction(unit.x2 - centre2, pitch2) + Fraction(columns - 1, 2)
+            column = math.floor(steps + Fraction(1, 2))
+            off2 = (steps - column) * pitch2
+            if not 0 <= column < columns:
+                phrases.append(f"{unit_name(unit)} at column {column} outside the design's {columns} columns")
+                continue
+            if abs(off2) > 2 * tolerance:
+                phrases.append(f"{unit_name(unit)} {um(abs(off2), dbu / 2)} um off column {column}")
+            placed.setdefault(column, []).append(unit)
+
+        for column, name in enumerate(names):
+            found = placed.get(column, [])
+            if name == DUMMY and not found:
+                phrases.append(f"no dummy at column {column}")
+            elif name == DUMMY:
+                phrases.extend(f"{unit_name(unit)} at column {column} where the design has a dummy"
+                               for unit in found if unit.role != "dummy")
+            else:
+                phrases.extend(f"dummy at column {column} where the design has {name}"
+                               for unit in found if unit.role == "dummy")
+
+        if phrases:
+            y = sum(unit.y2 for unit in units) / (2 * len(units))
+            dummies = sum(unit.role == "dummy" for unit in units)
+            listed = ", ".join(phrases[:LISTED_POINTS])
+            if len(phrases) > LISTED_POINTS:
+                listed += f" and {len(phrases) - LISTED_POINTS} more"
+            faults.append(f"row {row} at y {um(y, dbu)} um has {listed} "
+                          f"({dummies} in the row, design {names.count(DUMMY)})")
+    if faults:
+        return [f"dummies off the design, {counts}: " + ", ".join(faults)]
+    return []
+
+
 def check_res(layout, top, options):
     dbu = layout.dbu
     nm_per_dbu = dbu * 1000.0
@@ -839,9 +917,11 @@ def check_res(layout, top, options):
             text += ", also " + ", ".join(others)
         misses.append(text)
 
-    # Rows
+    # Rows and dummies
     rows, row_misses = check_rows(units, dbu)
     misses.extend(row_misses)
+    if options.pattern is not None:
+        misses.extend(check_dummies(rows, options.pattern, dbu, grid_in_dbu(options.place_tol, dbu)))
 
     # Guard ring
     misses.extend(check_guard_ring(layout, top, nets, units))
@@ -851,7 +931,7 @@ def check_res(layout, top, options):
 
     dummies = sum(unit.role == "dummy" for unit in units)
     counts = ", ".join(f"{name} {len(members[name])}" for name, _, _ in RESISTORS)
-    judged = (f"counts match {options.design}" if options.counts is not None
+    judged = (f"counts and dummies match {options.design}" if options.counts is not None
               else "counts not judged (no --design)")
     worst = max(offsets, key=lambda name: offsets[name].size)
     width, height = units[0].box.width(), units[0].box.height()
@@ -885,11 +965,12 @@ def parse_arguments(argv):
     parser.add_argument("--grid", type=positive_number, default=DEFAULT_GRID_UM,
                         help="centroid tolerance in um (default: 0.005)")
     parser.add_argument("--place-tol", type=positive_number, default=DEFAULT_PLACE_UM,
-                        help="distance in um from a grid position within which a PNP unit counts as "
+                        help="distance in um from a grid position within which a unit counts as "
                              "placed there (default: 0.05)")
     parser.add_argument("--design", default=None, metavar="TOML",
                         help="sized design: its n sets the number of Q2 units (pnp), its [core] a, b "
-                             "and tap_units the resistor unit counts (res)")
+                             "and tap_units the resistor unit counts and with [resistor] the pattern "
+                             "of dummies (res)")
     parser.add_argument("--q2-units", type=positive_whole, default=None, metavar="N",
                         help="number of Q2 units, instead of a design (pnp only)")
     options = parser.parse_args(argv)
@@ -897,6 +978,7 @@ def parse_arguments(argv):
         parser.error("--q1-net and --q2-net must differ")
 
     options.counts = None
+    options.pattern = None
     if options.kind == "pnp":
         if (options.design is None) == (options.q2_units is None):
             parser.error("the pnp kind needs exactly one of --design and --q2-units")
@@ -911,6 +993,7 @@ def parse_arguments(argv):
         if options.design is not None:
             try:
                 options.counts = resistor_counts(options.design)
+                options.pattern = resistor_pattern(options.design)
             except ValueError as error:
                 parser.error(f"--design {options.design} {error}")
     return options

@@ -4,7 +4,14 @@
 
 import argparse
 import math
+import os
+import sys
 import tomllib
+
+# The pattern is taken from the project's own sources next to this folder,
+# so a copy of the project is judged by its own pattern.
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), os.pardir, "src"))
+from tapsor import res_pattern  # noqa: E402
 
 
 def first_line(error):
@@ -68,6 +75,14 @@ def resistor_counts(path):
     if b <= tap:
         raise ValueError(f"[core] b ({b}) must exceed tap_units ({tap})")
     return {"R1a": b - tap, "R1b": tap, "R2a": b - tap, "R2b": tap, "R3": a}
+
+
+def resistor_pattern(path):
+    """Rows of the drawn pattern, dummies included, as the build lays them out."""
+    try:
+        return res_pattern.pattern_for(res_pattern.resistor_design(read_table(path)))
+    except res_pattern.PatternError as error:
+        raise ValueError(str(error))
 
 
 def unit_resistance(path):

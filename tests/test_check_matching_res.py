@@ -28,6 +28,9 @@ WIDE = ("d d " + res_cases.PLAN[0] + " x d", "d d " + res_cases.PLAN[1] + " d d"
 WIDE_EXTRA = (0, 11)
 
 
+RESISTOR_TABLE = '[resistor]\ndevice = "sky130_fd_pr__res_high_po_2p85"\nwidth_um = 2.85\nlength_um = 10.16\n'
+
+
 def check_one(path, *options):
     return matching_runs.check_one("res", path, *options)
 
@@ -53,7 +56,8 @@ def test_correct_array_passes_with_design(tmp_path, design):
     path = res_cases.write_res_array(tmp_path / "res_array.gds")
     code, line = check_one(path, "--design", design)
     assert code == 0
-    assert line == f"{path}: PASS 18 units in 2 rows, 4 dummies, {COUNTS}, counts match {design}, {GOOD_TAIL}"
+    assert line == (f"{path}: PASS 18 units in 2 rows, 4 dummies, {COUNTS}, counts and dummies match {design}, "
+                    f"{GOOD_TAIL}")
 
 
 @pytest.mark.parametrize("layer", ["met3", "met4"])
@@ -168,21 +172,164 @@ def test_vss_label_missing_fails(tmp_path):
 
 
 # ------------------------------------------------------------------------------
+# Dummies against the design
+# ------------------------------------------------------------------------------
+
+@pytest.fixture
+def spare_design(tmp_path):
+    return res_cases.write_design(tmp_path / "spare.toml", length_um=res_cases.SPARE_LENGTH_UM)
+
+
+def without(plan, row, column):
+    """plan with the unit at (row, column) left out, rows counted from the top."""
+    rows = [line.split() for line in plan]
+    rows[row][column] = "."
+    return tuple(" ".join(tokens) for tokens in rows)
+
+
+def test_spare_plan_passes(tmp_path, spare_design):
+    path = res_cases.write_res_array(tmp_path / "spare.gds", plan=res_cases.SPARE_PLAN)
+    code, line = check_one(path, "--design", spare_design)
+    assert code == 0, line
+    assert line.startswith(f"{path}: PASS 24 units in 3 rows, 10 dummies, {COUNTS}, counts and dummies match ")
+
+
+# Rows of the synthetic plans are listed from the top, and the check numbers
+# them from the bottom as the pattern is drawn.
+@pytest.mark.parametrize("plan_row, column, expected", [
+    (0, 0, "row end not a dummy: y 10.000 um left (R1a); dummies off the design, 3 (design 4): "
+           "row 1 at y 10.000 um has no dummy at column 0 (1 in the row, design 2)"),
+    (1, 8, "row end not a dummy: y -10.000 um right (R1a); dummies off the design, 3 (design 4): "
+           "row 0 at y -10.000 um has no dummy at column 8 (1 in the row, design 2)"),
+])
+def test_missing_end_dummy_against_design(tmp_path, design, plan_row, column, expected):
+    path = res_cases.write_res_array(tmp_path / "missing.gds", plan=without(res_cases.PLAN, plan_row, column))
+    code, line = check_one(path, "--design", design)
+    assert code == 1
+    assert line == f"{path}: FAIL {expected}"
+
+
+# The row still ends on a dummy, so only the design finds these.
+@pytest.mark.parametrize("plan_row, column, expected", [
+    (2, 1, "row 0 at y -20.000 um has no dummy at column 1 (2 in the row, design 3)"),
+    (0, 7, "row 2 at y 20.000 um has no dummy at column 7 (2 in the row, design 3)"),
+    (1, 0, "row 1 at y 0.000 um has no dummy at column 0 (3 in the row, design 4)"),
+    (1, 6, "row 1 at y 0.000 um has no dummy at column 6 (3 in the row, design 4)"),
+])
+def test_missing_spare_dummy_fails(tmp_path, spare_design, plan_row, column, expected):
+    path = res_cases.write_res_array(tmp_path / "missing.gds", plan=without(res_cases.SPARE_PLAN, plan_row, column))
+    code, line = check_one(path)
+    assert code == 0, line
+    code, line = check_one(path, "--design", spare_design)
+    assert code == 1
+    assert line == f"{path}: FAIL dummies off the design, 9 (design 10): {expected}"
+
+
+@pytest.mark.parametrize("removed, expected", [
+    ([(2, 1), (1, 1), (1, 6)],
+     "7 (design 10): row 0 at y -20.000 um has no dummy at column 1 (2 in the row, design 3), "
+     "row 1 at y 0.000 um has no dummy at column 1, no dummy at column 6 (2 in the row, design 4)"),
+    ([(1, 1), (1, 6), (0, 6)],
+     "7 (design 10): row 1 at y 0.000 um has no dummy at column 1, no dummy at column 6 (2 in the row, design 4), "
+     "row 2 at y 20.000 um has no dummy at column 6 (2 in the row, design 3)"),
+])
+def test_rows_missing_unequal_counts(tmp_path, spare_design, removed, expected):
+    plan = res_cases.SPARE_PLAN
+    for plan_row, column in removed:
+        plan = without(plan, plan_row, column)
+    path = res_cases.write_res_array(tmp_path / "missing.gds", plan=plan)
+    code, line = check_one(path, "--design", spare_design)
+    assert code == 1
+    assert line == f"{path}: FAIL dummies off the design, {expected}"
+
+
+@pytest.mark.parametrize("plan, expected", [
+    (("d " + res_cases.PLAN[0], ". " + res_cases.PLAN[1]), "dummy at column -1 outside the design's 9 columns"),
+    ((res_cases.PLAN[0] + " d", res_cases.PLAN[1]), "dummy at column 9 outside the design's 9 columns"),
+])
+def test_extra_dummy_fails(tmp_path, design, plan, expected):
+    path = res_cases.write_res_array(tmp_path / "extra.gds", plan=plan)
+    code, line = check_one(path, "--design", design)
+    assert code == 1
+    assert f"; dummies off the design, 5 (design 4): row 1 at y 10.000 um has {expected} (3 in the row, design 2)" in line
+
+
+def test_dummy_moved_into_the_row_fails(tmp_path, spare_design):
+    plan = res_cases.SPARE_PLAN[:2] + ("d 1a d 2a 1b 2b 3 d",)
+    path = res_cases.write_res_array(tmp_path / "moved.gds", plan=plan)
+    code, line = check_one(path, "--design", spare_design)
+    assert code == 1
+    assert line.startswith(f"{path}: FAIL R1a centroid off the array centre ")
+    assert line.endswith("; dummies off the design, 10 (design 10): row 0 at y -20.000 um has R1a unit at column 1 "
+                         "where the design has a dummy, dummy at column 2 where the design has R1a "
+                         "(3 in the row, design 3)")
+
+
+# Each dummy is moved into its row, because the end dummies set the
+# reference of the centroid check.
+@pytest.mark.parametrize("unit, direction, row, column", [
+    ((0, 0), 1, "row 1 at y 10.000 um", 0),
+    ((1, 8), -1, "row 0 at y -10.000 um", 8),
+])
+@pytest.mark.parametrize("move, passes", [(50, True), (51, False)])
+def test_dummy_off_its_column_limit(tmp_path, design, unit, direction, row, column, move, passes):
+    path = res_cases.write_res_array(tmp_path / "moved.gds", moves={unit: (direction * move, 0)})
+    code, line = check_one(path, "--design", design)
+    if passes:
+        assert code == 0, line
+    else:
+        assert code == 1
+        assert line == (f"{path}: FAIL dummies off the design, 4 (design 4): {row} has dummy 0.051 um off "
+                        f"column {column} (2 in the row, design 2)")
+
+
+@pytest.mark.parametrize("plan, design_length, expected", [
+    (res_cases.PLAN, res_cases.SPARE_LENGTH_UM, "2 rows of units against 3 in the design, dummies 4 (design 10)"),
+    (res_cases.SPARE_PLAN, res_cases.UNIT_LENGTH_UM, "3 rows of units against 2 in the design, dummies 10 (design 4)"),
+])
+def test_rows_off_the_design_fail(tmp_path, plan, design_length, expected):
+    design = res_cases.write_design(tmp_path / "design.toml", length_um=design_length)
+    path = res_cases.write_res_array(tmp_path / "rows.gds", plan=plan)
+    code, line = check_one(path, "--design", design)
+    assert code == 1
+    assert line == f"{path}: FAIL dummies not placed, {expected}"
+
+
+@pytest.mark.parametrize("plan, expected", [
+    (("d d d", "d d d"), "no active unit to set the design's columns by, dummies 6 (design 4)"),
+    (("3", "3"), "no row holds two units to set the design's columns by, dummies 0 (design 4)"),
+])
+def test_columns_that_cannot_be_set_fail(tmp_path, design, plan, expected):
+    path = res_cases.write_res_array(tmp_path / "sparse.gds", plan=plan)
+    code, line = check_one(path, "--design", design)
+    assert code == 1
+    assert f"dummies not placed, {expected}" in line
+
+
+# ------------------------------------------------------------------------------
 # Membership and unit counts
 # ------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("key, value", [("a", 3), ("b", 7), ("tap_units", 1)])
-def test_count_off_design_fails(tmp_path, key, value):
-    design = res_cases.write_design(tmp_path / "design.toml", **{key: value})
+# The first two designs keep 14 units, so their pattern has PLAN's dummies.
+@pytest.mark.parametrize("changes, expected", [
+    ({"a": 6, "b": 4}, "R1a 4 (design 2), R2a 4 (design 2), R3 2 (design 6)"),
+    ({"tap_units": 4}, "R1a 4 (design 2), R1b 2 (design 4), R2a 4 (design 2), R2b 2 (design 4)"),
+])
+def test_count_off_design_fails(tmp_path, changes, expected):
+    design = res_cases.write_design(tmp_path / "design.toml", **changes)
     path = res_cases.write_res_array(tmp_path / "res_array.gds")
     code, line = check_one(path, "--design", design)
     assert code == 1
-    expected = {
-        "a": "R3 2 (design 3)",
-        "b": "R1a 4 (design 5), R2a 4 (design 5)",
-        "tap_units": "R1a 4 (design 5), R1b 2 (design 1), R2a 4 (design 5), R2b 2 (design 1)",
-    }[key]
     assert line == f"{path}: FAIL unit count off the design: {expected}"
+
+
+def test_count_and_grid_off_design_fail(tmp_path):
+    design = res_cases.write_design(tmp_path / "design.toml", b=8)
+    path = res_cases.write_res_array(tmp_path / "res_array.gds")
+    code, line = check_one(path, "--design", design)
+    assert code == 1
+    assert line.startswith(f"{path}: FAIL unit count off the design: R1a 4 (design 6), R2a 4 (design 6); "
+                           "dummies off the design, 4 (design 4): row 0 at y -10.000 um has no dummy at column 0, ")
 
 
 def test_shorted_unit_fails(tmp_path, design):
@@ -387,6 +534,12 @@ def test_bad_grid_exits_2(grid):
     "[other]\na = 2\n",
     "core = 3\n",
     "a = [\n",
+    "[core]\na = 2\nb = 6\ntap_units = 2\n",
+    "[core]\na = 3\nb = 6\ntap_units = 2\n" + RESISTOR_TABLE,
+    "[core]\na = 2\nb = 7\ntap_units = 2\n" + RESISTOR_TABLE,
+    "[core]\na = 2\nb = 6\ntap_units = 1\n" + RESISTOR_TABLE,
+    "[core]\na = 2\nb = 6\ntap_units = 2\n" + RESISTOR_TABLE.replace("2.85", "3"),
+    "[core]\na = 2\nb = 6\ntap_units = 2\n" + RESISTOR_TABLE.replace("10.16", "0.5"),
 ])
 def test_bad_design_exits_2(tmp_path, text):
     design = res_cases.write_design(tmp_path / "design.toml", text=text)

@@ -40,6 +40,18 @@ ACTIVE_ENDS = (
 )
 DESIGN = {"a": 2, "b": 6, "tap_units": 2}
 
+# The design's pattern is drawn from [resistor] as well. With a 10.16 um
+# unit (a 10 um body, as drawn here) it is PLAN's 2 rows of 9 with one dummy
+# at each row end, and with a 0.51 um unit it is SPARE_PLAN's 3 rows of 8,
+# where the spare dummies stand next to the row ends.
+UNIT_LENGTH_UM  = 10.16
+SPARE_LENGTH_UM = 0.51
+SPARE_PLAN = (
+    "d 3 2b 1b 2a 1a d d",
+    "d d 1a 2a 2a 1a d d",
+    "d d 1a 2a 1b 2b 3 d",
+)
+
 RESISTORS = (
     ("1a", "vref", "tap1"),
     ("1b", "tap1", "e1"),
@@ -55,9 +67,11 @@ def label_list(value):
     return [value] if isinstance(value, str) else list(value)
 
 
-def write_design(path, a=DESIGN["a"], b=DESIGN["b"], tap_units=DESIGN["tap_units"], text=None):
+def write_design(path, a=DESIGN["a"], b=DESIGN["b"], tap_units=DESIGN["tap_units"], length_um=UNIT_LENGTH_UM,
+                 text=None):
     if text is None:
-        text = f"[core]\na = {a}\nb = {b}\ntap_units = {tap_units}\n"
+        text = (f"[core]\na = {a}\nb = {b}\ntap_units = {tap_units}\n\n"
+                f"[resistor]\ndevice = \"sky130_fd_pr__res_high_po_2p85\"\nwidth_um = 2.85\nlength_um = {length_um}\n")
     path.write_text(text)
     return path
 
