@@ -212,6 +212,20 @@ The figures below come from ``make build`` and ``make check`` of ``designs/bg_po
 
 One R3 unit shorted by a metal2 strap (``tests/faults/r3_segment_shorted.patch``) passes drc and fails lvs, because R3 is 13 units long in the layout against 14 in the schematic. The matching check reports the unit count of R3 off the design.
 
+Lvs cannot see a missing dummy, because netgen drops every device with all its terminals on ``vss`` on both sides. The matching check therefore draws the pattern from the design as the build does, rows numbered from the bottom, and places every unit on it. A dummy position without a dummy, an active unit at a dummy position, a dummy at an active position or outside the pattern, and a unit more than 0.05 um off its column each fail with the row, the column and the dummy count against the design. ``tests/test_res_array_cases.py`` builds the array with one dummy left out in each of the two ways below, where the row still ends on a dummy and both cases passed the check before. The chain check passes both. The lines below were printed by the steps of that test, run by hand at commit 8eb8f68.
+
+.. list-table::
+   :header-rows: 1
+
+   * - array
+     - matching check
+   * - as built
+     - PASS 308 units in 7 rows, 18 dummies, counts and dummies match the design
+   * - spare dummy next to the left end of row 0 left out
+     - FAIL dummies off the design, 17 (design 18): row 0 at y 9.985 um has no dummy at column 1 (2 in the row, design 3)
+   * - outer dummy at the right end of row 5 left out
+     - FAIL dummies off the design, 17 (design 18): row 5 at y 126.535 um has no dummy at column 43 (2 in the row, design 3)
+
 6. Wiring resistance
 --------------------
 
