@@ -12,8 +12,8 @@ from pathlib import Path
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from design_inputs import PORTS, RESISTORS, emitter_ratio, plural, resistor_counts, unit_resistance  # noqa: E402
-from emitter_resistance import (MeasureError, extract, on_net, reached_from, read_layout, read_network,  # noqa: E402
-                                solve_resistance)
+from emitter_resistance import (MeasureError, extract, flatten, on_net, reached_from, read_layout,  # noqa: E402
+                                read_network, solve_resistance)
 
 LIMIT_PCT      = 0.1
 AGREEMENT      = 0.10
@@ -34,6 +34,10 @@ DRIVE     = "vref"
 EMITTERS  = {"e1": "q1", "e2": "q2"}
 PATH_CELL = "divider_paths"
 PATH_ENDS = {"R1": ("vref", "q1"), "R2": ("vref", "y"), "R3": ("y", "q2")}
+
+# Unit bodies
+POLY     = (66, 20)
+POLY_RES = (66, 13)
 
 
 @dataclass
@@ -141,6 +145,79 @@ def name_chains(chains, counts):
         if named[name].count != counts[name]:
             raise MeasureError(f"{name}: {plural(named[name].count, 'unit')} in the layout against {counts[name]} in the design")
     return [named[name] for name in CHAINS]
+
+
+# ------------------------------------------------------------------------------
+# Unit bodies
+# ------------------------------------------------------------------------------
+
+def facing_span(db, heads, body, vertical):
+    """Extent across the body of the two heads where they meet it."""
+    spans = []
+    for edge in ((body.bottom - 1, body.bottom), (body.top, body.top + 1)) if vertical else \
+            ((body.left - 1, body.left), (body.right, body.right + 1)):
+        if vertical:
+            probe = db.Box(body.left - body.width(), edge[0], body.right + body.width(), edge[1])
+        else:
+            probe = db.Box(edge[0], body.bottom - body.height(), edge[1], body.top + body.height())
+        touch = (heads & db.Region(probe)).bbox()
+        if touch.empty():
+            return None
+        spans.append((touch.left, touch.right) if vertical else (touch.bottom, touch.top))
+    low, high = max(span[0] for span in spans), min(span[1] for span in spans)
+    return (low, high) if low < high else None
+
+
+# Magic puts a unit's terminal node at the middle of the body's end only
+# where the body meets a head of its own width. A body narrower than its
+# heads moves the node into the head and takes a few ohms of head off the
+# links, so the extraction sees every body as wide as its heads. The unit's
+# own size is judged by the matching check.
+def even_bodies(gds, top, out_gds):
+    """Flat copy of gds with every unit body as wide as its heads."""
+    flat = Path(out_gds).with_name(f"{top}_flat.gds")
+    flatten(gds, top, flat)
+    db, layout, cell = read_layout(flat, top)
+    poly_index = layout.layer(*POLY)
+    body_index = layout.layer(*POLY_RES)
+    poly = db.Region(cell.shapes(poly_index)).merged()
+    bodies = db.Region(cell.shapes(body_index)).merged()
+    if bodies.is_empty():
+        raise MeasureError(f"{gds}: no unit bodies in {top} (no {POLY_RES[0]}/{POLY_RES[1]} shapes)")
+    heads = poly - bodies
+    scale = layout.dbu
+    evened = []
+    for polygon in bodies.each():
+        body = polygon.bbox()
+        where = f"{top}: unit body at ({body.center().x * scale:.3f}, {body.center().y * scale:.3f}) um"
+        if not polygon.is_box():
+            raise MeasureError(f"{where} is not a rectangle")
+        near = heads.interacting(db.Region(body.enlarged(1, 1)))
+        vertical = body.height() >= body.width()
+        span = facing_span(db, near, body, vertical)
+        if near.count() != 2 or span is None:
+            raise MeasureError(f"{where} does not sit between two poly heads")
+        if vertical:
+            evened.append(db.Box(span[0], body.bottom, span[1], body.top))
+        else:
+            evened.append(db.Box(body.left, span[0], body.right, span[1]))
+
+    wide = db.Region()
+    for box in evened:
+        wide.insert(box)
+    cell.shapes(poly_index).clear()
+    cell.shapes(poly_index).insert((poly - bodies + wide).merged())
+    cell.shapes(body_index).clear()
+    cell.shapes(body_index).insert(wide)
+    layout.write(str(out_gds))
+    flat.unlink()
+    return out_gds
+
+
+def extract_even(gds, top, work):
+    work = Path(work)
+    work.mkdir(parents=True, exist_ok=True)
+    return extract(even_bodies(gds, top, work / f"{top}_even.gds"), top, [], work)
 
 
 # ------------------------------------------------------------------------------
@@ -599,7 +676,7 @@ def check(args):
     try:
         # Every net is extracted, vss too, because the links between units
         # carry names that Magic makes up.
-        spice_text, _, _ = extract(args.gds, args.top, [], args.work)
+        spice_text, _, _ = extract_even(args.gds, args.top, args.work)
         chains = measure(spice_text, counts, args.top)
         passed, summary = judge(ratio_errors(chains, unit_ohm))
         report = table(chains, unit_ohm)
@@ -609,7 +686,7 @@ def check(args):
             report += "\n" + "\n".join(lines)
             if disagree:
                 passed = False
-                summary += "; " + ", ".join(disagree)
+                summary = ", ".join(disagree) + "; " + summary
     except MeasureError as error:
         print(f"{args.gds}: FAIL {error}")
         return 1
@@ -622,8 +699,8 @@ def check_top(args, counts, unit_ohm, q2_units):
     try:
         work.mkdir(parents=True, exist_ok=True)
         core = reduce_top(args.gds, args.top, work / f"{args.top}_core.gds")
-        array_text, _, _ = extract(args.gds, ARRAY, [], work / ARRAY)
-        top_text, _, _ = extract(core, args.top, [], work)
+        array_text, _, _ = extract_even(args.gds, ARRAY, work / ARRAY)
+        top_text, _, _ = extract_even(core, args.top, work)
         measured, shared, direct = measure_top(array_text, top_text, counts, q2_units, args.top)
         passed, summary = judge(top_errors(measured, unit_ohm))
         report = top_table(measured, shared, direct, unit_ohm, args.top)
@@ -635,7 +712,7 @@ def check_top(args, counts, unit_ohm, q2_units):
                        "against the solver on the same paths\n" + "\n".join(lines))
             if disagree:
                 passed = False
-                summary += "; " + ", ".join(disagree)
+                summary = ", ".join(disagree) + "; " + summary
     except MeasureError as error:
         print(f"{args.gds}: FAIL {error}")
         return 1

@@ -18,13 +18,17 @@ MAGICRC = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/magi
 sys.path.insert(0, str(ROOT / "tests" / "cases"))
 
 import chain_cases  # noqa: E402
+import matching_runs  # noqa: E402
 import res_cases  # noqa: E402
+import res_patches  # noqa: E402
+from sky130_layers import POLY, POLY_RES  # noqa: E402
 
 spec = importlib.util.spec_from_file_location("chain_resistance", SCRIPT)
 chain_resistance = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(chain_resistance)
 
 MeasureError = chain_resistance.MeasureError
+CHAIN_NAMES = ("R1a", "R1b", "R2a", "R2b", "R3")
 COUNTS = chain_cases.COUNTS
 UNIT = chain_cases.UNIT
 
@@ -54,7 +58,7 @@ def design(tmp_path):
 
 
 def fake_extraction(monkeypatch, spice):
-    monkeypatch.setattr(chain_resistance, "extract", lambda *arguments: (spice, "", ""))
+    monkeypatch.setattr(chain_resistance, "extract_even", lambda *arguments: (spice, "", ""))
 
 
 # ------------------------------------------------------------------------------
@@ -336,8 +340,11 @@ def test_cross_check_limit(tmp_path, monkeypatch, capsys, design, factor, expect
                                   "--cross-check", "--schematic", "schematic.spice"])
     last = capsys.readouterr().out.splitlines()[-1]
     assert code == expected, last
+    summary = "R2/R3 error +0.0000 %, R1/R2 error +0.0000 %, limit 0.10 %"
     if expected:
-        assert last.endswith(f"; ngspice gives {4.0 * factor:.3f} ohm for R2b")
+        assert last == f"good.gds: FAIL ngspice gives {4.0 * factor:.3f} ohm for R2b; {summary}"
+    else:
+        assert last == f"good.gds: PASS {summary}"
 
 
 def test_ngspice_missing_fails(tmp_path, monkeypatch, hand_netlists):
@@ -370,25 +377,111 @@ def test_cross_check_without_ground_port_fails(tmp_path, hand_netlists):
 
 
 # ------------------------------------------------------------------------------
+# Unit bodies
+# ------------------------------------------------------------------------------
+
+def evened(tmp_path, **unit):
+    source = res_patches.write_unit(tmp_path / "unit.gds", **unit)
+    return chain_resistance.even_bodies(source, "unit", tmp_path / "even.gds")
+
+
+@pytest.mark.parametrize("body_half", [1395, 1425, 1455], ids=["narrower", "equal", "wider"])
+@pytest.mark.parametrize("horizontal", [False, True], ids=["vertical", "horizontal"])
+def test_body_takes_the_width_of_its_heads(tmp_path, body_half, horizontal):
+    gds = evened(tmp_path, body_half=body_half, horizontal=horizontal)
+    body = "(-7905,-1425;7905,1425)" if horizontal else "(-1425,-7905;1425,7905)"
+    poly = "(-9985,-1425;9985,1425)" if horizontal else "(-1425,-9985;1425,9985)"
+    assert res_patches.boxes_of(gds, POLY_RES) == [body]
+    assert res_patches.boxes_of(gds, POLY) == [poly]
+    assert not (tmp_path / "unit_flat.gds").exists()
+
+
+# The body is cut to the narrower head, whichever end that is.
+@pytest.mark.parametrize("head_halves", [(1425, 1400), (1400, 1425)])
+def test_unequal_heads_give_the_narrower_width(tmp_path, head_halves):
+    gds = evened(tmp_path, head_halves=head_halves)
+    assert res_patches.boxes_of(gds, POLY_RES) == ["(-1400,-7905;1400,7905)"]
+
+
+@pytest.mark.parametrize("unit, message", [
+    ({"heads": 1},      "unit: unit body at (0.000, 0.000) um does not sit between two poly heads"),
+    ({"heads": 0},      "unit: unit body at (0.000, 0.000) um does not sit between two poly heads"),
+    ({"notch": True},   "unit: unit body at (0.150, 0.000) um is not a rectangle"),
+], ids=["one head", "no head", "notched body"])
+def test_bad_unit_body_fails(tmp_path, unit, message):
+    with pytest.raises(MeasureError) as caught:
+        evened(tmp_path, **unit)
+    assert str(caught.value) == message
+
+
+@pytest.mark.parametrize("unit", [{"marked": False}, {"heads": 0, "marked": False}], ids=["heads only", "empty"])
+def test_layout_without_bodies_fails(tmp_path, unit):
+    with pytest.raises(MeasureError, match=r"no unit bodies in unit \(no 66/13"):
+        evened(tmp_path, **unit)
+
+
+# ------------------------------------------------------------------------------
 # Built array
 # ------------------------------------------------------------------------------
 
-def test_built_array(tmp_path):
-    render = subprocess.run([sys.executable, "-m", "tapsor.netlist", str(DESIGN), str(tmp_path)],
+def wiring_of(lines):
+    return {fields[0]: float(fields[2]) for fields in map(str.split, lines) if fields and fields[0] in CHAIN_NAMES}
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("res_built")
+    render = subprocess.run([sys.executable, "-m", "tapsor.netlist", str(DESIGN), str(folder)],
                             capture_output=True, text=True, env=dict(os.environ, PYTHONPATH=str(ROOT / "src")))
     assert render.returncode == 0, render.stderr
     magic = subprocess.run(
         ["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(LAYOUT_SCRIPT)],
-        cwd=ROOT, env=dict(os.environ, RES_ARRAY_PARAMS=str(tmp_path / "layout" / "res_array.params.tcl")),
+        cwd=ROOT, env=dict(os.environ, RES_ARRAY_PARAMS=str(folder / "layout" / "res_array.params.tcl")),
         stdin=subprocess.DEVNULL, capture_output=True, text=True,
     )
-    gds = tmp_path / "gds" / "res_array.gds"
+    gds = folder / "gds" / "res_array.gds"
     assert gds.is_file(), magic.stdout[-2000:]
+    result = run(gds, "--work", folder / "work", "--design", DESIGN,
+                 "--cross-check", "--schematic", folder / "cells" / "res_array.spice")
+    return gds, result
 
-    result = run(gds, "--work", tmp_path / "work", "--design", DESIGN,
-                 "--cross-check", "--schematic", tmp_path / "cells" / "res_array.spice")
+
+def test_built_array(built):
+    gds, result = built
     lines = result.stdout.splitlines()
     assert result.returncode == 0, result.stdout
     assert lines[-1].startswith(f"{gds}: PASS R2/R3 error ")
-    assert sum(line.startswith(("R1a ", "R1b ", "R2a ", "R2b ", "R3 ")) for line in lines) == 5
+    assert wiring_of(lines).keys() == set(CHAIN_NAMES)
     assert sum(line.startswith("ngspice R") for line in lines) == 5
+
+
+# Deliberate test bugs: one R2a body 2 % narrower or 2 % longer. The wiring
+# stays put, and the matching check judges the unit size.
+@pytest.mark.parametrize("name, size", [
+    ("body_narrower", "2.790 x 15.810 um (1)"),
+    ("body_longer",   "2.850 x 16.130 um (1)"),
+])
+def test_body_size_leaves_the_wiring(built, tmp_path, name, size):
+    gds = res_patches.write_patched(built[0], tmp_path / f"{name}.gds", name)
+    result = run(gds, "--work", tmp_path / "work", "--design", DESIGN)
+    assert result.returncode == 0, result.stdout
+    drawn = wiring_of(built[1].stdout.splitlines())
+    patched = wiring_of(result.stdout.splitlines())
+    assert patched.keys() == drawn.keys() and len(drawn) == 5
+    for chain, ohms in drawn.items():
+        assert abs(patched[chain] - ohms) < 1.0, (chain, patched[chain], ohms)
+
+    code, line = matching_runs.check_one("res", gds, "--design", DESIGN)
+    assert code == 1
+    assert f"FAIL units differ in size: 2.850 x 15.810 um (307), {size}" in line
+
+
+# Magic's own extraction of the narrower body, without the evened copy,
+# takes several ohms off the wiring of R2a.
+def test_raw_extraction_moves_with_the_body(built, tmp_path):
+    gds = res_patches.write_patched(built[0], tmp_path / "body_narrower.gds", "body_narrower")
+    spice_text, _, _ = chain_resistance.extract(gds, "res_array", [], tmp_path / "raw")
+    counts = chain_resistance.resistor_counts(DESIGN)
+    chains = {chain.name: chain.ohms for chain in chain_resistance.measure(spice_text, counts)}
+    drawn = wiring_of(built[1].stdout.splitlines())
+    assert drawn["R2a"] - chains["R2a"] > 5.0

@@ -53,7 +53,7 @@ def design(tmp_path):
 
 def fake_extraction(monkeypatch, array_text, top_text):
     texts = {"res_array": array_text, TOP: top_text}
-    monkeypatch.setattr(chain_resistance, "extract", lambda gds, top, nets, work: (texts[top], "", ""))
+    monkeypatch.setattr(chain_resistance, "extract_even", lambda gds, top, work: (texts[top], "", ""))
     monkeypatch.setattr(chain_resistance, "reduce_top", lambda gds, top, out_gds: out_gds)
 
 
@@ -342,8 +342,11 @@ def test_cross_check_limit(tmp_path, monkeypatch, capsys, design, factor, expect
     code = command(tmp_path, design, "--cross-check", "--schematic", "schematic.spice")
     last = capsys.readouterr().out.splitlines()[-1]
     assert code == expected, last
+    summary = "R2/R3 error +0.0000 %, R1/R2 error +0.0000 %, limit 0.10 %"
     if expected:
-        assert last.endswith(f"; ngspice gives {wiring['R3']:.3f} ohm for R3")
+        assert last == f"top.gds: FAIL ngspice gives {wiring['R3']:.3f} ohm for R3; {summary}"
+    else:
+        assert last == f"top.gds: PASS {summary}"
 
 
 @pytest.mark.parametrize("which", ["extracted", "schematic"])
