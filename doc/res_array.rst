@@ -226,6 +226,32 @@ The units' own resistance is ``unit_ohm`` of the design times their count, with 
 
 Magic puts no resistance in the poly contacts of a unit, which the model's end resistance already holds. With three of the four licon slots of every head removed from a copy of the array, the extracted resistance of a link net stayed at 11.69 ohm. The wiring therefore starts at the li1 of each head.
 
+Magic extracts each unit as a device on its ``xhrpoly`` body between two ``xpc`` heads. The ``xpc`` layer is the head poly grown 0.08 um into the body, so the extracted body is 15.65 um long and the device is written with l = 15.81 um. Each terminal node is placed at the middle of the body's end, and the head above it (the li1, the mcon to metal1 and the via1 array up to the metal2 stub) stays in the link net as parasitic resistance in series with the wiring. That part is the same for every unit and cancels in the ratios. The node is placed on the body's end only where the body meets a head of its own width, however. Where the body is narrower than its heads, Magic puts the node at the middle of the head instead, and a few ohms of head drop out of each link. The check therefore extracts a flat copy of the array in which every body (``poly.res``, 66/13, and the poly under it) is as wide as the heads it meets. On the drawn array the copy equals the layout, and a body that meets no pair of heads fails the check.
+
+The table below gives the wiring of R2a for two patched copies of the built array, each with the R2a unit in row 3, column 3 changed (``tests/cases/res_patches.py``). The figures before come from ``layout/chain_resistance.py`` at commit e4f626b and those after from commit df095f5, each on the build of commit e4f626b. Every other chain stays within 0.001 ohm of the drawn array in all four runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - R2a unit
+     - R2a wiring at e4f626b (ohm)
+     - R2a wiring at df095f5 (ohm)
+     - R2/R3 error at e4f626b
+   * - as drawn
+     - 1311.53
+     - 1311.53
+     - -0.0550 %
+   * - body 2 % narrower (2.79 um)
+     - 1301.85
+     - 1311.53
+     - -0.0586 %
+   * - body 2 % longer (16.13 um)
+     - 1311.54
+     - 1311.54
+     - -0.0550 %
+
+The size of a unit is judged by the matching check, which fails both copies with ``units differ in size``. The ngspice cross-check does not judge it. The longer body adds about 36 ohm to R2a in ngspice, which lies within the 10 % agreement on 1311 ohm of wiring, and the narrower body is evened before extraction. Lvs was not run on the patched copies.
+
 The figures below come from ``make check`` on 2026-12-26 at commit cdce7fc, after ``make build`` of ``designs/bg_por.toml``. The share is the wiring as a fraction of the chain's units.
 
 .. list-table::
@@ -258,7 +284,7 @@ The figures below come from ``make check`` on 2026-12-26 at commit cdce7fc, afte
 
 The error is -0.052 % on R2/R3 and -0.004 % on R1/R2. Every chain carries 11.5 to 14.5 ohm of wiring per unit, so most of the wiring cancels in the ratios. The earlier array of 37,960 um2 (commit e06de5c) gave -0.058 % and -0.037 % in the same check. Metal4 on the tracks of R3 alone left R2/R3 at -0.19 % in a trial build of the dense array (not kept), so R3 also has its lane on metal3 and metal4 and every head has its wide via array.
 
-Since the straps run on to pins at the cell's edge (commit 85c76d9), the wiring is measured from the pins. ``make check`` at commit f12126f gives 1312.06, 340.00, 1311.53, 345.04 and 183.14 ohm for R1a, R1b, R2a, R2b and R3, and an error of -0.0550 % on R2/R3 and -0.0017 % on R1/R2. The ``e2`` pin, widened to the edge of the lane band, adds about 1 ohm to R3. The check sums R1a and R1b, and R2a and R2b, each measured from its own pair of ports, so the strap of a tap enters both halves of its resistor although no current runs in it. The check on the top cell measures whole paths from the ``vref`` port to the emitters instead (the bandgap datasheet, section 7.3).
+Since the straps run on to pins at the cell's edge (commit 85c76d9), the wiring is measured from the pins. ``make check`` at commit f12126f gives 1312.06, 340.00, 1311.53, 345.04 and 183.14 ohm for R1a, R1b, R2a, R2b and R3, and an error of -0.0550 % on R2/R3 and -0.0017 % on R1/R2. The extraction with evened bodies gives the same figures to the last digit printed, for the array and for the top cell (the two ``chain_resistance.py`` steps of ``make check`` at commit df095f5 on the build of commit e4f626b). The ``e2`` pin, widened to the edge of the lane band, adds about 1 ohm to R3. The check sums R1a and R1b, and R2a and R2b, each measured from its own pair of ports, so the strap of a tap enters both halves of its resistor although no current runs in it. The check on the top cell measures whole paths from the ``vref`` port to the emitters instead (the bandgap datasheet, section 7.3).
 
 With ``--cross-check`` each chain is simulated a second time in ngspice at tt and 27 C. A current of 1 uA is forced from one port of the chain to the other, and the wiring is V/I of the extraction less V/I of the schematic. The result must agree with the check's figure within 10 %. ``make check`` simulates the check's own extraction, and ``--extracted`` takes another one. The table below gives both for the build of section 5, the second with the netlist of ``signoff extract signoff/bg_por.toml res_array`` (``parasitics = "rc"``).
 
