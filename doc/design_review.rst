@@ -166,7 +166,7 @@ The review of the layout plan read the layout, area and extraction parts of the 
    * - L2
      - The rows run on the flat extraction of ``bandgap``, which has one parasitics setting. An "rc" extraction fails there on the PNP array's dummy emitters, and the resistor array's own "rc" item feeds no row.
      - ``bandgap`` is extracted with capacitance only, and the project's own check bounds the DC wiring of the resistor chains.
-     - ``layout/chain_resistance.py`` in ``make check``: from Magic's resistance extraction of ``res_array``, the wiring in series with each of R1a, R1b, R2a, R2b and R3 with that chain's units shorted, and the error it puts on R2/R3 and on R1/R2, each held to 0.1 %. The figures are in the resistor array report, section 5. The check is held against ngspice on its own extraction and, once, on the "rc" extraction that ``signoff extract`` writes (within 0.51 % for every chain). Its cases are in ``tests/test_chain_resistance.py``. The same check on the top cell (``--top bandgap``) measures each path from the ``vref`` port to the emitters and adds the wiring of ``vref``, ``e1`` and ``e2`` between the cells: -0.0750 % on R2/R3 and +0.0338 % on R1/R2 (``make check`` at commit f12126f, the bandgap datasheet, section 7.3). ngspice drives the three whole paths with 1 uA on the check's own resistance extraction of the top cell and agrees within 0.08 ohm. Its cases are in ``tests/test_chain_resistance_top.py``.
+     - ``layout/chain_resistance.py`` in ``make check``: from Magic's resistance extraction of ``res_array``, the wiring in series with each of R1a, R1b, R2a, R2b and R3 with that chain's units shorted, and the error it puts on R2/R3 and on R1/R2, each held to 0.1 %. The figures are in the resistor array report, section 6. The check is held against ngspice on its own extraction and, once, on the "rc" extraction that ``signoff extract`` writes (within 0.51 % for every chain). Its cases are in ``tests/test_chain_resistance.py``. The same check on the top cell (``--top bandgap``) measures each path from the ``vref`` port to the emitters and adds the wiring of ``vref``, ``e1`` and ``e2`` between the cells: -0.0750 % on R2/R3 and +0.0338 % on R1/R2 (``make check`` at commit f12126f, the bandgap datasheet, section 7.3). ngspice drives the three whole paths with 1 uA on the check's own resistance extraction of the top cell and agrees within 0.08 ohm. Its cases are in ``tests/test_chain_resistance_top.py``.
    * - L3
      - With the resistor array as "rc", one dc run took 29.8 s against 4.6 s on the schematic and one 1 us start-up 171 s against 13.6 s, on 2 cores. The dc Monte Carlo and the start-up rows alone would take about two hours.
      - Capacitance-only extraction of ``bandgap``, with the chain wiring bounded apart as in L2.
