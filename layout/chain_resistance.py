@@ -654,7 +654,11 @@ def main(argv=None):
         return 1
 
 
-def report_verdict(args, report, summary, passed):
+def report_verdict(args, report, summary, passed, disagree=()):
+    # A miss of the cross-check is printed ahead of the ratios that passed
+    if disagree:
+        passed = False
+        summary = ", ".join(disagree) + "; " + summary
     written = f"Written by chain_resistance.py from {args.gds} and {args.design}"
     (Path(args.work) / "chain_resistance.txt").write_text(f"{written}\n{report}\n{summary}\n")
     print(report)
@@ -680,18 +684,16 @@ def check(args):
         chains = measure(spice_text, counts, args.top)
         passed, summary = judge(ratio_errors(chains, unit_ohm))
         report = table(chains, unit_ohm)
+        disagree = []
         if args.cross_check:
             extracted = args.extracted or Path(args.work) / f"{args.top}.spice"
             lines, disagree = cross_check(chains, ngspice_wiring(extracted, args.schematic, args.top, args.work))
             report += "\n" + "\n".join(lines)
-            if disagree:
-                passed = False
-                summary = ", ".join(disagree) + "; " + summary
     except MeasureError as error:
         print(f"{args.gds}: FAIL {error}")
         return 1
 
-    return report_verdict(args, report, summary, passed)
+    return report_verdict(args, report, summary, passed, disagree)
 
 
 def check_top(args, counts, unit_ohm, q2_units):
@@ -704,20 +706,18 @@ def check_top(args, counts, unit_ohm, q2_units):
         measured, shared, direct = measure_top(array_text, top_text, counts, q2_units, args.top)
         passed, summary = judge(top_errors(measured, unit_ohm))
         report = top_table(measured, shared, direct, unit_ohm, args.top)
+        disagree = []
         if args.cross_check:
             extracted = args.extracted or work / f"{args.top}.spice"
             wiring = ngspice_paths(extracted, args.schematic, counts, args.top, work)
             lines, disagree = cross_check(direct, wiring)
             report += (f"\nngspice: whole paths in {args.top}'s extraction, vref to Q1, vref to y and y to Q2, "
                        "against the solver on the same paths\n" + "\n".join(lines))
-            if disagree:
-                passed = False
-                summary = ", ".join(disagree) + "; " + summary
     except MeasureError as error:
         print(f"{args.gds}: FAIL {error}")
         return 1
 
-    return report_verdict(args, report, summary, passed)
+    return report_verdict(args, report, summary, passed, disagree)
 
 
 if __name__ == "__main__":
