@@ -32,6 +32,9 @@ NOISE_HZ      = 1e3
 RAMP_REF_V    = 1.8
 HOLD_RATIO    = 0.805
 HOLD_BELOW_V  = 1.45
+RING_SKIP     = 4
+RING_CYCLES   = 16
+RAIL_SHARE    = 0.1
 
 
 class MeasureError(Exception):
@@ -455,8 +458,60 @@ def ramp(folder, options):
     return [("vdd_within_1pct_v", entry, 4), ("vdd_hold_v", hold, 4), ("vref_ramp_ref", reference, 6)]
 
 
+# ------------------------------------------------------------------------------
+# Ring oscillator
+# ------------------------------------------------------------------------------
+
+def rising_edges(times, values, levels):
+    """Times at which values rise through levels, one level a sample."""
+    edges = []
+    for index in range(1, len(times)):
+        before, after = values[index - 1] - levels[index - 1], values[index] - levels[index]
+        if before < 0 <= after:
+            edges.append(times[index - 1] + (times[index] - times[index - 1]) * before / (before - after))
+    return edges
+
+
+def average(times, values, start, end):
+    """Mean of a sampled signal from start to end, by trapezoids."""
+    points = [(start, value_at(times, values, start))]
+    points += [(t, v) for t, v in zip(times, values) if start < t < end]
+    points.append((end, value_at(times, values, end)))
+    area = sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))
+    return area / (end - start)
+
+
+def ring(folder, options):
+    """Frequency of clk and supply current of the ring over whole cycles."""
+    times, vdd, clk, current = read_table(folder, "ring.dat", ["v(vdd)", "v(clk)", "i(vring)"])
+    edges = rising_edges(times, clk, [supply / 2 for supply in vdd])
+    needed = options.skip + options.cycles + 1
+    if len(edges) < needed:
+        raise MeasureError(f"clk rises through VDD/2 {len(edges)} times, fewer than the {needed} needed")
+    start, end = edges[options.skip], edges[options.skip + options.cycles]
+
+    # Every counted cycle must reach both rails, judged on its worst
+    bounds = edges[options.skip:options.skip + options.cycles + 1]
+    top_gaps, floors = [], []
+    for first, last in zip(bounds, bounds[1:]):
+        cycle = [(c, v) for t, c, v in zip(times, clk, vdd) if first <= t <= last]
+        supply = max(v for _, v in cycle)
+        top_gaps.append(min(v - c for c, v in cycle) / supply)
+        floors.append(min(c for c, _ in cycle) / supply)
+    if max(top_gaps) > RAIL_SHARE:
+        raise MeasureError(f"clk peaks {max(top_gaps) * 100:.2f} % of VDD below VDD in a counted cycle")
+    if max(floors) > RAIL_SHARE:
+        raise MeasureError(f"clk stays {max(floors) * 100:.2f} % of VDD above 0 V in a counted cycle")
+
+    supply_current = average(times, current, start, end)
+    if not supply_current > 0:
+        raise MeasureError(f"the ring draws {supply_current:g} A, so vring is reversed or the ring is dead")
+    frequency = options.cycles / (end - start)
+    return [("freq_mhz", frequency * 1e-6, 4), ("idd_ua", supply_current * 1e6, 4)]
+
+
 BENCHES = {"startup": startup, "tc": tc, "dc": dc, "psrr": psrr, "line": line, "loop": loop, "noise": noise,
-           "ramp": ramp}
+           "ramp": ramp, "ring": ring}
 
 
 # ------------------------------------------------------------------------------
@@ -472,6 +527,20 @@ class Parser(argparse.ArgumentParser):
 def positive(text):
     value = float(text)
     if not value > 0:
+        raise ValueError(text)
+    return value
+
+
+def whole(text):
+    value = int(text)
+    if value < 0:
+        raise ValueError(text)
+    return value
+
+
+def counting(text):
+    value = int(text)
+    if value < 1:
         raise ValueError(text)
     return value
 
@@ -500,6 +569,9 @@ def main(argv=None):
     rising.add_argument("--band-pct", type=positive, default=BAND_PCT)
     rising.add_argument("--hold-ratio", type=positive, default=HOLD_RATIO)
     rising.add_argument("--hold-below-v", type=positive, default=HOLD_BELOW_V)
+    oscillator = benches.add_parser("ring", parents=[common])
+    oscillator.add_argument("--skip", type=whole, default=RING_SKIP, help="rising edges left out at the start")
+    oscillator.add_argument("--cycles", type=counting, default=RING_CYCLES, help="whole cycles counted")
     options = parser.parse_args(argv)
 
     folder = options.dir or os.environ.get("SIGNOFF_DIR")

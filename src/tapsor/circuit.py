@@ -1,9 +1,10 @@
 # ==============================================================================
-# circuit.py  Device sizes of the op-amp, bias and start-up
+# circuit.py  Device sizes of the op-amp, bias, start-up and ring
 # ==============================================================================
 
 import math
 
+from . import ring
 from .devices import FETS, junctions
 
 # ------------------------------------------------------------------------------
@@ -63,7 +64,9 @@ STARTUP = {
     "kick_l_um":       20.0,
 }
 
-SECTIONS = {"opamp": OPAMP, "bias": BIAS, "startup": STARTUP}
+RING = ring.size()
+
+SECTIONS = {"opamp": OPAMP, "bias": BIAS, "startup": STARTUP, "ring": RING}
 
 # The zero resistor is built from the bias resistor's segment, so one
 # measured segment serves both in tapsor.opamp.
@@ -87,7 +90,7 @@ class CircuitError(ValueError):
 # ------------------------------------------------------------------------------
 
 def read(design):
-    """The op-amp, bias and start-up sections of a design, checked."""
+    """The op-amp, bias, start-up and ring sections of a design, checked."""
     sections = {}
     for name in SECTIONS:
         table = design.get(name)
@@ -141,8 +144,8 @@ def mos_width(key):
 
 
 def toml_text(sections=SECTIONS):
-    """The three sections as design file text, values aligned."""
-    titles = {"opamp": "Op-amp", "bias": "Bias branch", "startup": "Start-up"}
+    """The circuit sections as design file text, values aligned."""
+    titles = {"opamp": "Op-amp", "bias": "Bias branch", "startup": "Start-up", "ring": "Ring oscillator"}
     blocks = []
     for name, values in sections.items():
         width = max(len(key) for key in values)

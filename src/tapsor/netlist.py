@@ -10,7 +10,7 @@ from pathlib import Path
 
 import jinja2
 
-from tapsor import circuit, res_pattern
+from tapsor import circuit, res_pattern, ring
 
 GRID_UNITS = 25
 PNP_DEVICE = "sky130_fd_pr__pnp_05v5_W3p40L3p40"
@@ -368,6 +368,20 @@ def render_bias_params(sizes, gds_dir):
     )
 
 
+# ------------------------------------------------------------------------------
+# Ring oscillator
+# ------------------------------------------------------------------------------
+
+def render_ring(sizes, resistors):
+    """The ring, its bias resistor built from the resistor array's unit."""
+    try:
+        ring.check(sizes)
+    except ring.RingError as error:
+        raise DesignError(f"[ring] {error}")
+    return _templates.get_template("ring.spice.j2").render(
+        **sizes, device=resistors.device, length=resistors.length_um)
+
+
 def render_bandgap(q2_units, resistors, bias, offset=False):
     """The bandgap cell, or with offset its bench-only copy bandgap_offset,
     which holds a source of vos in series with the op-amp's inp input."""
@@ -413,6 +427,7 @@ def render(design_path, out_dir):
     (layout / "opamp.params.tcl").write_text(render_opamp_params(sections["opamp"], out_dir / "gds"))
     (cells / "startup.spice").write_text(render_startup(sections["startup"]))
     (layout / "startup.params.tcl").write_text(render_startup_params(sections["startup"], out_dir / "gds"))
+    (cells / "ring.spice").write_text(render_ring(sections["ring"], resistors))
     (cells / "bandgap.spice").write_text(render_bandgap(design["n"], resistors, sections["bias"]))
     (layout / "bandgap.params.tcl").write_text(
         "# Written by tapsor.netlist; do not edit.\n"

@@ -1,0 +1,99 @@
+# ==============================================================================
+# ring.py  Sizes and frequency estimate of the deglitch ring
+# ==============================================================================
+
+import math
+
+# ------------------------------------------------------------------------------
+# Targets and kit figures
+# ------------------------------------------------------------------------------
+
+VREF_V        = 1.2345
+BIAS_CURRENT  = 0.5e-6
+UNIT_OHM      = 1944.0
+SWING_V       = 1.8
+COX_F_PER_UM2 = 8.32e-15
+
+# Gate-source voltage of the nfet_01v8 bias diode (1 um by 4 um) at 0.5 uA,
+# tt and 27 C, drain on gate, from devices.nfet_vgs with a 0.6 V drain. The
+# resistor takes VREF less this voltage.
+BIAS_VGS_V = 0.685
+
+# ------------------------------------------------------------------------------
+# Device sizes
+# ------------------------------------------------------------------------------
+
+# The starve devices are long copies of the bias diodes, so every stage sinks
+# and sources the resistor current. The inverters set the load of the stage
+# before, and the buffer is long to keep its crowbar current small on the
+# slow edges of the ring.
+SIZES = {
+    "stages":          5,
+    "bias_n_w_um":     1.0,
+    "bias_n_l_um":     4.0,
+    "bias_p_w_um":     2.0,
+    "bias_p_l_um":     4.0,
+    "inverter_n_w_um": 1.0,
+    "inverter_p_w_um": 1.0,
+    "inverter_l_um":   1.0,
+    "buffer_w_um":     0.42,
+    "buffer_l_um":     1.0,
+}
+
+
+class RingError(ValueError):
+    pass
+
+
+def resistor_units(unit_ohm=UNIT_OHM, vref=VREF_V, vgs=BIAS_VGS_V, current=BIAS_CURRENT):
+    """Whole unit segments that carry current from vref to the bias diode."""
+    if not unit_ohm > 0 or not current > 0:
+        raise RingError(f"unit of {unit_ohm} ohm at {current} A gives no resistor")
+    if not vref > vgs:
+        raise RingError(f"VREF of {vref} V leaves nothing across the resistor above {vgs} V")
+    return max(1, round((vref - vgs) / (current * unit_ohm)))
+
+
+def size(unit_ohm=UNIT_OHM):
+    """The design file's [ring] table for a resistor unit."""
+    return {"stages": SIZES["stages"], "resistor_units": resistor_units(unit_ohm),
+            **{key: value for key, value in SIZES.items() if key != "stages"}}
+
+
+def check(sizes):
+    stages = sizes["stages"]
+    if stages < 3 or stages % 2 == 0:
+        raise RingError(f"stages = {stages} must be odd and at least 3")
+
+
+# ------------------------------------------------------------------------------
+# Frequency estimate
+# ------------------------------------------------------------------------------
+
+def stage_capacitance(sizes):
+    """Gate load of one stage on the one before, in farads.
+
+    The drain junctions are left out. In the simulated ring they are offset
+    by the charge of the starved source node, which is dumped on the output
+    as each inverter turns on.
+    """
+    area = (sizes["inverter_n_w_um"] + sizes["inverter_p_w_um"]) * sizes["inverter_l_um"]
+    return COX_F_PER_UM2 * area
+
+
+def bias_current(units, unit_ohm=UNIT_OHM, vref=VREF_V, vgs=BIAS_VGS_V):
+    return (vref - vgs) / (units * unit_ohm)
+
+
+def frequency(current, stages, capacitance, swing=SWING_V):
+    """Each of the 2 N edges of a period slews C over half the swing at I,
+    so f = I / (N C V)."""
+    if not (current > 0 and capacitance > 0 and swing > 0) or stages < 1:
+        raise RingError("the estimate needs a positive current, capacitance, swing and stage count")
+    return current / (stages * capacitance * swing)
+
+
+def estimate(sizes, unit_ohm=UNIT_OHM):
+    """Hand estimate of the frequency in Hz at tt, 27 C and 1.8 V."""
+    current = bias_current(sizes["resistor_units"], unit_ohm)
+    return frequency(current, sizes["stages"], stage_capacitance(sizes))
