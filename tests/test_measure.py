@@ -6,6 +6,7 @@ import math
 import os
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -771,3 +772,83 @@ def test_reads_what_ngspice_writes(capsys, tmp_path, name):
         assert set(figures) == set(expected)
         for figure, (value, tolerance) in expected.items():
             assert figures[figure] == pytest.approx(value, abs=tolerance), figure
+
+
+# ------------------------------------------------------------------------------
+# Ring oscillator
+# ------------------------------------------------------------------------------
+
+sys.path.insert(0, str(ROOT / "tests" / "cases"))
+import ring_cases  # noqa: E402
+
+# 4 skipped edges, 16 counted cycles, so 21 rising edges are needed
+RING_EDGES = 21
+
+
+def test_ring_frequency_and_current_by_hand(capsys, tmp_path):
+    figures = figures_of(capsys, "ring", ring_cases.write(tmp_path))
+    assert figures == {"freq_mhz": 4.0, "idd_ua": 1.2}
+
+
+def test_ring_counts_cycles_not_time(capsys, tmp_path):
+    figures = figures_of(capsys, "ring", ring_cases.write(tmp_path, period=1e-6, cycles=RING_EDGES))
+    assert figures["freq_mhz"] == pytest.approx(1.0, abs=1e-4)
+
+
+def test_ring_one_edge_short_fails(capsys, tmp_path):
+    err = failure_of(capsys, "ring", ring_cases.write(tmp_path, cycles=RING_EDGES - 1))
+    assert "20 times, fewer than the 21 needed" in err
+
+
+def test_ring_skip_and_cycles_options(capsys, tmp_path):
+    folder = ring_cases.write(tmp_path, cycles=RING_EDGES - 1)
+    assert figures_of(capsys, "ring", folder, "--skip", "3")["freq_mhz"] == pytest.approx(4.0)
+    assert figures_of(capsys, "ring", folder, "--cycles", "15")["freq_mhz"] == pytest.approx(4.0)
+    for option, value in (("--cycles", "0"), ("--skip", "-1"), ("--cycles", "x")):
+        with pytest.raises(SystemExit) as stop:
+            run(capsys, "ring", folder, option, value)
+        assert stop.value.code == 1
+
+
+def test_ring_short_swing_before_the_count_is_ignored(capsys, tmp_path):
+    folder = ring_cases.write(tmp_path, highs={0: 1.0, 1: 1.2}, lows={0: 0.6})
+    assert figures_of(capsys, "ring", folder)["freq_mhz"] == pytest.approx(4.0, rel=1e-3)
+
+
+# Cycle 4 is the first counted, cycle 19 the last, and the worst is picked
+# whichever comes first.
+@pytest.mark.parametrize("first, second", [(4, 19), (19, 4)])
+def test_ring_top_gap_just_past_the_limit_fails(capsys, tmp_path, first, second):
+    highs = {first: 1.8 * (1 - 0.101), second: 1.8 * (1 - 0.05)}
+    err = failure_of(capsys, "ring", ring_cases.write(tmp_path, highs=highs))
+    assert "clk peaks 10.10 % of VDD below VDD" in err
+
+
+@pytest.mark.parametrize("first, second", [(4, 19), (19, 4)])
+def test_ring_floor_just_past_the_limit_fails(capsys, tmp_path, first, second):
+    lows = {first: 1.8 * 0.101, second: 1.8 * 0.05}
+    err = failure_of(capsys, "ring", ring_cases.write(tmp_path, lows=lows))
+    assert "clk stays 10.10 % of VDD above 0 V" in err
+
+
+def test_ring_swing_just_inside_the_limit_passes(capsys, tmp_path):
+    folder = ring_cases.write(tmp_path, highs={4: 1.8 * (1 - 0.099)}, lows={19: 1.8 * 0.099})
+    assert figures_of(capsys, "ring", folder)["freq_mhz"] == pytest.approx(4.0, rel=1e-2)
+
+
+@pytest.mark.parametrize("current, passes", [(0.0, False), (-1.2e-6, False), (1e-9, True)])
+def test_ring_current_must_flow_from_the_supply(capsys, tmp_path, current, passes):
+    folder = ring_cases.write(tmp_path, current=current)
+    if passes:
+        assert figures_of(capsys, "ring", folder)["idd_ua"] == pytest.approx(0.001)
+    else:
+        assert "vring is reversed or the ring is dead" in failure_of(capsys, "ring", folder)
+
+
+@pytest.mark.parametrize("case, says", [
+    ("ring_missing", "cannot read"),
+    ("ring_garbled", "no finite number"),
+    ("ring_no_clk", "has no column v(clk)"),
+])
+def test_ring_missing_or_garbled_fails(capsys, case, says):
+    assert says in failure_of(capsys, "ring", case)

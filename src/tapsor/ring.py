@@ -29,13 +29,13 @@ BIAS_VGS_V = 0.685
 # slow edges of the ring.
 SIZES = {
     "stages":          5,
-    "bias_n_w_um":     1.0,
-    "bias_n_l_um":     4.0,
-    "bias_p_w_um":     2.0,
-    "bias_p_l_um":     4.0,
-    "inverter_n_w_um": 1.0,
-    "inverter_p_w_um": 1.0,
-    "inverter_l_um":   1.0,
+    "mirror_n_w_um":     1.0,
+    "mirror_n_l_um":     4.0,
+    "mirror_p_w_um":     2.0,
+    "mirror_p_l_um":     4.0,
+    "stage_n_w_um": 1.0,
+    "stage_p_w_um": 1.0,
+    "stage_l_um":   1.0,
     "buffer_w_um":     0.42,
     "buffer_l_um":     1.0,
 }
@@ -45,7 +45,7 @@ class RingError(ValueError):
     pass
 
 
-def resistor_units(unit_ohm=UNIT_OHM, vref=VREF_V, vgs=BIAS_VGS_V, current=BIAS_CURRENT):
+def resistor_segments(unit_ohm=UNIT_OHM, vref=VREF_V, vgs=BIAS_VGS_V, current=BIAS_CURRENT):
     """Whole unit segments that carry current from vref to the bias diode."""
     if not unit_ohm > 0 or not current > 0:
         raise RingError(f"unit of {unit_ohm} ohm at {current} A gives no resistor")
@@ -56,7 +56,7 @@ def resistor_units(unit_ohm=UNIT_OHM, vref=VREF_V, vgs=BIAS_VGS_V, current=BIAS_
 
 def size(unit_ohm=UNIT_OHM):
     """The design file's [ring] table for a resistor unit."""
-    return {"stages": SIZES["stages"], "resistor_units": resistor_units(unit_ohm),
+    return {"stages": SIZES["stages"], "resistor_segments": resistor_segments(unit_ohm),
             **{key: value for key, value in SIZES.items() if key != "stages"}}
 
 
@@ -77,7 +77,7 @@ def stage_capacitance(sizes):
     by the charge of the starved source node, which is dumped on the output
     as each inverter turns on.
     """
-    area = (sizes["inverter_n_w_um"] + sizes["inverter_p_w_um"]) * sizes["inverter_l_um"]
+    area = (sizes["stage_n_w_um"] + sizes["stage_p_w_um"]) * sizes["stage_l_um"]
     return COX_F_PER_UM2 * area
 
 
@@ -95,5 +95,5 @@ def frequency(current, stages, capacitance, swing=SWING_V):
 
 def estimate(sizes, unit_ohm=UNIT_OHM):
     """Hand estimate of the frequency in Hz at tt, 27 C and 1.8 V."""
-    current = bias_current(sizes["resistor_units"], unit_ohm)
+    current = bias_current(sizes["resistor_segments"], unit_ohm)
     return frequency(current, sizes["stages"], stage_capacitance(sizes))

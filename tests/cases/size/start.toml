@@ -3,6 +3,7 @@
 # ==============================================================================
 # Written by tapsor.size_bandgap from specs/bg_por.toml; do not edit by hand.
 # Copied into tests/cases/size as the start design of the study tests.
+# Its [ring] table is the one tapsor.size_bandgap writes since the ring was sized.
 
 spec = "specs/bg_por.toml"
 n    = 8
@@ -99,3 +100,20 @@ start_w_um      = 1
 start_l_um      = 20
 kick_w_um       = 1
 kick_l_um       = 20
+
+# ------------------------------------------------------------------------------
+# Ring oscillator, lengths and widths in um
+# ------------------------------------------------------------------------------
+
+[ring]
+stages            = 5
+resistor_segments = 565
+mirror_n_w_um     = 1
+mirror_n_l_um     = 4
+mirror_p_w_um     = 2
+mirror_p_l_um     = 4
+stage_n_w_um      = 1
+stage_p_w_um      = 1
+stage_l_um        = 1
+buffer_w_um       = 0.42
+buffer_l_um       = 1

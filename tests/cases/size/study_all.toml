@@ -3,6 +3,7 @@
 # ==============================================================================
 # Written by tapsor size from specs/bg_por.toml; do not edit by hand.
 # Copied into tests/cases/size from the study over every corner of the sizing study report, section 3.
+# Its [ring] table is the one tapsor.size_bandgap writes since the ring was sized.
 # The [core] figures r_ratio, tap_fraction_need, current_27c, vref_pred, tc_pred_ppm,
 # tc_least_ppm and offset_gain are the analysis figures of the start design.
 
@@ -101,6 +102,23 @@ start_w_um      = 1.15
 start_l_um      = 16
 kick_w_um       = 0.63
 kick_l_um       = 17.96
+
+# ------------------------------------------------------------------------------
+# Ring oscillator, lengths and widths in um
+# ------------------------------------------------------------------------------
+
+[ring]
+stages            = 5
+resistor_segments = 565
+mirror_n_w_um     = 1
+mirror_n_l_um     = 4
+mirror_p_w_um     = 2
+mirror_p_l_um     = 4
+stage_n_w_um      = 1
+stage_p_w_um      = 1
+stage_l_um        = 1
+buffer_w_um       = 0.42
+buffer_l_um       = 1
 
 # ------------------------------------------------------------------------------
 # Study
