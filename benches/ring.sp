@@ -2,9 +2,10 @@
 
 * The bandgap starts from vref set near 1.23 V, and one stage of the ring is
 * held low in the operating point, because the ring's own balanced point is
-* a solution that the transient leaves only slowly. The span holds 20 cycles
-* of a 1 MHz clock, and measure.py counts whole cycles from the fifth rising
-* edge, so it never judges a run by its length in time.
+* a solution that the transient leaves only slowly. The run stops after 22
+* rising edges of clk, counted at 0.6 V so that the count holds down to
+* VDD = 1.2 V, or at 40 us for a ring that does not run. measure.py counts
+* whole cycles at VDD/2 from the fifth rising edge.
 Vdd vdd 0 {vdd}
 Vring vdd vdd_ring 0
 Xbg vdd 0 vref vref bg_ready bandgap
@@ -15,7 +16,22 @@ Xdut vdd_ring 0 vref clk ring
 .control
 set wr_singlescale
 set wr_vecnames
-tran 2n 24u
+
+* each pass stops on a rise and then on the fall after it
+let rises = 0
+while rises < 22
+  stop when v(clk) > 0.6
+  if rises = 0
+    tran 2n 40u
+  else
+    resume
+  end
+  delete all
+  stop when v(clk) < 0.6
+  resume
+  delete all
+  let rises = rises + 1
+end
 wrdata ring.dat v(vdd) v(clk) i(vring) v(vref)
 .endc
 .end
