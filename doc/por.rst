@@ -75,7 +75,7 @@ Each stage slews its output across half the swing V at the starved current I bef
 
 where C is the load of one stage. C is taken as the gate capacitance of the next inverter, Cox (Wn + Wp) L, with Cox = 8.32 fF/um2, which gives 16.64 fF. The drain junctions are left out. In the simulated ring they are offset by the charge held on each starved source node, which is dumped onto the output as its inverter turns on.
 
-The estimate and the simulation at tt, 27 C and 1.8 V are compared below. The simulated figures were printed by ``signoff sim signoff/bg_por.toml ring --schematic --corner tt --at temp=-40,27,125 --at vdd=1.40,1.62,1.80,1.98`` at commit 131ffd3 (section 4), with VREF from the ``bandgap`` cell.
+The estimate and the simulation at tt, 27 C and 1.8 V are compared below. The simulated figure is the one of the run of section 4 (commit 43d80d2), with VREF from the ``bandgap`` cell.
 
 .. list-table::
    :header-rows: 1
@@ -92,9 +92,9 @@ The simulation runs 16 % faster than the estimate. The ring draws 1.200 uA from 
 4. Frequency and current over corners
 -------------------------------------
 
-The ``ring`` testbench instantiates ``bandgap`` with ``vdrv`` joined to ``vref`` and the ring on its output, and feeds the ring through a zero-volt source so that its own supply current is measured. The bandgap starts from VREF set near 1.23 V, and one ring node is held low in the operating point. The run spans 24 us. The measure skips four rising edges of ``clk`` at VDD/2, counts the next 16 whole cycles, fails when fewer are found or when a counted cycle stays more than 10 % of VDD away from either rail, and averages the ring's current over the same cycles.
+The ``ring`` testbench instantiates ``bandgap`` with ``vdrv`` joined to ``vref`` and the ring on its output, and feeds the ring through a zero-volt source so that its own supply current is measured. The bandgap starts from VREF set near 1.23 V, and one ring node is held low in the operating point. The run stops on the 22nd rising edge of ``clk`` through 0.6 V, or at 40 us for a ring that does not run. The measure skips four rising edges of ``clk`` at VDD/2, counts the next 16 whole cycles, fails when fewer are found or when a counted cycle stays more than 10 % of VDD away from either rail, and averages the ring's current over the same cycles.
 
-The frequency of ``clk`` in MHz is listed below, from ``signoff sim signoff/bg_por.toml ring --schematic --corner tt,ss,ff,sf,fs --at temp=-40,27,125 --at vdd=1.40,1.62,1.80,1.98 -j 5 --samples 0`` at commit 131ffd3. The corner's own supply is in the table for every corner (tt 1.80 V, ss, sf and fs 1.62 V, ff 1.98 V).
+The frequency of ``clk`` in MHz is listed below, from ``signoff sim signoff/bg_por.toml ring --schematic --corner tt,ss,ff,sf,fs --at temp=-40,27,125 --at vdd=1.40,1.62,1.80,1.98 -j 5 --samples 0`` at commit 43d80d2. The corner's own supply is in the table for every corner (tt 1.80 V, ss, sf and fs 1.62 V, ff 1.98 V).
 
 .. list-table::
    :header-rows: 1
@@ -133,7 +133,7 @@ The frequency of ``clk`` in MHz is listed below, from ``signoff sim signoff/bg_p
      - 27
      - 4.206
      - 3.938
-     - 3.425
+     - 3.426
      - 2.842
    * - ss
      - 125
@@ -167,7 +167,7 @@ The frequency of ``clk`` in MHz is listed below, from ``signoff sim signoff/bg_p
      - 3.051
    * - sf
      - 27
-     - 4.363
+     - 4.364
      - 4.077
      - 3.548
      - 2.970
@@ -196,7 +196,7 @@ The frequency of ``clk`` in MHz is listed below, from ``signoff sim signoff/bg_p
      - 3.902
      - 3.192
 
-The clock spans 2.564 MHz (ss, 125 C, 1.98 V) to 6.221 MHz (ff, 125 C, 1.40 V), a ratio of 2.43. It slows as VDD rises because the stages swing from rail to rail at a current that VREF fixes. At -40 C and 1.40 V, VREF lies at 1.358 V to 1.367 V at tt, ss, ff and sf (read from the same runs' waveforms), outside its 1 % band, because the bandgap has not yet settled there at that supply. Those four figures are taken at that VREF.
+The clock spans 2.564 MHz (ss, 125 C, 1.98 V) to 6.221 MHz (ff, 125 C, 1.40 V), a ratio of 2.43. It slows as VDD rises because the stages swing from rail to rail at a current that VREF fixes. At -40 C and 1.40 V, VREF lies at 1.358 V to 1.367 V at tt, ss, ff and sf (read from the same runs' waveforms), outside its 1 % band, so those four figures are taken at that VREF. The cause was not looked into here.
 
 The supply current of the ring alone in uA is listed below, from the same run. It includes the PMOS diode branch and the buffer, and not the bias current, which VREF supplies.
 
@@ -296,7 +296,7 @@ The supply current of the ring alone in uA is listed below, from the same run. I
    * - fs
      - 125
      - 1.276
-     - 1.407
+     - 1.408
      - 1.506
      - 1.617
 
@@ -305,7 +305,7 @@ The largest current is 1.761 uA (ff, 125 C, 1.98 V), within the 2 uA budget of t
 5. Mismatch
 -----------
 
-The frequency and current over 20 mismatch samples at tt, 27 C and 1.8 V are listed below, from ``signoff sim signoff/bg_por.toml ring --schematic --corner tt --samples 20 --seed 1 -j 5`` at commit eb07400 (seeds 10001 to 10020). The ring's netlist is the same at both commits.
+The frequency and current over 20 mismatch samples at tt, 27 C and 1.8 V are listed below, from ``signoff sim signoff/bg_por.toml ring --schematic --corner tt --samples 20 --seed 1 -j 5`` at commit 43d80d2 (seeds 10001 to 10020).
 
 .. list-table::
    :header-rows: 1
