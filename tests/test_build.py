@@ -146,7 +146,8 @@ def test_resized_opamp_redraws(tmp_path):
     sizes = dict(circuit.OPAMP, pair_w_um=96.0, pair_fingers=12, source_units=3, cap_units=6, zero_units=3)
     head = (ROOT / "designs" / "bg_por.toml").read_text().split("# " + "-" * 78 + "\n# Op-amp")[0]
     design = tmp_path / "design.toml"
-    design.write_text(head + circuit.toml_text({"opamp": sizes, "bias": circuit.BIAS, "startup": circuit.STARTUP}))
+    design.write_text(head + circuit.toml_text({"opamp": sizes, "bias": circuit.BIAS, "startup": circuit.STARTUP,
+                                                "ring": circuit.RING}))
     result = make_build(project, f"DESIGN={design}")
     assert result.returncode == 0, result.stdout + result.stderr
 
