@@ -53,7 +53,7 @@ def test_frequency_needs_positive_inputs(current, stages, capacitance, swing):
 def test_estimate_of_the_design():
     sizes = design_sizes()
     current = ring.bias_current(sizes["resistor_segments"])
-    assert current == pytest.approx(ring.BIAS_CURRENT, rel=1e-3)
+    assert current == pytest.approx(ring.BIAS_CURRENT, rel=0.5 / sizes["resistor_segments"])
     assert ring.estimate(sizes) == pytest.approx(current / (5 * 16.64e-15 * 1.8), rel=1e-6)
     assert 3e6 < ring.estimate(sizes) < 5e6
 
@@ -70,9 +70,50 @@ def test_estimate_bound_catches_a_factor_of_two(simulated, inside):
 # ------------------------------------------------------------------------------
 
 def test_resistor_segments_by_hand():
-    # (1.2345 - 0.685) V at 0.5 uA is 1.099 Mohm, 565.3 units of 1944 ohm
-    assert ring.resistor_segments() == 565
-    assert ring.resistor_segments(unit_ohm=3888.0) == 283
+    # (1.2345 - 0.685) V at 0.5 uA is 1.099 Mohm, 48.09 units of 22852 ohm
+    assert ring.resistor_segments() == 48
+    assert ring.resistor_segments(unit_ohm=2 * 22852.0) == 24
+    assert ring.resistor_segments(unit_ohm=1944.0) == 565
+
+
+# Kit figures of res_high_po in the continuous models: body sheet 325 ohm,
+# head 345.83 ohm a square, width offsets of the narrow unit, and the body's
+# temperature coefficients from 30 C.
+SHEET_OHM   = 325.0
+HEAD_OHM    = 345.8312
+BODY_TC1    = 0.514e-3
+BODY_TC2    = 0.122e-5
+
+
+def unit_ohm_by_hand(length_um, width_um=0.35, temp=27.0):
+    width = width_um - 0.001 - 0.0672 * max(0.69 - width_um, 0.0)
+    body = SHEET_OHM * (length_um + 0.247) / width
+    drift = 1 + BODY_TC1 * (temp - 30) + BODY_TC2 * (temp - 30) ** 2
+    return body * drift + HEAD_OHM / (width + 0.1558)
+
+
+def test_unit_resistance_by_hand():
+    # 325 * 22.247 / 0.326 = 22168 ohm of body, 0.998 of it at 27 C, and 718 ohm of heads
+    assert ring.UNIT_OHM == pytest.approx(unit_ohm_by_hand(ring.RESISTOR_L_UM), rel=0.01)
+    assert ring.UNIT_OHM == pytest.approx(22852.0, rel=0.01)
+
+
+@pytest.mark.parametrize("factor", [2.0, 0.5])
+def test_unit_resistance_bound_catches_a_factor_of_two(factor):
+    assert ring.UNIT_OHM * factor != pytest.approx(unit_ohm_by_hand(ring.RESISTOR_L_UM), rel=0.01)
+
+
+def test_unit_resistance_against_ngspice(tmp_path):
+    curve = devices.resistor_curve(SPEC.corner("tt"), SPEC.pdk, tmp_path / "unit", ring.RESISTOR_W_UM,
+                                   ring.RESISTOR_L_UM, temps=(27, 30))
+    assert curve[0] == pytest.approx(ring.UNIT_OHM, rel=1e-3)
+    assert devices.resistor_device(ring.RESISTOR_W_UM) == ring.RESISTOR_DEVICE
+
+
+def test_resistor_area_by_hand():
+    # 48 bodies of 0.35 um by 22 um
+    assert ring.resistor_area(design_sizes()) == pytest.approx(369.6)
+    assert ring.resistor_area(design_sizes()) < 2000.0
 
 
 @pytest.mark.parametrize("unit_ohm, vref, vgs", [(0.0, 1.2345, 0.685), (1944.0, 0.6, 0.685),
@@ -83,7 +124,7 @@ def test_resistor_segments_need_a_drop(unit_ohm, vref, vgs):
 
 
 def test_design_holds_the_sizing_of_the_package():
-    assert design_sizes() == ring.size(1944.01) == circuit.RING
+    assert design_sizes() == ring.size() == circuit.RING
 
 
 def test_bias_vgs_against_ngspice(tmp_path):
@@ -105,13 +146,13 @@ def test_ring_ports_stages_and_devices():
     text = (ROOT / "cells" / "ring.spice").read_text()
     assert re.search(r"^\.subckt ring vdd vss vref clk$", text, re.M)
     sizes = design_sizes()
-    assert len(re.findall(r"^XRB_\d+ .* sky130_fd_pr__res_high_po_2p85 l=15.81$", text, re.M)) == \
+    assert len(re.findall(r"^XRB_\d+ .* sky130_fd_pr__res_high_po_0p35 l=22$", text, re.M)) == \
         sizes["resistor_segments"]
     for name in ("XPS", "XPI", "XNI", "XNS"):
         assert len(re.findall(rf"^{name}_\d+ ", text, re.M)) == sizes["stages"]
     models = {line.split()[5] if line.startswith(("XN", "XP")) else line.split()[4]
               for line in text.splitlines() if line.startswith("X")}
-    assert models == {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__res_high_po_2p85"}
+    assert models == {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__res_high_po_0p35"}
     assert " m=" not in text
 
 
@@ -123,9 +164,14 @@ def test_ring_closes_on_itself():
 
 @pytest.mark.parametrize("stages", [4, 1])
 def test_even_or_short_ring_fails(stages):
-    resistors = netlist.read_resistors(DESIGN, netlist.read_design(DESIGN))
     with pytest.raises(netlist.DesignError, match="must be odd and at least 3"):
-        netlist.render_ring(dict(design_sizes(), stages=stages), resistors)
+        netlist.render_ring(dict(design_sizes(), stages=stages))
+
+
+def test_resistor_unit_below_the_kit_length_fails():
+    with pytest.raises(netlist.DesignError, match="below the kit's 0.51 um"):
+        netlist.render_ring(dict(design_sizes(), resistor_l_um=0.50))
+    assert "l=0.51\n" in netlist.render_ring(dict(design_sizes(), resistor_l_um=0.51))
 
 
 # ------------------------------------------------------------------------------

@@ -212,7 +212,7 @@ def tables_of(design):
         "resistor": {"device": design.device, "width_um": design.width_um, "length_um": design.length_um,
                      "unit_ohm": design.unit_ohm, "r3_ohm": design.r3_ohm, "r1_ohm": design.r1_ohm},
         **{name: dict(values) for name, values in circuit.SECTIONS.items()},
-        "ring": ring.size(design.unit_ohm),
+        "ring": ring.size(),
     }
 
 

@@ -372,14 +372,13 @@ def render_bias_params(sizes, gds_dir):
 # Ring oscillator
 # ------------------------------------------------------------------------------
 
-def render_ring(sizes, resistors):
-    """The ring, its bias resistor built from the resistor array's unit."""
+def render_ring(sizes):
+    """The ring, its bias resistor a string of narrow res_high_po units."""
     try:
         ring.check(sizes)
     except ring.RingError as error:
         raise DesignError(f"[ring] {error}")
-    return _templates.get_template("ring.spice.j2").render(
-        **sizes, device=resistors.device, length=resistors.length_um)
+    return _templates.get_template("ring.spice.j2").render(**sizes, device=ring.RESISTOR_DEVICE)
 
 
 def render_bandgap(q2_units, resistors, bias, offset=False):
@@ -427,7 +426,7 @@ def render(design_path, out_dir):
     (layout / "opamp.params.tcl").write_text(render_opamp_params(sections["opamp"], out_dir / "gds"))
     (cells / "startup.spice").write_text(render_startup(sections["startup"]))
     (layout / "startup.params.tcl").write_text(render_startup_params(sections["startup"], out_dir / "gds"))
-    (cells / "ring.spice").write_text(render_ring(sections["ring"], resistors))
+    (cells / "ring.spice").write_text(render_ring(sections["ring"]))
     (cells / "bandgap.spice").write_text(render_bandgap(design["n"], resistors, sections["bias"]))
     (layout / "bandgap.params.tcl").write_text(
         "# Written by tapsor.netlist; do not edit.\n"

@@ -2,7 +2,7 @@
 # ring.py  Sizes and frequency estimate of the deglitch ring
 # ==============================================================================
 
-import math
+from .res_pattern import MIN_LENGTH_UM
 
 # ------------------------------------------------------------------------------
 # Targets and kit figures
@@ -10,9 +10,16 @@ import math
 
 VREF_V        = 1.2345
 BIAS_CURRENT  = 0.5e-6
-UNIT_OHM      = 1944.0
 SWING_V       = 1.8
 COX_F_PER_UM2 = 8.32e-15
+
+# Bias resistor unit, the narrow res_high_po at 27 C and tt from an ngspice
+# run of one unit. The length gives a whole count of 48 that folds into rows
+# of 6, 8, 12 or 16.
+RESISTOR_DEVICE  = "sky130_fd_pr__res_high_po_0p35"
+RESISTOR_W_UM    = 0.35
+RESISTOR_L_UM    = 22.0
+UNIT_OHM         = 22852.0
 
 # Gate-source voltage of the nfet_01v8 bias diode (1 um by 4 um) at 0.5 uA,
 # tt and 27 C, drain on gate, from devices.nfet_vgs with a 0.6 V drain. The
@@ -57,13 +64,21 @@ def resistor_segments(unit_ohm=UNIT_OHM, vref=VREF_V, vgs=BIAS_VGS_V, current=BI
 def size(unit_ohm=UNIT_OHM):
     """The design file's [ring] table for a resistor unit."""
     return {"stages": SIZES["stages"], "resistor_segments": resistor_segments(unit_ohm),
-            **{key: value for key, value in SIZES.items() if key != "stages"}}
+            "resistor_l_um": RESISTOR_L_UM, **{key: value for key, value in SIZES.items() if key != "stages"}}
 
 
 def check(sizes):
     stages = sizes["stages"]
     if stages < 3 or stages % 2 == 0:
         raise RingError(f"stages = {stages} must be odd and at least 3")
+    length = sizes["resistor_l_um"]
+    if length < MIN_LENGTH_UM:
+        raise RingError(f"resistor_l_um = {length:g} is below the kit's {MIN_LENGTH_UM:g} um")
+
+
+def resistor_area(sizes):
+    """Body area of the bias resistor in um2, width by drawn l of every unit."""
+    return sizes["resistor_segments"] * RESISTOR_W_UM * sizes["resistor_l_um"]
 
 
 # ------------------------------------------------------------------------------

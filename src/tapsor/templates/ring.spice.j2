@@ -1,12 +1,12 @@
 * ring.spice  Current-starved ring oscillator, the deglitch clock
-* Written by tapsor.netlist from the design's [ring] section ({{ stages }} stages, {{ resistor_segments }} resistor units); do not edit.
+* Written by tapsor.netlist from the design's [ring] section ({{ stages }} stages, {{ resistor_segments }} resistor units of {{ "%g" | format(resistor_l_um) }} um); do not edit.
 
 * VREF drives the resistor into the NMOS bias diode, and a mirror copies the
 * current into the PMOS diode. Each stage is an inverter between a PMOS and
 * an NMOS starve device, and two inverters square the last stage onto clk.
 .subckt ring vdd vss vref clk
 * bias resistor
-{{ resistor_series("XRB", "vref", "nbias", "vss", device, length, resistor_segments) }}
+{{ resistor_series("XRB", "vref", "nbias", "vss", device, resistor_l_um, resistor_segments) }}
 * bias diodes and mirror
 {{ fet("XNB", "nbias", "nbias", "vss", "vss", "nfet", mirror_n_w_um, mirror_n_l_um) }}
 {{ fet("XNM", "pbias", "nbias", "vss", "vss", "nfet", mirror_n_w_um, mirror_n_l_um) }}

@@ -109,7 +109,8 @@ kick_l_um       = 17.96
 
 [ring]
 stages            = 5
-resistor_segments = 565
+resistor_segments = 48
+resistor_l_um     = 22
 mirror_n_w_um     = 1
 mirror_n_l_um     = 4
 mirror_p_w_um     = 2
