@@ -211,13 +211,22 @@ def tcl_values(text):
     return values
 
 
-def resized(tmp_path, **changes):
+def resized(tmp_path, section=None, **changes):
+    """The design with changed keys, looked up in one section when it is named,
+    because [bias] and [ring] share resistor_l_um."""
     text = DESIGN.read_text()
+    start, end = 0, len(text)
+    if section:
+        start = text.index(f"\n[{section}]\n")
+        end = text.find("\n[", start + 1)
+        if end < 0:
+            end = len(text)
+    block = text[start:end]
     for key, value in changes.items():
-        text, count = re.subn(rf"^{key}\s*=.*$", f"{key} = {value}", text, flags=re.M)
+        block, count = re.subn(rf"^{key}\s*=.*$", f"{key} = {value}", block, flags=re.M)
         assert count == 1, key
     path = tmp_path / "design.toml"
-    path.write_text(text)
+    path.write_text(text[:start] + block + text[end:])
     return path
 
 
@@ -258,7 +267,7 @@ def test_bias_schematic_has_the_design_count():
 
 
 def test_resized_bias_redraws(tmp_path):
-    path = resized(tmp_path, resistor_units=62, resistor_l_um=15)
+    path = resized(tmp_path, "bias", resistor_units=62, resistor_l_um=15)
     assert netlist.main([str(path), str(tmp_path / "out")]) == 0
     text = (tmp_path / "out" / "cells" / "bias.spice").read_text()
     assert len(re.findall(r"^XRB_\d+ ", text, re.M)) == 62

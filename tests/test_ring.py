@@ -116,6 +116,14 @@ def test_resistor_area_by_hand():
     assert ring.resistor_area(design_sizes()) < 2000.0
 
 
+def test_device_area_by_hand():
+    # 7 NMOS of 1 by 4, 6 PMOS of 2 by 4, 10 inverter devices of 1 by 1, 4 buffer devices of 0.42 by 1
+    assert ring.gate_area(design_sizes()) == pytest.approx(28.0 + 48.0 + 10.0 + 1.68)
+    assert ring.device_area(design_sizes()) == pytest.approx(369.6 + 87.68)
+    three = dict(design_sizes(), stages=3)
+    assert ring.gate_area(three) == pytest.approx(20.0 + 32.0 + 6.0 + 1.68)
+
+
 @pytest.mark.parametrize("unit_ohm, vref, vgs", [(0.0, 1.2345, 0.685), (1944.0, 0.6, 0.685),
                                                  (1944.0, 0.685, 0.685)])
 def test_resistor_segments_need_a_drop(unit_ohm, vref, vgs):

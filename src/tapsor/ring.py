@@ -81,6 +81,21 @@ def resistor_area(sizes):
     return sizes["resistor_segments"] * RESISTOR_W_UM * sizes["resistor_l_um"]
 
 
+def gate_area(sizes):
+    """Gate area of every MOS device of the ring in um2."""
+    stages = sizes["stages"]
+    mirror_n = (2 + stages) * sizes["mirror_n_w_um"] * sizes["mirror_n_l_um"]
+    mirror_p = (1 + stages) * sizes["mirror_p_w_um"] * sizes["mirror_p_l_um"]
+    inverters = stages * (sizes["stage_n_w_um"] + sizes["stage_p_w_um"]) * sizes["stage_l_um"]
+    buffer = 4 * sizes["buffer_w_um"] * sizes["buffer_l_um"]
+    return mirror_n + mirror_p + inverters + buffer
+
+
+def device_area(sizes):
+    """Resistor bodies and MOS gates together, in um2, without heads or spacing."""
+    return resistor_area(sizes) + gate_area(sizes)
+
+
 # ------------------------------------------------------------------------------
 # Frequency estimate
 # ------------------------------------------------------------------------------
