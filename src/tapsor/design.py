@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy
 
-from . import circuit, devices, ring, spec as specification, theory
+from . import circuit, devices, spec as specification, theory
 from .res_pattern import KIT_WIDTHS
 
 PACKAGE_ROOT = Path(__file__).resolve().parents[2]
@@ -212,7 +212,6 @@ def tables_of(design):
         "resistor": {"device": design.device, "width_um": design.width_um, "length_um": design.length_um,
                      "unit_ohm": design.unit_ohm, "r3_ohm": design.r3_ohm, "r1_ohm": design.r1_ohm},
         **{name: dict(values) for name, values in circuit.SECTIONS.items()},
-        "ring": ring.size(),
     }
 
 

@@ -60,7 +60,7 @@ The `tapsor` command has the four subcommands below. A subcommand that is not bu
 |---|---|
 | `setup` | the virtual environment |
 | `build` | renders every netlist and layout from the design into `build/`, with a copy of the design in `build/designs/` for `tapsor check` (a run folder's own design is left in place), and judges nothing |
-| `check` | `layout/check_matching.py` on both arrays, `layout/emitter_resistance.py` on the PNP array and `layout/chain_resistance.py` on the resistor array and again on the bandgap top cell (with the wiring of `vref`, `e1` and `e2` between the cells), each holding the unit counts to the design, and `layout/net_capacitance.py` on the op-amp and on the bandgap top cell (capacitance from `gate` and `cz` to `vss`) |
+| `check` | `layout/check_matching.py` on both arrays, `layout/emitter_resistance.py` on the PNP array and `layout/chain_resistance.py` on the resistor array and again on the bandgap top cell (with the wiring of `vref`, `e1` and `e2` between the cells), each holding the unit counts, and on the resistor array the dummies, to the design, and `layout/net_capacitance.py` on the op-amp and on the bandgap top cell (capacitance from `gate` and `cz` to `vss`) |
 | `design` | rewrites `designs/bg_por.toml` from `specs/bg_por.toml` with `tapsor.size_bandgap` |
 | `size` | `tapsor size` over every corner and temperature into `$(BUILD)/bg` |
 | `mc-full` | `tapsor check` of the built design with 500 mismatch samples |
@@ -94,6 +94,7 @@ The benches `tc`, `dc`, `startup`, `psrr` and `line` are judged by `signoff run`
 | `startup_offset` | `make build`, then `signoff sim signoff/bg_por.toml startup_offset --schematic --corner ss --at temp=-40 --at ramp=100u,1u --at cload=2p --at vos=-0.96m,0.96m` |
 | `noise` at three temperatures | `signoff sim signoff/bg_por.toml noise --schematic --at temp=-40,27,125` |
 | `ramp` | `signoff sim signoff/bg_por.toml ramp --schematic --at temp=-40,27,125 --at vdd=1.98` |
+| `ring`, the deglitch ring on the bandgap's VREF | `signoff sim signoff/bg_por.toml ring --schematic --corner tt,ss,ff,sf,fs --at temp=-40,27,125 --at vdd=1.40,1.62,1.80,1.98 -j 5 --samples 0` |
 
 ## 7. Repository
 
