@@ -1,9 +1,11 @@
 * ring.spice  Current-starved ring oscillator, the deglitch clock
-* Written by tapsor.netlist from the design's [ring] section (5 stages, 48 resistor units of 22 um); do not edit.
+* Written by tapsor.netlist from the design's [ring] section (5 stages, 48 resistor units of 22 um and 2 dummies); do not edit.
 
 * VREF drives the resistor into the NMOS bias diode, and a mirror copies the
 * current into the PMOS diode. Each stage is an inverter between a PMOS and
 * an NMOS starve device, and two inverters square the last stage onto clk.
+* The resistor units are listed in the order the layout walks them, and each
+* of their rows has a dummy at both ends with every terminal on vss.
 .subckt ring vdd vss vref clk
 * bias resistor
 XRB_1 vref rb_1 vss sky130_fd_pr__res_high_po_0p35 l=22
@@ -54,6 +56,9 @@ XRB_45 rb_44 rb_45 vss sky130_fd_pr__res_high_po_0p35 l=22
 XRB_46 rb_45 rb_46 vss sky130_fd_pr__res_high_po_0p35 l=22
 XRB_47 rb_46 rb_47 vss sky130_fd_pr__res_high_po_0p35 l=22
 XRB_48 rb_47 nbias vss sky130_fd_pr__res_high_po_0p35 l=22
+* dummies
+XD_1 vss vss vss sky130_fd_pr__res_high_po_0p35 l=22
+XD_2 vss vss vss sky130_fd_pr__res_high_po_0p35 l=22
 * bias diodes and mirror
 XNB nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNM pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -56,7 +56,7 @@ def test_build_calls_no_judge(tmp_path):
     result = make_build(project, "KLAYOUT_PY=" + str(stubs / "python_exe"), env=env)
     assert result.returncode == 0, result.stdout + result.stderr
     assert not log.exists(), log.read_text()
-    for cell in ("pnp_array", "res_array", "bias", "startup", "opamp"):
+    for cell in ("pnp_array", "res_array", "bias", "startup", "ring", "opamp"):
         assert (project / "build" / "gds" / f"{cell}.gds").stat().st_size > 0
         assert (project / "build" / "cells" / f"{cell}.spice").read_text() == (ROOT / "cells" / f"{cell}.spice").read_text()
 
@@ -208,6 +208,41 @@ def test_startup_and_bias_draw_every_device_and_port(tmp_path, pullup_units, det
     assert instances == bias_units + 2 * bias_rows
 
 
+RING_PORTS = {"vdd", "vss", "vref", "clk"}
+
+
+def ring_design(path, **changes):
+    text = (ROOT / "designs" / "bg_por.toml").read_text()
+    start = text.index("\n[ring]\n")
+    end = text.find("\n[", start + 1)
+    end = len(text) if end < 0 else end
+    block = text[start:end]
+    for key, value in changes.items():
+        block, count = re.subn(rf"^{key}\s*=.*$", f"{key} = {value}", block, flags=re.M)
+        assert count == 1, key
+    path.write_text(text[:start] + block + text[end:])
+    return path
+
+
+# Two rows walk the string down to the lowest, and an odd count leaves nbias
+# at the upper head of the last unit.
+@pytest.mark.parametrize("segments, length, rows", [
+    (48, 22, 1),
+    (48, 10, 2),
+    (45, 10, 1),
+])
+def test_ring_draws_every_device_and_port(tmp_path, segments, length, rows):
+    project = tmp_path / "project"
+    copy_project(project)
+    design = ring_design(tmp_path / "design.toml", resistor_segments=segments, resistor_l_um=length)
+    result = make_build(project, f"DESIGN={design}")
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert f"set rows               {rows}\n" in (project / "build" / "layout" / "ring.params.tcl").read_text()
+    labels, instances = gds_contents(project / "build" / "gds" / "ring.gds")
+    assert RING_PORTS <= labels
+    assert instances == segments + 2 * rows + 3 + 4 * 5 + 4
+
+
 def run_magic(tmp_path, script, variable, case):
     params = tmp_path / "params.tcl"
     params.write_text((ROOT / "tests" / "cases" / "layout" / case).read_text() + f"set out_dir {tmp_path}\n")
@@ -220,6 +255,18 @@ def test_bias_refuses_rows_it_cannot_fill(tmp_path):
     result = run_magic(tmp_path, "bias.tcl", "BIAS_PARAMS", "bias_uneven.params.tcl")
     assert "61 units do not fill 2 rows" in result.stdout + result.stderr
     assert not (tmp_path / "bias.gds").exists()
+
+
+def test_ring_refuses_rows_it_cannot_fill(tmp_path):
+    result = run_magic(tmp_path, "ring.tcl", "RING_PARAMS", "ring_uneven.params.tcl")
+    assert "45 units do not fill 2 rows" in result.stdout + result.stderr
+    assert not (tmp_path / "ring.gds").exists()
+
+
+def test_ring_without_a_size_writes_nothing(tmp_path):
+    result = run_magic(tmp_path, "ring.tcl", "RING_PARAMS", "ring_no_buffer.params.tcl")
+    assert "buffer_l_um" in result.stdout + result.stderr
+    assert not (tmp_path / "ring.gds").exists()
 
 
 def test_startup_without_a_size_writes_nothing(tmp_path):

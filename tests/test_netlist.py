@@ -164,9 +164,9 @@ def test_layout_parameters_carry_the_tracks(tmp_path):
 def test_render_writes_every_cell(tmp_path):
     assert netlist.main([str(write_design(tmp_path / "design.toml")), str(tmp_path / "out")]) == 0
     for name in ("cells/pnp_array.spice", "cells/res_array.spice", "cells/bias.spice", "cells/opamp.spice",
-                 "cells/startup.spice", "cells/bandgap.spice",
+                 "cells/startup.spice", "cells/ring.spice", "cells/bandgap.spice",
                  "layout/pnp_array.params.tcl", "layout/res_array.params.tcl",
-                 "layout/bias.params.tcl", "layout/startup.params.tcl"):
+                 "layout/bias.params.tcl", "layout/startup.params.tcl", "layout/ring.params.tcl"):
         assert (tmp_path / "out" / name).stat().st_size > 0
 
 
@@ -294,6 +294,36 @@ def test_bias_rows_keep_two_units_a_row():
     for units in range(2, 40):
         rows = netlist.bias_rows(units, 0.5)
         assert units % rows == 0 and units // rows >= 2
+
+
+def test_ring_parameters_carry_every_size(tmp_path):
+    sizes = sections()["ring"]
+    values = tcl_values(netlist.render_ring_params(sizes, tmp_path / "gds"))
+    assert values["out_dir"] == str(tmp_path / "gds")
+    assert values["device"] == "sky130_fd_pr__res_high_po_0p35"
+    assert (values["rows"], values["pitch"], values["channel"]) == ("1", "0.83", "2")
+    assert set(sizes) <= set(values)
+    for key, value in sizes.items():
+        assert float(values[key]) == value, key
+
+
+# Shorter units fold the string into two rows, with a dummy at each end of
+# both in the schematic.
+@pytest.mark.parametrize("length, rows", [(22, 1), (10, 2)])
+def test_resized_ring_folds_its_string(tmp_path, length, rows):
+    path = resized(tmp_path, "ring", resistor_l_um=length)
+    assert netlist.main([str(path), str(tmp_path / "out")]) == 0
+    values = tcl_values((tmp_path / "out" / "layout" / "ring.params.tcl").read_text())
+    assert (values["rows"], values["resistor_l_um"]) == (str(rows), str(length))
+    text = (tmp_path / "out" / "cells" / "ring.spice").read_text()
+    assert len(re.findall(rf"^XD_\d+ vss vss vss sky130_fd_pr__res_high_po_0p35 l={length}$", text, re.M)) == 2 * rows
+    assert len(re.findall(r"^XD_\d+ ", text, re.M)) == 2 * rows
+
+
+@pytest.mark.parametrize("stages", [4, 1])
+def test_ring_parameters_of_a_bad_ring_fail(tmp_path, stages):
+    with pytest.raises(netlist.DesignError, match="must be odd"):
+        netlist.render_ring_params(dict(sections()["ring"], stages=stages), tmp_path)
 
 
 def test_missing_bias_section_fails(tmp_path):

@@ -164,6 +164,13 @@ def test_ring_ports_stages_and_devices():
     assert " m=" not in text
 
 
+def test_ring_dummies_are_on_vss_only():
+    rows = [line.split() for line in (ROOT / "cells" / "ring.spice").read_text().splitlines()
+            if line.startswith("XD_")]
+    assert len(rows) == 2 * netlist.bias_rows(48, 22.0) == 2
+    assert all(row[1:] == ["vss", "vss", "vss", "sky130_fd_pr__res_high_po_0p35", "l=22"] for row in rows)
+
+
 def test_ring_closes_on_itself():
     text = (ROOT / "cells" / "ring.spice").read_text()
     last = re.search(r"^XPI_5 (\S+) (\S+) ", text, re.M)

@@ -378,7 +378,28 @@ def render_ring(sizes):
         ring.check(sizes)
     except ring.RingError as error:
         raise DesignError(f"[ring] {error}")
-    return _templates.get_template("ring.spice.j2").render(**sizes, device=ring.RESISTOR_DEVICE)
+    rows = bias_rows(sizes["resistor_segments"], sizes["resistor_l_um"])
+    return _templates.get_template("ring.spice.j2").render(
+        **sizes, device=ring.RESISTOR_DEVICE, rows=rows, dummies=2 * rows)
+
+
+def render_ring_params(sizes, gds_dir):
+    """Layout parameters of the ring, its string folded as the bias string."""
+    try:
+        ring.check(sizes)
+    except ring.RingError as error:
+        raise DesignError(f"[ring] {error}")
+    width = max(len(key) for key in sizes) + 1
+    lines = [
+        "# Written by tapsor.netlist from the design's [ring] section; do not edit.",
+        f"set {'out_dir':<{width}} {gds_dir}",
+        f"set {'device':<{width}} {ring.RESISTOR_DEVICE}",
+        f"set {'rows':<{width}} {bias_rows(sizes['resistor_segments'], sizes['resistor_l_um'])}",
+        f"set {'pitch':<{width}} {BIAS_PITCH_UM:g}",
+        f"set {'channel':<{width}} {BIAS_CHANNEL_UM:g}",
+    ]
+    lines += [f"set {key:<{width}} {_tcl_value(value)}" for key, value in sizes.items()]
+    return "\n".join(lines) + "\n"
 
 
 def render_bandgap(q2_units, resistors, bias, offset=False):
@@ -427,6 +448,7 @@ def render(design_path, out_dir):
     (cells / "startup.spice").write_text(render_startup(sections["startup"]))
     (layout / "startup.params.tcl").write_text(render_startup_params(sections["startup"], out_dir / "gds"))
     (cells / "ring.spice").write_text(render_ring(sections["ring"]))
+    (layout / "ring.params.tcl").write_text(render_ring_params(sections["ring"], out_dir / "gds"))
     (cells / "bandgap.spice").write_text(render_bandgap(design["n"], resistors, sections["bias"]))
     (layout / "bandgap.params.tcl").write_text(
         "# Written by tapsor.netlist; do not edit.\n"

@@ -1,12 +1,18 @@
 * ring.spice  Current-starved ring oscillator, the deglitch clock
-* Written by tapsor.netlist from the design's [ring] section ({{ stages }} stages, {{ resistor_segments }} resistor units of {{ "%g" | format(resistor_l_um) }} um); do not edit.
+* Written by tapsor.netlist from the design's [ring] section ({{ stages }} stages, {{ resistor_segments }} resistor units of {{ "%g" | format(resistor_l_um) }} um and {{ dummies }} dummies); do not edit.
 
 * VREF drives the resistor into the NMOS bias diode, and a mirror copies the
 * current into the PMOS diode. Each stage is an inverter between a PMOS and
 * an NMOS starve device, and two inverters square the last stage onto clk.
+* The resistor units are listed in the order the layout walks them, and each
+* of their rows has a dummy at both ends with every terminal on vss.
 .subckt ring vdd vss vref clk
 * bias resistor
 {{ resistor_series("XRB", "vref", "nbias", "vss", device, resistor_l_um, resistor_segments) }}
+* dummies
+{% for k in range(1, dummies + 1) -%}
+XD_{{ k }} vss vss vss {{ device }} l={{ "%g" | format(resistor_l_um) }}
+{% endfor -%}
 * bias diodes and mirror
 {{ fet("XNB", "nbias", "nbias", "vss", "vss", "nfet", mirror_n_w_um, mirror_n_l_um) }}
 {{ fet("XNM", "pbias", "nbias", "vss", "vss", "nfet", mirror_n_w_um, mirror_n_l_um) }}
