@@ -41,8 +41,8 @@ $(VENV)/installed: pyproject.toml
 build: setup
 	$(RENDER) $(DESIGN) $(BUILD)
 	mkdir -p $(BUILD)/designs && { [ $(DESIGN) -ef $(BUILD)/designs/bg_por.toml ] || cp $(DESIGN) $(BUILD)/designs/bg_por.toml; }
-	rm -f $(BUILD)/gds/pnp_array.gds $(BUILD)/gds/res_array.gds $(BUILD)/gds/bias.gds $(BUILD)/gds/startup.gds $(BUILD)/gds/opamp.gds \
-	    $(BUILD)/gds/bandgap.gds $(BUILD)/gds/bandgap.mag
+	rm -f $(BUILD)/gds/pnp_array.gds $(BUILD)/gds/res_array.gds $(BUILD)/gds/bias.gds $(BUILD)/gds/startup.gds $(BUILD)/gds/ring.gds \
+	    $(BUILD)/gds/opamp.gds $(BUILD)/gds/bandgap.gds $(BUILD)/gds/bandgap.mag
 	PNP_ARRAY_PARAMS=$(BUILD)/layout/pnp_array.params.tcl \
 	    $(MAGIC) layout/pnp_array.tcl < /dev/null > $(BUILD)/layout/pnp_array.log 2>&1
 	@test -s $(BUILD)/gds/pnp_array.gds || { tail -20 $(BUILD)/layout/pnp_array.log; \
@@ -59,6 +59,10 @@ build: setup
 	    $(MAGIC) layout/startup.tcl < /dev/null > $(BUILD)/layout/startup.log 2>&1
 	@test -s $(BUILD)/gds/startup.gds || { tail -20 $(BUILD)/layout/startup.log; \
 	    echo "make build: Magic wrote no startup.gds"; exit 1; }
+	RING_PARAMS=$(BUILD)/layout/ring.params.tcl \
+	    $(MAGIC) layout/ring.tcl < /dev/null > $(BUILD)/layout/ring.log 2>&1
+	@test -s $(BUILD)/gds/ring.gds || { tail -20 $(BUILD)/layout/ring.log; \
+	    echo "make build: Magic wrote no ring.gds"; exit 1; }
 	OPAMP_PARAMS=$(BUILD)/layout/opamp.params.tcl \
 	    $(MAGIC) layout/opamp.tcl < /dev/null > $(BUILD)/layout/opamp.log 2>&1
 	@test -s $(BUILD)/gds/opamp.gds || { tail -20 $(BUILD)/layout/opamp.log; \
