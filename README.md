@@ -81,6 +81,7 @@ The cells that exist are listed below. The state of every other part is kept in 
 | `bias` | `cells/bias.spice`, written by `tapsor.netlist` | `layout/bias.tcl` | `doc/bandgap.rst` |
 | `opamp` | `cells/opamp.spice`, written by `tapsor.netlist` | `layout/opamp.tcl` | `doc/bandgap.rst` |
 | `startup` | `cells/startup.spice`, written by `tapsor.netlist` | `layout/startup.tcl` | `doc/bandgap.rst` |
+| `ring` | `cells/ring.spice`, written by `tapsor.netlist` | `layout/ring.tcl` | `doc/por.rst` |
 | `bandgap` | `cells/bandgap.spice`, written by `tapsor.netlist` | `layout/bandgap.tcl`, placed and wired from the pins of the cells above | `doc/bandgap.rst` |
 
 ## 6. Benches
