@@ -349,4 +349,22 @@ Sigma over mean of the frequency is 3.2 %, against 0.120 MHz (3.1 %) with the 2.
 6. Layout
 ---------
 
-``ring`` has no layout yet. Its sign-off entry has an empty layout, so its drawn checks are only noted.
+``ring`` is drawn by ``layout/ring.tcl`` from the parameters that ``tapsor.netlist`` renders from the design's ``[ring]`` table, with the kit's device generators. The MOS devices stand in two rows at the bottom of the cell, the NMOS row over a metal2 ``nbias`` bus and the PMOS row in an n-well under a metal2 ``pbias`` bus. From the left, each row holds the bias diode, the mirror under the PMOS diode, the five stages (starve device linked to its inverter) and the two buffer inverters. Each inverter's gates join on a metal2 column and its drains on another, and two metal1 tracks between the rows carry every stage node to the next gate, with the last stage's output running back to stage 1 on the second track.
+
+The resistor string lies above the n-well. Its rows are chosen as for the ``bias`` string, the divisor of the unit count whose block is nearest to square, which is one row of 48 units here, with a dummy at each end whose heads are tied to the p+ ring. The schematic carries the same dummies with every terminal on ``vss``. ``vref`` enters the string at its right end and ``nbias`` leaves at its left end, straight down to the bus.
+
+A p+ ring on ``vss`` surrounds the cell, and the n-well holds an n+ ring on ``vdd``. ``vref`` leaves on metal2 across the top of the p+ ring, ``clk`` and ``vdd`` across its bottom, and ``vss`` is labelled on the ring's metal1. The cell measures 68.1 um by 45.6 um with its pins, 3103 um2. About a quarter of it, right of the string and above the n-well, is left empty, because the MOS rows are wider than the string.
+
+The checks below come from ``taskset -c 2-7 make build BUILD=build`` and ``taskset -c 2-7 signoff run signoff/bg_por.toml --only drc,lvs,pex,rebuilt -v`` at commit 968c919. Every other cell of the library passed the same checks in that run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - check
+     - result
+   * - drc
+     - pass, no violation
+   * - lvs
+     - pass, 77 devices and 4 ports match, in the configuration's port order
+   * - pex
+     - pass, 153 fF of wiring capacitance and no wiring resistors (capacitance-only extraction)
