@@ -422,3 +422,21 @@ proc ring_tie {ring_x y x} {
     rect mcon   [expr {$ring_x - 0.18}] [expr {$y - 0.18}] [expr {$ring_x + 0.18}] [expr {$y + 0.18}]
     rect metal1 [expr {min($ring_x, $x) - 0.18}] [expr {$y - 0.18}] [expr {max($ring_x, $x) + 0.18}] [expr {$y + 0.18}]
 }
+
+# Half extents of a generated device, out to its diffusion and gate
+# contacts (nfet) or to its own n-well (pfet)
+proc nfet_half_width {l} {
+    return [expr {$l / 2.0 + 0.29}]
+}
+
+proc nfet_half_height {w} {
+    return [expr {$w / 2.0 + 0.44}]
+}
+
+proc pfet_half_width {l} {
+    return [expr {$l / 2.0 + 0.47}]
+}
+
+proc pfet_half_height {w} {
+    return [expr {$w / 2.0 + 0.50}]
+}

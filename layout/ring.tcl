@@ -34,18 +34,6 @@ if {$resistor_segments % $rows || ($rows > 1 && $resistor_segments / $rows < 2)}
 set per_row [expr {$resistor_segments / $rows}]
 set columns [expr {$per_row + 2}]
 
-proc nfet_half_height {w} {
-    return [expr {$w / 2.0 + 0.44}]
-}
-
-proc pfet_half_width {l} {
-    return [expr {$l / 2.0 + 0.47}]
-}
-
-proc pfet_half_height {w} {
-    return [expr {$w / 2.0 + 0.50}]
-}
-
 # y of the via on a gate contact row, as fet_gate_via places it
 proc gate_via_y {device side} {
     return [expr {[fet_gate_y $device $side] + $side * 0.035}]

@@ -25,24 +25,6 @@ set unit_pitch   0.83
 set top_cell startup
 source [file join [file dirname [info script]] draw.tcl]
 
-# Half extents of a generated device, out to its diffusion and gate
-# contacts (nfet) or to its own n-well (pfet)
-proc nfet_half_width {l} {
-    return [expr {$l / 2.0 + 0.29}]
-}
-
-proc nfet_half_height {w} {
-    return [expr {$w / 2.0 + 0.44}]
-}
-
-proc pfet_half_width {l} {
-    return [expr {$l / 2.0 + 0.47}]
-}
-
-proc pfet_half_height {w} {
-    return [expr {$w / 2.0 + 0.50}]
-}
-
 cellname rename (UNNAMED) startup
 load startup
 
