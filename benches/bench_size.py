@@ -100,7 +100,9 @@ def condition_control(condition, circuits=None):
     lines, _ = characterise.control(condition.plan, circuits)
 
     # control() runs both sides of an offset in one deck, so the other side's
-    # block is cut out here, up to the blank line that starts each block.
+    # blocks are cut out here, each up to the blank line that starts it. A
+    # side keeps its started reference, the line that sources the start-up
+    # circuit and its start-up run.
     if condition.sign:
         mark = "* offset +" if condition.sign > 0 else "* offset -"
         blocks, block = [], []
@@ -111,10 +113,14 @@ def condition_control(condition, circuits=None):
             block.append(line)
         blocks.append(block)
         kept = [block for block in blocks if len(block) > 1 and block[1].startswith(mark)]
-        if len(kept) != 1:
+        if len(kept) != 2:
             raise BenchError(f"{condition.plan.corner.name}/{condition.name}: "
-                             f"the control lines hold {len(kept)} blocks for the offset side {mark[-1]}")
-        lines = kept[0]
+                             f"the control lines hold {len(kept)} blocks for the offset side {mark[-1]}, not 2")
+        source = [block for block in blocks if len(block) > 1 and block[1] == "* start-up circuit"]
+        if len(source) != 1:
+            raise BenchError(f"{condition.plan.corner.name}/{condition.name}: "
+                             f"the control lines source the start-up circuit {len(source)} times")
+        lines = kept[0] + source[0] + kept[1]
 
     written = [line.split()[1] for line in lines if line.startswith("wrdata ")]
     printed = [match.group(1) for match in map(ECHO.match, lines) if match]

@@ -12,7 +12,7 @@ import pytest
 from tapsor import characterise, netlist, spec
 
 ROOT = Path(__file__).resolve().parents[1]
-CIRCUITS = {"mismatch": "mismatch.cir", "loop": "loop.cir"}
+CIRCUITS = {"startup": "startup_runs.cir", "mismatch": "mismatch.cir", "loop": "loop.cir"}
 SPEC = spec.load(ROOT / "specs" / "bg_por.toml")
 LIBRARY = Path(SPEC.pdk) / "libs.tech" / "combined" / "sky130.lib.spice"
 TEMPS = [-40.0, 125.0]
@@ -80,7 +80,7 @@ def test_each_condition_holds_at_most_one_temperature(name):
 
 def test_offset_condition_keeps_its_own_side():
     plan = corner_plans()[0]["ss"]
-    sides = {condition.sign: bench_size.condition_control(condition)[0]
+    sides = {condition.sign: bench_size.condition_control(condition, CIRCUITS)[0]
              for condition in bench_size.split(plan) if condition.sign}
     volts = characterise.OFFSET_SIGMAS * characterise.OFFSET_BUDGET_V
     assert f"alter @v.xdut.vos[dc] = {volts:g}" in sides[1]

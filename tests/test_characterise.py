@@ -107,20 +107,52 @@ def test_offset_start_up_only_at_the_rows_corner():
     assert not bare["ss"].offset and not bare["ss"].spread and bare["ss"].tc
 
 
+CIRCUITS = {"startup": "startup_runs.cir", "mismatch": "mismatch.cir", "loop": "loop.cir"}
+
+
 def test_control_writes_every_folder_once_and_restores_the_supply():
     rows, _ = characterise.scored_rows(SPEC)
     found, _ = characterise.plans(SPEC, SPEC.select("ss"), [-40.0, 125.0], rows)
-    lines, folders = characterise.control(found["ss"], {"mismatch": "mismatch.cir", "loop": "loop.cir"})
+    lines, folders = characterise.control(found["ss"], CIRCUITS)
     expected = {"tc"}
     for temp in ("m40", "125"):
         expected |= {f"startup_{temp}_1u", f"startup_{temp}_100u", f"psrr_{temp}", f"loop_{temp}", f"line_{temp}"}
     expected |= {"offset_plus_m40_100u", "offset_minus_m40_100u"}
     assert set(folders) == expected
-    assert lines.count("option temp=-40") == 4
+    # the main circuit's temperature, the two offset references, the start-up
+    # runs, the two offset start-ups and the loop run
+    assert lines.count("option temp=-40") == 7
     assert lines[-1] == f'echo "mc_vref_{characterise.STUDY_SAMPLES - 1} = $&v(vref{characterise.STUDY_SAMPLES - 1})"'
     assert "alter @v.xdut.vos[dc] = 0" in lines
     restore = [line for line in lines if line.startswith("alter @vdd[dc]")]
     assert restore == ["alter @vdd[dc] = 1.8", "alter @vdd[dc] = 1.62"] * 2
+
+
+def test_start_up_runs_from_zero_are_in_the_circuit_without_node_set(tmp_path):
+    rows, _ = characterise.scored_rows(SPEC)
+    found, _ = characterise.plans(SPEC, SPEC.select("ss"), [-40.0, 125.0], rows)
+    lines, _ = characterise.control(found["ss"], CIRCUITS)
+    source = lines.index("source startup_runs.cir")
+    writes = [index for index, line in enumerate(lines) if line.startswith("wrdata ")]
+    for index in writes:
+        run = next(line for line in reversed(lines[:index]) if line.startswith("tran "))
+        if lines[index].endswith(" v(vdd) v(vref)") and "startup.dat" in lines[index]:
+            assert index > source and run.endswith(" uic"), lines[index]
+        elif "final.dat" in lines[index]:
+            assert index < source and not run.endswith(" uic"), lines[index]
+    assert sum("startup.dat" in lines[index] for index in writes) == 6
+
+    paths = [Path("a.spice"), Path("b.spice")]
+    circuits = characterise.side_circuits(found["ss"], "2p", paths, tmp_path, lambda seed, mismatch: "* header")
+    text = circuits["startup"].read_text()
+    assert ".nodeset" not in text and "Xdut vdd 0 vref vref bg_ready bandgap_offset" in text
+
+
+def test_start_up_runs_without_their_circuit_are_refused():
+    rows, _ = characterise.scored_rows(SPEC)
+    found, _ = characterise.plans(SPEC, SPEC.select("ss"), [27.0], rows)
+    with pytest.raises(characterise.CharacteriseError, match="the plan holds startup runs and no startup circuit"):
+        characterise.control(found["ss"], {"mismatch": "mismatch.cir", "loop": "loop.cir"})
 
 
 def test_two_loads_are_refused():

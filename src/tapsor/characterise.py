@@ -240,11 +240,11 @@ def folder_name(kind, temp=None, ramp=None):
 def control(plan, circuits=None, steps=STUDY_STEPS):
     """The control lines of one corner's run, and the folders its files go to.
 
-    circuits holds the paths of the loop and mismatch circuits that the run
-    sources after the transient runs of the main circuit.
+    circuits holds the paths of the start-up, loop and mismatch circuits that
+    the run sources after the runs of the main circuit.
     """
     circuits = circuits or {}
-    for kind, wanted in (("loop", plan.loop), ("mismatch", plan.spread)):
+    for kind, wanted in (("startup", plan.startup or plan.offset), ("loop", plan.loop), ("mismatch", plan.spread)):
         if wanted and kind not in circuits:
             raise CharacteriseError(f"corner {plan.corner.name}: the plan holds {kind} runs and no {kind} circuit")
     vdd = plan.corner.vdd
@@ -265,17 +265,14 @@ def control(plan, circuits=None, steps=STUDY_STEPS):
     for temp in plan.temps():
         lines += ["", f"* {temp:g} C", f"option temp={temp:g}"]
 
-        # Start-up: the started reference first, then each ramp from 0 V
+        # Start-up: the started reference, from the node set; the ramps from
+        # 0 V run later in the start-up circuit
         ramps = [ramp for at, ramp in plan.startup if at == temp]
         if ramps:
             supply("0", f"{vdd:g}", "1", f"{vdd:g}")
             lines.append(f"tran {steps['start']} 100u")
             for ramp in ramps:
                 write(folder_name("startup", temp, ramp), "final.dat", "v(vref)")
-            for ramp in ramps:
-                supply("0", "0", ramp, f"{vdd:g}")
-                lines.append(f"tran {steps['start']} {(seconds(ramp) + SETTLE_SPAN) * 1e6:g}u uic")
-                write(folder_name("startup", temp, ramp), "startup.dat", "v(vdd) v(vref)")
 
         # Power-up, then the AC run from its operating point
         if temp in plan.psrr:
@@ -302,19 +299,39 @@ def control(plan, circuits=None, steps=STUDY_STEPS):
             lines += ["op", "let idd = -i(vdd) * 1e6", f'echo "idd_{temperature_label(temp)}_ua = $&idd"',
                       f"alter @vdd[dc] = {vdd:g}"]
 
-    # Start-up with the offset budget on either side of the op-amp input
-    for temp, ramp in plan.offset:
-        for sign, name in ((1, "plus"), (-1, "minus")):
-            offset = sign * OFFSET_SIGMAS * OFFSET_BUDGET_V
-            folder = folder_name(f"offset_{name}", temp, ramp)
-            lines += ["", f"* offset {offset * 1e3:+g} mV, {temp:g} C, {ramp}", f"option temp={temp:g}",
-                      f"alter @v.xdut.vos[dc] = {offset:g}"]
-            supply("0", f"{vdd:g}", "1", f"{vdd:g}")
-            lines.append(f"tran {steps['start']} 100u")
-            write(folder, "final.dat", "v(vref)")
+    # Start-up with the offset budget on either side of the op-amp input: the
+    # started references here, the ramps in the start-up circuit
+    offsets = [(temp, ramp, sign * OFFSET_SIGMAS * OFFSET_BUDGET_V, folder_name(f"offset_{name}", temp, ramp))
+               for temp, ramp in plan.offset for sign, name in ((1, "plus"), (-1, "minus"))]
+    for temp, ramp, offset, folder in offsets:
+        lines += ["", f"* offset {offset * 1e3:+g} mV, {temp:g} C, started reference", f"option temp={temp:g}",
+                  f"alter @v.xdut.vos[dc] = {offset:g}"]
+        supply("0", f"{vdd:g}", "1", f"{vdd:g}")
+        lines.append(f"tran {steps['start']} 100u")
+        write(folder, "final.dat", "v(vref)")
+    if offsets:
+        lines.append("alter @v.xdut.vos[dc] = 0")
+
+    # Start-up runs from all nodes at 0 V. They use uic, under which ngspice
+    # takes a node set for an initial voltage, so they run in a circuit of
+    # their own that holds none.
+    if plan.startup or offsets:
+        lines += ["", "* start-up circuit", f"source {circuits['startup']}"]
+    for temp in plan.temps():
+        ramps = [ramp for at, ramp in plan.startup if at == temp]
+        if ramps:
+            lines += ["", f"* start-up, {temp:g} C", f"option temp={temp:g}"]
+        for ramp in ramps:
             supply("0", "0", ramp, f"{vdd:g}")
             lines.append(f"tran {steps['start']} {(seconds(ramp) + SETTLE_SPAN) * 1e6:g}u uic")
-            write(folder, "startup.dat", "v(vdd) v(vref)")
+            write(folder_name("startup", temp, ramp), "startup.dat", "v(vdd) v(vref)")
+    for temp, ramp, offset, folder in offsets:
+        lines += ["", f"* offset {offset * 1e3:+g} mV, {temp:g} C, {ramp}", f"option temp={temp:g}",
+                  f"alter @v.xdut.vos[dc] = {offset:g}"]
+        supply("0", "0", ramp, f"{vdd:g}")
+        lines.append(f"tran {steps['start']} {(seconds(ramp) + SETTLE_SPAN) * 1e6:g}u uic")
+        write(folder, "startup.dat", "v(vdd) v(vref)")
+    if offsets:
         lines.append("alter @v.xdut.vos[dc] = 0")
 
     # Loop gain: power-up, then both injections from its operating point
@@ -354,11 +371,15 @@ def cell_paths(cells_dir):
 
 
 def side_circuits(plan, cload, paths, folder, header):
-    """The loop and mismatch circuits a plan needs, written into folder.
+    """The start-up, loop and mismatch circuits a plan needs, written into folder.
 
     header(seed, mismatch) gives the model lines of the corner.
     """
     circuits = {}
+    if plan.startup or plan.offset:
+        circuits["startup"] = folder / "startup_runs.cir"
+        circuits["startup"].write_text(_templates.get_template("startup_runs.sp.j2").render(
+            corner=plan.corner, cells=paths, cload=cload, header=header(1, False)))
     if plan.loop:
         circuits["loop"] = folder / "loop.cir"
         circuits["loop"].write_text(_templates.get_template("loop.sp.j2").render(

@@ -1,8 +1,9 @@
 * study  Bandgap rows of one corner, every temperature in one run
 * Written by tapsor.characterise for {{ corner.name }}; do not edit.
 
-* One circuit carries the tc, startup, psrr, line and current runs, and the
-* loop and mismatch runs source circuits of their own. The cell is the bench
+* One circuit carries the tc, psrr, line and current runs and the started
+* references of the start-up runs. The start-up runs from 0 V, the loop runs
+* and the mismatch runs source circuits of their own. The cell is the bench
 * copy bandgap_offset, whose vos source is 0 V except in the offset start-up
 * runs.
 {{ header }}
