@@ -133,14 +133,15 @@ def test_start_up_runs_from_zero_are_in_the_circuit_without_node_set(tmp_path):
     found, _ = characterise.plans(SPEC, SPEC.select("ss"), [-40.0, 125.0], rows)
     lines, _ = characterise.control(found["ss"], CIRCUITS)
     source = lines.index("source startup_runs.cir")
-    writes = [index for index, line in enumerate(lines) if line.startswith("wrdata ")]
+    writes = [index for index, line in enumerate(lines)
+              if line.startswith("wrdata ") and ("/startup.dat" in line or "/final.dat" in line)]
     for index in writes:
         run = next(line for line in reversed(lines[:index]) if line.startswith("tran "))
-        if lines[index].endswith(" v(vdd) v(vref)") and "startup.dat" in lines[index]:
+        if "/startup.dat" in lines[index]:
             assert index > source and run.endswith(" uic"), lines[index]
-        elif "final.dat" in lines[index]:
+        else:
             assert index < source and not run.endswith(" uic"), lines[index]
-    assert sum("startup.dat" in lines[index] for index in writes) == 6
+    assert [sum(name in lines[index] for index in writes) for name in ("/startup.dat", "/final.dat")] == [6, 6]
 
     paths = [Path("a.spice"), Path("b.spice")]
     circuits = characterise.side_circuits(found["ss"], "2p", paths, tmp_path, lambda seed, mismatch: "* header")
@@ -226,9 +227,8 @@ def tt_run(tmp_path_factory):
     return {(figure.row, figure.condition): figure for figure in result.figures}
 
 
-@pytest.mark.xfail(strict=True, reason="with the op-amp rescaled (30 bias units, 12 MIM units) the study's start-up at "
-                   "tt, 27 C and the 1 us ramp is 11.334 us against the bench's 11.159 us, 0.17 us apart where 0.1 us "
-                   "is allowed; the cause is not found")
+@pytest.mark.xfail(strict=True, reason="the study's start-up from 0 V at tt, 27 C and the 1 us ramp is 11.247 us "
+                   "against the bench's 11.499 us, 0.25 us apart where 0.1 us is allowed; the cause is not found")
 def test_study_start_up_against_the_bench(tmp_path, tt_run):
     # The study steps at 100 ns where the bench steps at 20 ns
     code, figures, message = run_bench(tmp_path, "startup", params={"ramp": "1u", "cload": "2p"})
