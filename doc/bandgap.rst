@@ -441,7 +441,7 @@ The mean, sigma and 3 sigma spread of VREF over the 40 mismatch samples of the d
 
 The spread is largest at sf, 0.85 % on the schematic and 1.24 % after extraction, against the 2 % allowed. After extraction the sigma is 1.46 to 1.49 times that of the schematic at every corner and the mean is 0.4 mV to 0.5 mV higher, while the tc bench, which draws no mismatch, moves by microvolts only. The extracted netlist gives the input pair as 16 single-finger devices of W = 5 um a side, each with its own mismatch draw, where the schematic holds one 16-finger instance a side, and it splits the other multi-finger devices in the same way. Whether that accounts for the larger spread was not analysed.
 
-The start-up time on the 1 us ramp, from all nodes at 0 V to VREF within 1 % of final after VDD reaches 1.62 V, is listed below in microseconds, from ``signoff sim signoff/bg_por.toml startup --schematic`` and from the sign-off run after extraction. On the 100 us ramp VREF settles before VDD reaches 1.62 V at every corner and temperature in both runs, so those cases print 0 us and are left out of the table.
+The start-up time on the 1 us ramp, from all nodes at 0 V to VREF within 1 % of final after VDD reaches 1.62 V, is listed below in microseconds, from ``signoff sim signoff/bg_por.toml startup --schematic`` and from ``signoff sim signoff/bg_por.toml startup`` on the extraction, both at commit 88e80e0 (the design of commit 69f4d66). On the 100 us ramp VREF settles before VDD reaches 1.62 V at every corner and temperature in both runs, so those cases print 0 us and are left out of the table.
 
 .. list-table::
    :header-rows: 1
@@ -454,42 +454,42 @@ The start-up time on the 1 us ramp, from all nodes at 0 V to VREF within 1 % of 
      - 125 C, schematic (us)
      - 125 C, extracted (us)
    * - tt
-     - 12.09
-     - 12.12
-     - 11.16
-     - 11.85
-     - 12.59
-     - 11.89
+     - 11.69
+     - 11.94
+     - 11.50
+     - 11.21
+     - 11.93
+     - 12.51
    * - ss
-     - 14.54
-     - 15.72
-     - 14.90
-     - 15.96
-     - 16.74
-     - 16.23
+     - 14.61
+     - 14.14
+     - 14.76
+     - 14.95
+     - 15.90
+     - 18.12
    * - ff
-     - 10.29
-     - 10.44
-     - 8.97
-     - 9.62
-     - 9.00
-     - 8.38
+     - 9.81
+     - 10.05
+     - 8.39
+     - 9.02
+     - 6.46
+     - 6.74
    * - sf
-     - 15.00
-     - 14.69
-     - 15.13
-     - 16.36
-     - 16.59
-     - 16.21
+     - 14.09
+     - 14.45
+     - 15.40
+     - 15.14
+     - 15.71
+     - 18.21
    * - fs
-     - 9.00
-     - 8.96
-     - 9.09
-     - 8.82
-     - 10.64
-     - 10.46
+     - 8.21
+     - 9.16
+     - 7.84
+     - 7.75
+     - 9.77
+     - 9.29
 
-The slowest is 16.74 us at ss and 125 C on the schematic and 16.36 us at sf and 27 C after extraction, against the 20 us allowed. The extraction moves each case by -0.70 us to +1.23 us, with no common sign. The 20 mismatch samples of the row ``mismatch_startup`` (ss, -40 C, 100 us ramp) all print 0 us in both runs, because each settles before VDD reaches 1.62 V.
+The slowest is 15.90 us at ss and 125 C on the schematic and 18.21 us at sf and 125 C after extraction (18.12 us at ss and 125 C), 1.8 us below the 20 us allowed. The extraction moves each case by -0.48 us to +2.50 us, and by the most at 125 C at ss and sf. The 20 mismatch samples of the row ``mismatch_startup`` (ss, -40 C, 100 us ramp) all print 0 us in both runs, because each settles before VDD reaches 1.62 V.
 
 The rejection from VDD to VREF at 10 kHz, from an AC run of the psrr bench with 2 pF on VREF, is listed below, from ``signoff sim signoff/bg_por.toml psrr --schematic`` and from the sign-off run after extraction.
 
@@ -732,9 +732,9 @@ The output noise density at 1 kHz is given in section 5 at three temperatures. T
 5. Runs outside sign-off
 ------------------------
 
-The runs below were made at commit f12126f with ``signoff sim`` on the schematic after ``make build``, which renders the bench-only copy ``bandgap_offset``. The startup, noise and ramp runs were repeated on the extracted ``bandgap`` by the same commands without ``--schematic``. The op and leakage benches read device currents by their instance names in the schematic, and the offset bench uses the bench-only copy, so these three run on the schematic only.
+The runs below were made at commit f12126f, and the start-up runs at commit 88e80e0, with ``signoff sim`` on the schematic after ``make build``, which renders the bench-only copy ``bandgap_offset``. The startup, noise and ramp runs were repeated on the extracted ``bandgap`` by the same commands without ``--schematic``. The op and leakage benches read device currents by their instance names in the schematic, and the offset bench uses the bench-only copy, so these three run on the schematic only.
 
-The start-up with an offset in series with the op-amp input is listed below. An offset of 0.96 mV is more than 3 times the predicted input sigma (0.80 mV), and more than 3 sigma if the whole VREF sigma of the dc bench at ss on the schematic (3.43 mV) is taken as op-amp offset through the offset gain of 14.38 (0.71 mV). The VREF sigma at ss after extraction (5.11 mV) gives 1.07 mV in the same way, so the bench was also run with that offset. The commands were ``signoff sim signoff/bg_por.toml startup_offset --schematic --corner ss --at temp=-40 --at ramp=100u,1u --at cload=2p --at vos=-0.96m,0.96m`` and the same with ``--at vos=-1.07m,1.07m``.
+The start-up with an offset in series with the op-amp input is listed below. An offset of 0.96 mV is more than 3 times the predicted input sigma (0.80 mV), and more than 3 sigma if the whole VREF sigma of the dc bench at ss on the schematic (3.43 mV) is taken as op-amp offset through the offset gain of 14.38 (0.71 mV). The VREF sigma at ss after extraction (5.11 mV) gives 1.07 mV in the same way, so the bench was also run with that offset. The commands, run at commit 88e80e0, were ``signoff sim signoff/bg_por.toml startup_offset --schematic --corner ss --at temp=-40 --at ramp=100u,1u --at cload=2p --at vos=-0.96m,0.96m`` and the same with ``--at vos=-1.07m,1.07m``.
 
 .. list-table::
    :header-rows: 1
@@ -761,26 +761,26 @@ The start-up with an offset in series with the op-amp input is listed below. An 
      - 1.2464
    * - -0.96 mV
      - 1 us
-     - 14.84
+     - 15.06
      - 1.2172
    * - +0.96 mV
      - 1 us
-     - 14.20
+     - 14.34
      - 1.2449
    * - -1.07 mV
      - 1 us
-     - 14.88
+     - 15.10
      - 1.2156
    * - +1.07 mV
      - 1 us
-     - 14.15
+     - 14.31
      - 1.2464
 
 The start devices of a started reference at ff, 125 C and 1.98 V conduct 2.2 pA each (start device into the driver gate, and the kick into ``pbias``), against the 1 nA allowed. The command was ``signoff sim signoff/bg_por.toml leakage --schematic --corner ff --at temp=125``.
 
 The tail of the input pair keeps 0.150 V (0.1504 V) at fs, 125 C and 1.62 V, where the NMOS pair needs the most gate voltage. That is only 0.4 mV above the 0.15 V that the tap was chosen for. The command was ``signoff sim signoff/bg_por.toml op --schematic --corner fs --at temp=125``, and the same bench with ``--corner tt,ss,ff,sf,fs --at temp=-40,27,125`` gives no lower tail voltage. The pair is 80 um wide because at 40 um, with the source lifted above the body and eight fingers, it left only 0.143 V there on an earlier design with the 60-unit bias string.
 
-The startup bench was also run at the other end of the supply range, with ``signoff sim signoff/bg_por.toml startup --schematic --corner C --at vdd=V --samples 0``. The worst start-up of each corner is listed below. It is on the 1 us ramp in every case, and at the same temperature on the schematic and after extraction.
+The startup bench was also run at the other end of the supply range, at commit 88e80e0, with ``signoff sim signoff/bg_por.toml startup --schematic --corner C --at vdd=V --samples 0`` and the same command without ``--schematic`` on the extraction. The worst start-up of each corner is listed below. It is on the 1 us ramp in every case, and at the same temperature on the schematic and after extraction.
 
 .. list-table::
    :header-rows: 1
@@ -793,30 +793,30 @@ The startup bench was also run at the other end of the supply range, with ``sign
    * - ss
      - 1.98
      - -40
-     - 17.68
-     - 17.26
+     - 17.06
+     - 16.86
    * - sf
      - 1.98
      - -40
-     - 19.00
-     - 18.21
+     - 18.26
+     - 18.04
    * - fs
      - 1.98
      - -40
-     - 9.65
-     - 9.81
+     - 9.25
+     - 9.61
    * - ff
      - 1.62
      - 125
-     - 10.60
-     - 10.56
+     - 9.85
+     - 9.58
    * - tt
      - 1.62
      - 125
-     - 12.35
-     - 14.77
+     - 14.00
+     - 13.75
 
-Every case stays within 20 us. The slowest is at sf, -40 C and 1.98 V, with 19.00 us on the schematic and 18.21 us after extraction, 1.0 us and 1.8 us below the 20 us of the row ``startup``.
+Every case stays within 20 us. The slowest is at sf, -40 C and 1.98 V, with 18.26 us on the schematic and 18.04 us after extraction, 1.7 us and 2.0 us below the 20 us of the row ``startup``.
 
 The noise bench was run at three temperatures with ``signoff sim signoff/bg_por.toml noise --schematic --at temp=-40,27,125``. The output noise density at 1 kHz is listed below.
 
@@ -959,9 +959,9 @@ At sf and -40 C VREF rests near 0.84 V between VDD = 1.14 V and 1.33 V and reach
 6. Limits
 ---------
 
-The tc bench sweeps temperature in one DC analysis from an operating point with VREF set near 1.23 V, not from a power-up transient. Its guard prints a failing figure when VREF leaves 1.0 V to 1.4 V at any temperature, so a sweep that lands in another state fails. The dc and startup benches reach their started reference by a transient from such an operating point and refuse one that is not still.
+The tc bench sweeps temperature in one DC analysis from an operating point with VREF set near 1.23 V, not from a power-up transient. Its guard prints a failing figure when VREF leaves 1.0 V to 1.4 V at any temperature, so a sweep that lands in another state fails. The dc and startup benches reach their started reference by a transient from such an operating point and refuse one that is not still. The start-up run of the startup bench holds its node set at 0 V, so that it starts from all nodes at 0 V.
 
-The psrr, loop and noise benches power the cell up from all nodes at 0 V (VDD rises in 1 us, 60 us in all) and take the operating point of the AC or noise analysis from the node set. The measure refuses an operating point more than 1 mV from the last VREF of the power-up, or a power-up that does not end still within 1.0 V to 1.4 V, and then prints a failing figure (0 dB, 0°) where the row has a limit. The noise analysis solves its own operating point from the same node set, so the point held against the power-up is that of a separate ``op`` run in the same deck. It runs with ngspice's default solver, because KLU, which sign-off sets for every run, has no noise analysis. The line bench powers up to 1.8 V, lowers VDD to the row's supply, and prints a failing figure when either plateau is outside 1.0 V to 1.4 V or still moves.
+The psrr, loop and noise benches power the cell up in a transient with uic (VDD rises in 1 us, 60 us in all), which starts VREF at the 1.23 V of their node set, because uic takes a node set for an initial voltage, and every other node at 0 V. They take the operating point of the AC or noise analysis from the same node set. The measure refuses an operating point more than 1 mV from the last VREF of the power-up, or a power-up that does not end still within 1.0 V to 1.4 V, and then prints a failing figure (0 dB, 0°) where the row has a limit. The noise analysis solves its own operating point from the same node set, so the point held against the power-up is that of a separate ``op`` run in the same deck. It runs with ngspice's default solver, because KLU, which sign-off sets for every run, has no noise analysis. The line bench powers up to 1.8 V, lowers VDD to the row's supply, and prints a failing figure when either plateau is outside 1.0 V to 1.4 V or still moves.
 
 The extraction of ``bandgap`` is capacitance-only, so no figure of section 4 includes wiring resistance. ``layout/chain_resistance.py`` in ``make check`` at commit f12126f gives 101.6 ohm of wiring added to R1 in the top cell, most of it at the ``e1`` end, and an error of the ratios R2/R3 and R1/R2 of -0.075 % and +0.034 % against its limit of 0.10 %.
 
@@ -1200,7 +1200,7 @@ The loop gain at 10 kHz sets the rejection, so the compensation alone cannot men
      - 41.79
      - 62.92
 
-The drawn 10-unit array needs 5 columns, wider than the op-amp's devices. It ran over the spines until the spines were moved right of it (a change to the op-amp script that was not kept), and then ``gate`` to ``vss`` rose to 30.08 fF, past the 30 fF budget, and the rejection to 39.58 dB. The 12-unit array of 4 columns and 3 rows keeps to the devices' width and was kept. Its costs are the op-amp's area (8,942 um2 to 13,412 um2), its supply current (3.19 uA to 5.83 uA at tt and 27 C in ``tapsor.opamp``) and the start-up time, whose worst case moves from 13.1 us (sf, -40 C) to 16.7 us on the schematic and 16.4 us after extraction (1 us ramp), still within 20 us. The doubled current also takes headroom. The tail of the input pair keeps 0.150 V at fs, 125 C and 1.62 V (0.172 V before), the start-up at the other supply end takes up to 19.0 us (sf, -40 C, 1.98 V), and on the slow ramp VREF enters its 1 % band only at 1.434 V at sf and -40 C (1.367 V before), 16 mV below the supply at which the reset may first be released (section 5). The slower start-up will lengthen the settle timer of the POR, and the later band entry narrows the window of its low-supply hold.
+The drawn 10-unit array needs 5 columns, wider than the op-amp's devices. It ran over the spines until the spines were moved right of it (a change to the op-amp script that was not kept), and then ``gate`` to ``vss`` rose to 30.08 fF, past the 30 fF budget, and the rejection to 39.58 dB. The 12-unit array of 4 columns and 3 rows keeps to the devices' width and was kept. Its costs are the op-amp's area (8,942 um2 to 13,412 um2) and its supply current (3.19 uA to 5.83 uA at tt and 27 C in ``tapsor.opamp``). With it the worst start-up is 15.9 us on the schematic and 18.2 us after extraction (1 us ramp, section 4), within 20 us. The doubled current also takes headroom. The tail of the input pair keeps 0.150 V at fs, 125 C and 1.62 V (0.172 V before), the start-up at the other supply end takes up to 18.3 us (sf, -40 C, 1.98 V), and on the slow ramp VREF enters its 1 % band only at 1.434 V at sf and -40 C (1.367 V before), 16 mV below the supply at which the reset may first be released (section 5). The start-up time sets the length of the settle timer of the POR, and the later band entry narrows the window of its low-supply hold.
 
 The other rows move little. The extracted wiring capacitance at VREF (41.7 fF to ``vss`` beside the 2 pF load) and at the tap lines does not move the DC figures, and the extraction carries no wiring resistance, whose effect on the ratios is bounded by the chain check of section 7.3. The 3-sigma spread after extraction is larger than on the schematic at every corner. Each finger of the input pair, the mirror and the sources is a device of its own in the extraction and draws its own mismatch, where the schematic has one device per instance. This was seen and not analysed further. The side-by-side tables are in section 4.
 

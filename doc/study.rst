@@ -42,7 +42,7 @@ The search space is listed below. A scale multiplies the start value by a factor
 2. Trial runs
 -------------
 
-Each corner of a trial is one ngspice process, with ``option temp`` between the temperatures. Its main circuit is the bench copy ``bandgap_offset`` with its offset source at 0 V and the rows' load of 2 pF, and it carries the tc, startup, psrr, line and current runs. The loop runs then source a circuit of their own with the probe sources between ``vdrv`` and ``vref``, and the spread a circuit of 10 bandgap copies. The figures are taken by ``benches/measure.py`` from the data files of each run, as in sign-off. The rows and what the study runs for them are listed below.
+Each corner of a trial is one ngspice process, with ``option temp`` between the temperatures. Its main circuit is the bench copy ``bandgap_offset`` with its offset source at 0 V and the rows' load of 2 pF, and it carries the tc, psrr, line and current runs and the started references of the start-up runs, from a node set of 1.23 V on ``vref``. The start-up runs then source a circuit of their own that holds no node set, because they use uic and ngspice takes a node set for an initial voltage under uic, so that each starts from all nodes at 0 V. The loop runs source a circuit with the probe sources between ``vdrv`` and ``vref``, and the spread a circuit of 10 bandgap copies. The figures are taken by ``benches/measure.py`` from the data files of each run, as in sign-off. The rows and what the study runs for them are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -54,7 +54,7 @@ Each corner of a trial is one ngspice process, with ``option temp`` between the 
    * - ``vref_spread``
      - 10 copies of the bandgap in one circuit, each its own mismatch sample of ngspice seed 1, at 27 C, in place of the 40 sign-off samples
    * - ``startup``
-     - the startup bench at each ramp and temperature, with its started reference, at the bench's 20 ns step
+     - the startup bench at each ramp and temperature from all nodes at 0 V, with its started reference, at the bench's 20 ns step
    * - ``mismatch_startup``
      - the startup bench at ss, -40 C and the 100 us ramp with 1.08 mV (3 sigma of the 0.36 mV offset budget of the architecture) on either side of the op-amp input, in place of 20 mismatch samples
    * - ``psrr``
@@ -66,16 +66,16 @@ Each corner of a trial is one ngspice process, with ``option temp`` between the 
    * - ``total_current``
      - the supply current of the started bandgap at 1.8 V, with 5 uA added for the POR divider, comparator and ring of the current budget, because the POR is not built yet
 
-The start-up time is sensitive to the integration. At tt, ss and sf and 27 C and -40 C, a 50 ns or 100 ns step moved it by -1.1 us to +1.5 us against the 20 ns of the bench, and the 0 V probe sources in the same circuit moved it by up to 0.8 us (11.72 us against 10.93 us at ss, 27 C). The trial runs therefore step the start-up as the bench does and keep the probe out of the transient circuit.
+The start-up time is sensitive to the integration. At tt, ss and sf and 27 C and -40 C, a 50 ns or 100 ns step moved it by -1.1 us to +1.5 us against the 20 ns of the bench, and the 0 V probe sources in the same circuit moved it by up to 0.8 us (11.72 us against 10.93 us at ss, 27 C), in runs that began with VREF near 1.23 V (section 3). The trial runs therefore step the start-up as the bench does and keep the probe out of the transient circuit.
 
 ``phase_margin`` is a stretch row, but it is scored, because a study that is free to cut the compensation would otherwise trade the margin away. ``por_release`` and ``por_vref_settled`` are not scored until the POR and its bench exist, ``noise_1k`` has no limit and ``area`` needs the layout. The summary of every run lists them.
 
-The study figures agree with the sign-off benches at one point each (``tests/test_characterise.py``, the committed design): the start-up within 0.1 us of the startup bench at tt and 27 C and at ss and 27 C, the supply current within 0.2 % of the tc sweep's, the PSRR within 0.05 dB and the line figure within 0.002 % at tt and 27 C. The 10-copy spread lies within the 95 % band of a 10-sample sigma around the op-amp offset predicted by ``tapsor.opamp`` with 0.8 mV of core mismatch added, and the offset start-up moves VREF by 2 x 1.08 mV times the offset gain of 14.38 within 10 %. Because every trial draws the same 10 samples, the spread of one design against another is compared on equal samples, but a design can also be favoured by them. ``tapsor check`` repeats the spread and the mismatch start-up with 40 samples of their own benches.
+The study figures agree with the sign-off benches at one point each (``tests/test_characterise.py``, the committed design): the start-up within 0.1 us of the startup bench at ss and 27 C (at tt and 27 C the study gives 11.247 us against the bench's 11.499 us, a listed miss), the supply current within 0.2 % of the tc sweep's, the PSRR within 0.05 dB and the line figure within 0.002 % at tt and 27 C. The 10-copy spread lies within the 95 % band of a 10-sample sigma around the op-amp offset predicted by ``tapsor.opamp`` with 0.8 mV of core mismatch added, and the offset start-up moves VREF by 2 x 1.08 mV times the offset gain of 14.38 within 10 %. Because every trial draws the same 10 samples, the spread of one design against another is compared on equal samples, but a design can also be favoured by them. ``tapsor check`` repeats the spread and the mismatch start-up with 40 samples of their own benches.
 
 3. tt alone against every corner
 --------------------------------
 
-Two studies of 40 trials with seed 7 were run from the analysis, one at tt alone and one over every corner, each at -40 C, 27 C and 125 C, with the commands below. Each was started with ``--trials 60`` and stopped after its 40th trial, and the same command with ``--trials 40`` then ran no further trial and wrote the design. That is what a run of 40 trials gives, because the sampler's draws do not depend on the trial count. The studies ran with the study code of commit a397ebd, from the working tree just before that commit, which differed from it only in when the progress line was printed. Its trial runs still stepped the start-up at 100 ns and held the probe sources in the transient circuit (section 2), so their start-up figures were off by up to 2.8 us and their scores are those of that version. Both designs were then characterised with ``tapsor check`` of the corrected tool, which steps as the benches do.
+Two studies of 40 trials with seed 7 were run from the analysis, one at tt alone and one over every corner, each at -40 C, 27 C and 125 C, with the commands below. Each was started with ``--trials 60`` and stopped after its 40th trial, and the same command with ``--trials 40`` then ran no further trial and wrote the design. That is what a run of 40 trials gives, because the sampler's draws do not depend on the trial count. The studies ran with the study code of commit a397ebd, from the working tree just before that commit, which differed from it only in when the progress line was printed. Its trial runs still stepped the start-up at 100 ns and held the probe sources in the transient circuit (section 2), so their start-up figures were off by up to 2.8 us and their scores are those of that version. Both designs were then characterised with ``tapsor check`` of the corrected tool, which steps as the benches do. The start-up runs of both studies and of those checks began with VREF near 1.23 V, because their circuits held a node set on ``vref`` that uic took for an initial voltage, and they were not run again from 0 V, so the start-up figures and scores of this section are those of that start.
 
 .. code-block:: sh
 
