@@ -27,7 +27,7 @@ The pins are listed below.
    * - ``vref``
      - bias input, the bandgap output of about 1.23 V, loaded by about 0.5 uA
    * - ``clk``
-     - deglitch clock, rail to rail, about 3.9 MHz at tt, 27 C and 1.8 V
+     - deglitch clock, rail to rail, about 3.9 MHz at tt, 27 C and 1.8 V on the schematic; the drawn cell is markedly slower, because of the wiring capacitance of its stage nodes
 
 2. Devices
 ----------
@@ -91,7 +91,7 @@ Each stage slews its output across half the swing V at the starved current I bef
 
 where C is the load of one stage. C is taken as the gate capacitance of the next inverter, Cox (Wn + Wp) L, with Cox = 8.32 fF/um2, which gives 16.64 fF. The drain junctions are left out. In the simulated ring they are offset by the charge held on each starved source node, which is dumped onto the output as its inverter turns on.
 
-The estimate and the simulation at tt, 27 C and 1.8 V are compared below. The estimate is ``tapsor.ring`` at the design's sizes, and the simulated figure is the one of the run of section 4 (commit 4d42126), with VREF from the ``bandgap`` cell.
+The estimate and the simulation at tt, 27 C and 1.8 V are compared below. The estimate is ``tapsor.ring`` at the design's sizes, and the simulated figure is the one of the run of section 4 (commit 4d42126), with VREF from the ``bandgap`` cell. Both are of the schematic; the drawn cell runs markedly slower.
 
 .. list-table::
    :header-rows: 1
@@ -108,7 +108,7 @@ The simulation runs 16 % faster than the estimate, as it did with the 2.85 um un
 4. Frequency and current over corners
 -------------------------------------
 
-The ``ring`` testbench instantiates ``bandgap`` with ``vdrv`` joined to ``vref`` and the ring on its output, and feeds the ring through a zero-volt source so that its own supply current is measured. The bandgap starts from VREF set near 1.23 V, and one ring node is held low in the operating point. The run stops on the 22nd rising edge of ``clk`` through 0.6 V, or at 40 us for a ring that does not run. The measure skips four rising edges of ``clk`` at VDD/2, counts the next 16 whole cycles, fails when fewer are found or when a counted cycle stays more than 10 % of VDD away from either rail, and averages the ring's current over the same cycles.
+The figures of this section are of the schematic ring; the drawn cell runs markedly slower. The ``ring`` testbench instantiates ``bandgap`` with ``vdrv`` joined to ``vref`` and the ring on its output, and feeds the ring through a zero-volt source so that its own supply current is measured. The bandgap starts from VREF set near 1.23 V, and one ring node is held low in the operating point. The run stops on the 22nd rising edge of ``clk`` through 0.6 V, or at 40 us for a ring that does not run. The measure skips four rising edges of ``clk`` at VDD/2, counts the next 16 whole cycles, fails when fewer are found or when a counted cycle stays more than 10 % of VDD away from either rail, and averages the ring's current over the same cycles.
 
 The frequency of ``clk`` in MHz is listed below, from ``signoff sim signoff/bg_por.toml ring --schematic --corner tt,ss,ff,sf,fs --at temp=-40,27,125 --at vdd=1.40,1.62,1.80,1.98 -j 5 --samples 0`` at commit 4d42126. The corner's own supply is in the table for every corner (tt 1.80 V, ss, sf and fs 1.62 V, ff 1.98 V).
 
@@ -323,7 +323,7 @@ The largest current is 1.720 uA (ff, 125 C, 1.98 V, against 1.761 uA with the 2.
 5. Mismatch
 -----------
 
-The frequency and current over 20 mismatch samples at tt, 27 C and 1.8 V are listed below, from ``signoff sim signoff/bg_por.toml ring --schematic --corner tt --samples 20 --seed 1 -j 5`` at commit 4d42126 (seeds 10001 to 10020).
+The figures of this section are of the schematic ring; the drawn cell runs markedly slower. The frequency and current over 20 mismatch samples at tt, 27 C and 1.8 V are listed below, from ``signoff sim signoff/bg_por.toml ring --schematic --corner tt --samples 20 --seed 1 -j 5`` at commit 4d42126 (seeds 10001 to 10020).
 
 .. list-table::
    :header-rows: 1
