@@ -95,9 +95,9 @@ The findings of the design review of the TAPSOR architecture are tracked below. 
      - The ideal-amplifier test core (``tests/cases/ideal_core.py``) refuses VREF outside 1.0 V to 1.4 V (``tests/test_prediction.py::test_core_started_low_is_refused``). The tc guard prints a failing figure for a sweep that leaves the window (``tests/test_measure.py::test_tc_dead_operating_point_fails`` with 0.5 V at -40 C, and ``test_tc_flat_dead_sweep_fails`` with 0.52 V at every temperature), and the dc guard prints no figure for a dead or moving sample (``test_dc_valid_window``, ``test_dc_must_be_still``). The fault ``pnp_ratio_one`` left VREF near 0.89 V at -40 C and failed ``vref_tc/schematic`` through that guard before the layout existed. After extraction it leaves VREF between 0.87 V and 0.97 V at -40 C at four corners and gives no figure at ff, where ngspice finds no operating point above 30 C and prints an error, so sign-off counts no catch and the fault stands in ``signoff/pending`` (the bandgap datasheet, section 8.1). The line guard prints a failing figure for a plateau outside 1.0 V to 1.4 V (``tests/test_measure.py::test_line_plateau_without_a_started_reference_fails_on_its_figure``), and the psrr and loop guards do the same for an operating point more than 1 mV from the started transient (``test_psrr_without_a_started_reference_fails_on_its_figure``, ``test_loop_operating_point_off_the_started_value_fails``). The current guard comes with its bench.
    * - R13
      - Start-up runs began with VREF near 1.23 V.
-     - uic took the node set for an initial voltage: sf, 125 C extracted showed 16.21 us, 18.21 us from 0 V.
+     - uic took the node set as initial voltage: sf, 125 C extracted showed 16.21 us, 18.21 us from 0 V.
      - high
-     - The node set is 0 V in start-up runs.
+     - No start-up run holds a 1.23 V node set.
      - ``tests/test_startup_from_zero.py``
 
 2. Cases of the second review
