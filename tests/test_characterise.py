@@ -230,7 +230,7 @@ def tt_run(tmp_path_factory):
 @pytest.mark.xfail(strict=True, reason="the study's start-up from 0 V at tt, 27 C and the 1 us ramp is 11.247 us "
                    "against the bench's 11.499 us, 0.25 us apart where 0.1 us is allowed; the cause is not found")
 def test_study_start_up_against_the_bench(tmp_path, tt_run):
-    # The study steps at 100 ns where the bench steps at 20 ns
+    # The study and the bench both step the start-up at 20 ns
     code, figures, message = run_bench(tmp_path, "startup", params={"ramp": "1u", "cload": "2p"})
     assert code == 0, message
     study = tt_run[("startup", "27 C, ramp 1u")].value

@@ -257,6 +257,19 @@ def control(plan, circuits=None, steps=STUDY_STEPS):
         folders.append(folder)
         lines.append(f"wrdata {folder}/{name} {vectors}")
 
+    def reference(*names):
+        # the started reference at full VDD, from the node set of the main circuit
+        supply("0", f"{vdd:g}", "1", f"{vdd:g}")
+        lines.append(f"tran {steps['start']} 100u")
+        for name in names:
+            write(name, "final.dat", "v(vref)")
+
+    def from_zero(name, ramp):
+        # a start-up from all nodes at 0 V, in the start-up circuit
+        supply("0", "0", ramp, f"{vdd:g}")
+        lines.append(f"tran {steps['start']} {(seconds(ramp) + SETTLE_SPAN) * 1e6:g}u uic")
+        write(name, "startup.dat", "v(vdd) v(vref)")
+
     # Temperature sweep
     if plan.tc:
         lines += ["", "* tc", "dc temp -40 125 5"]
@@ -269,10 +282,7 @@ def control(plan, circuits=None, steps=STUDY_STEPS):
         # 0 V run later in the start-up circuit
         ramps = [ramp for at, ramp in plan.startup if at == temp]
         if ramps:
-            supply("0", f"{vdd:g}", "1", f"{vdd:g}")
-            lines.append(f"tran {steps['start']} 100u")
-            for ramp in ramps:
-                write(folder_name("startup", temp, ramp), "final.dat", "v(vref)")
+            reference(*(folder_name("startup", temp, ramp) for ramp in ramps))
 
         # Power-up, then the AC run from its operating point
         if temp in plan.psrr:
@@ -306,9 +316,7 @@ def control(plan, circuits=None, steps=STUDY_STEPS):
     for temp, ramp, offset, folder in offsets:
         lines += ["", f"* offset {offset * 1e3:+g} mV, {temp:g} C, started reference", f"option temp={temp:g}",
                   f"alter @v.xdut.vos[dc] = {offset:g}"]
-        supply("0", f"{vdd:g}", "1", f"{vdd:g}")
-        lines.append(f"tran {steps['start']} 100u")
-        write(folder, "final.dat", "v(vref)")
+        reference(folder)
     if offsets:
         lines.append("alter @v.xdut.vos[dc] = 0")
 
@@ -322,17 +330,11 @@ def control(plan, circuits=None, steps=STUDY_STEPS):
         if ramps:
             lines += ["", f"* start-up, {temp:g} C", f"option temp={temp:g}"]
         for ramp in ramps:
-            supply("0", "0", ramp, f"{vdd:g}")
-            lines.append(f"tran {steps['start']} {(seconds(ramp) + SETTLE_SPAN) * 1e6:g}u uic")
-            write(folder_name("startup", temp, ramp), "startup.dat", "v(vdd) v(vref)")
+            from_zero(folder_name("startup", temp, ramp), ramp)
     for temp, ramp, offset, folder in offsets:
         lines += ["", f"* offset {offset * 1e3:+g} mV, {temp:g} C, {ramp}", f"option temp={temp:g}",
                   f"alter @v.xdut.vos[dc] = {offset:g}"]
-        supply("0", "0", ramp, f"{vdd:g}")
-        lines.append(f"tran {steps['start']} {(seconds(ramp) + SETTLE_SPAN) * 1e6:g}u uic")
-        write(folder, "startup.dat", "v(vdd) v(vref)")
-    if offsets:
-        lines.append("alter @v.xdut.vos[dc] = 0")
+        from_zero(folder, ramp)
 
     # Loop gain: power-up, then both injections from its operating point
     if plan.loop:
