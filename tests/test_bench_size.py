@@ -89,6 +89,39 @@ def test_offset_condition_keeps_its_own_side():
     assert f"alter @v.xdut.vos[dc] = {volts:g}" not in sides[-1]
 
 
+def offset_side(sign):
+    plan = corner_plans()[0]["ss"]
+    return next(condition for condition in bench_size.split(plan) if condition.sign == sign)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_offset_side_keeps_its_reference_the_source_and_its_start_up(sign):
+    lines = bench_size.condition_control(offset_side(sign), CIRCUITS)[0]
+    source = lines.index("source startup_runs.cir")
+    written = [line.split()[1] for line in lines if line.startswith("wrdata ")]
+    assert [name.split("/")[1] for name in written] == ["final.dat", "startup.dat"]
+    assert lines.index(next(line for line in lines if "startup.dat" in line)) > source
+
+
+@pytest.mark.parametrize("cut", ["* start-up circuit", "* offset +", "* offset -"])
+def test_offset_side_without_a_block_fails(monkeypatch, cut):
+    whole = characterise.control
+
+    def without(plan, circuits=None, steps=characterise.STUDY_STEPS):
+        # the control lines with the first block whose title starts with cut left out
+        lines, folders = whole(plan, circuits, steps)
+        start = next(index for index in range(len(lines) - 1)
+                     if lines[index] == "" and lines[index + 1].startswith(cut))
+        end = next((index for index in range(start + 1, len(lines)) if lines[index] == ""), len(lines))
+        return lines[:start] + lines[end:], folders
+
+    monkeypatch.setattr(characterise, "control", without)
+    sign = -1 if cut == "* offset -" else 1
+    message = "source the start-up circuit 0 times" if cut == "* start-up circuit" else "blocks for the offset side"
+    with pytest.raises(bench_size.BenchError, match=message):
+        bench_size.condition_control(offset_side(sign), CIRCUITS)
+
+
 # ------------------------------------------------------------------------------
 # Headers
 # ------------------------------------------------------------------------------
